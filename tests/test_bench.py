@@ -1,0 +1,52 @@
+from pathlib import Path
+
+import pytest
+
+from tools import bench
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_trim_levels_put_the_msb_first():
+    assert bench.trim_levels(12, 1.8) == [0.0, 1.8, 1.8, 0.0, 0.0]
+    assert bench.trim_levels(1, 1.8) == [0.0, 0.0, 0.0, 0.0, 1.8]
+    assert bench.trim_levels(16, 1.71) == [1.71, 0.0, 0.0, 0.0, 0.0]
+    assert bench.trim_levels(31, 1.89) == [1.89] * 5
+
+
+@pytest.mark.parametrize("code", [-1, 32, 2.5])
+def test_trim_levels_reject_codes_outside_the_range(code):
+    with pytest.raises(ValueError):
+        bench.trim_levels(code, 1.8)
+
+
+def test_clean_log_passes():
+    bench.check_log((CASES / "ngspice_clean.log").read_text(), 0)
+
+
+@pytest.mark.parametrize("name", ["ngspice_timestep.log", "ngspice_subckt.log"])
+def test_failed_run_is_caught(name):
+    with pytest.raises(RuntimeError):
+        bench.check_log((CASES / name).read_text(), 0)
+
+
+def test_nonzero_exit_is_caught():
+    with pytest.raises(RuntimeError):
+        bench.check_log((CASES / "ngspice_clean.log").read_text(), 1)
+
+
+def test_setup_needs_signoff_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(ValueError):
+        bench.Setup.from_environment()
+
+
+def test_deck_drives_code_and_inputs(tmp_path):
+    setup = bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
+    text = bench.deck(setup, "check", code=12, temp=27.0, vid=0.3)
+    assert "vtrim3 trim3_drive 0 dc 1.8" in text
+    assert "vtrim4 trim4_drive 0 dc 0.0" in text
+    assert "vinp inp_drive 0 dc 1.15" in text
+    assert "vinn inn_drive 0 dc 0.85" in text
+    assert "iibias ibias 0 dc 5e-06" in text
+    assert ".temp 27.0" in text

@@ -1,0 +1,86 @@
+import numpy as np
+import pytest
+
+from tools.bitstream import bits, density, ring_frequency
+
+CLOCK = 20e6
+TC = 1 / CLOCK
+
+
+def accumulator_bits(f, count):
+    phase = 0.13 + np.arange(-1, count) * f / CLOCK
+    level = np.floor(2 * phase).astype(int) % 2
+    return level[1:] ^ level[:-1]
+
+
+def waveforms(y):
+    clock_corners, clock_levels = [-5e-9], [0.0]
+    y_corners, y_levels = [-5e-9], [0.0]
+    previous = 0
+    for k, bit in enumerate(y):
+        start = k * TC
+        clock_corners += [start, start + 1e-9, start + TC / 2, start + TC / 2 + 1e-9]
+        clock_levels += [0.0, 1.8, 1.8, 0.0]
+
+        # y launches 3 ns after the rising clock edge
+        y_corners += [start + 3e-9, start + 4e-9]
+        y_levels += [1.8 * previous, 1.8 * bit]
+        previous = bit
+
+    time = np.unique(np.concatenate([clock_corners, y_corners, [len(y) * TC]]))
+    return time, np.interp(time, y_corners, y_levels), np.interp(time, clock_corners, clock_levels)
+
+
+def test_bits_sampled_on_falling_edge():
+    y = accumulator_bits(4.7e6, 60)
+    time, volts, clock = waveforms(y)
+
+    np.testing.assert_array_equal(bits(time, volts, time, clock, 0.9), y)
+    np.testing.assert_array_equal(bits(time, volts, time, clock, 0.9, edge="rise"), np.concatenate([[0], y[:-1]]))
+
+
+def test_ring_frequency_of_accumulator():
+    count = 400
+    f = 4.7e6
+    time, volts, clock = waveforms(accumulator_bits(f, count))
+
+    stream = bits(time, volts, time, clock, 0.9)
+
+    assert len(stream) == count
+    assert abs(ring_frequency(density(stream), CLOCK) - f) <= CLOCK / (2 * count)
+
+
+def test_bits_without_clock_edges():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(ValueError):
+        bits(time, np.zeros_like(time), time, np.full_like(time, 1.8), 0.9)
+    with pytest.raises(ValueError):
+        bits(time, np.zeros_like(time), time, np.linspace(0, 1.8, 101), 0.9, edge="high")
+
+
+def test_bits_clock_outside_data():
+    clock_time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    with pytest.raises(ValueError):
+        bits([0.0, 1e-9], [0.0, 1.8], clock_time, [1.8, 1.8, 0.0, 0.0], 0.9)
+
+
+def test_density():
+    assert density(np.array([0, 1, 1, 1])) == 0.75
+    assert density([1, 0, 0, 0, 0]) == 0.2
+
+
+@pytest.mark.parametrize("stream", [[], [0, 2, 1], [0.5, 1], [1, np.nan]])
+def test_density_bad_stream(stream):
+    with pytest.raises(ValueError):
+        density(np.array(stream))
+
+
+def test_ring_frequency():
+    assert ring_frequency(0.5, 20e6) == 5e6
+    assert ring_frequency(0.25, 20e6) == 2.5e6
+
+
+@pytest.mark.parametrize("value, clock_hz", [(-0.1, 20e6), (1.1, 20e6), (np.nan, 20e6), (0.5, 0.0), (0.5, -20e6)])
+def test_ring_frequency_bad_input(value, clock_hz):
+    with pytest.raises(ValueError):
+        ring_frequency(value, clock_hz)

@@ -1,0 +1,155 @@
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from tools import trim, wave
+
+ROOT = Path(__file__).resolve().parent.parent
+CORE = ROOT / "spice" / "fdsm_core.spice"
+CENTRE_HZ = 5e6
+CLOCK_HZ = 20e6
+FULL_SCALE = 0.3
+COMMON_MODE = 1.0
+IBIAS = 5e-6
+TRIM_TEMP = 27.0
+RING_NODE = "xdut.xvco.x2.n1"
+BUFFER_NODE = "xdut.d"
+
+# a log line that voids a run
+FAILURE = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*simulation interrupted.*"
+                     r"|.*could not find a valid modelname.*|.*unknown subckt.*|.*singular matrix.*)$")
+
+
+@dataclass
+class Setup:
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    temp: float
+    ibias: float = IBIAS
+
+    @classmethod
+    def from_environment(cls):
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise ValueError(f"not run by signoff: {', '.join(missing)} unset")
+        setup = cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
+                    float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                    float(os.environ.get("SIGNOFF_IBIAS", IBIAS)))
+        for path in (setup.header, setup.netlist, setup.folder, CORE):
+            if not path.exists():
+                raise ValueError(f"{path} does not exist")
+        return setup
+
+
+def trim_levels(code, vdd):
+    if not 0 <= code <= 31 or int(code) != code:
+        raise ValueError(f"trim code {code} outside 0 to 31")
+    return [vdd * ((int(code) >> bit) & 1) for bit in (4, 3, 2, 1, 0)]
+
+
+def deck(setup, title, *, code, temp, vdd=None, vinp=None, vinn=None, vid=0.0, ibias=None, clock=False, body=""):
+    """A bench around fdsm_core: inputs through 1 kOhm and 1 pF a side, IBIAS sunk with 10 MOhm beside it, Y into a dfxtp_1."""
+    vdd = setup.vdd if vdd is None else vdd
+    ibias = setup.ibias if ibias is None else ibias
+    vinp = COMMON_MODE + vid / 2 if vinp is None else vinp
+    vinn = COMMON_MODE - vid / 2 if vinn is None else vinn
+    trims = "\n".join(f"vtrim{bit} trim{bit}_drive 0 dc {level}\nrtrim{bit} trim{bit}_drive trim{bit} 1k"
+                      for bit, level in zip((4, 3, 2, 1, 0), trim_levels(code, vdd)))
+    if clock:
+        clock_source = f"vclk clk_drive 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)"
+    else:
+        clock_source = "vclk clk_drive 0 dc 0"
+    return f"""* {title}
+.include "{setup.header}"
+.include "{setup.netlist}"
+.include "{CORE}"
+.temp {temp}
+
+* supplies
+vdda vdda 0 dc {vdd}
+vddd vddd 0 dc {vdd}
+
+* inputs
+vinp inp_drive 0 dc {vinp}
+rinp inp_drive inp 1k
+cinp inp 0 1p
+vinn inn_drive 0 dc {vinn}
+rinn inn_drive inn 1k
+cinn inn 0 1p
+iibias ibias 0 dc {ibias}
+ribias ibias 0 10meg
+
+* trim pins and clock
+{trims}
+{clock_source}
+rclk clk_drive clk 50
+
+xdut vdda vddd 0 inp inn ibias clk trim4 trim3 trim2 trim1 trim0 y fdsm_core
+xload clk y 0 0 vddd vddd y_sampled sky130_fd_sc_hd__dfxtp_1
+
+{body}
+.end
+"""
+
+
+def run(setup, name, text):
+    path = setup.folder / f"{name}.sp"
+    path.write_text(text)
+    log = setup.folder / f"{name}.log"
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=setup.folder, stdout=handle, stderr=subprocess.STDOUT,
+                              env=environment, timeout=1800)
+    output = log.read_text(errors="replace")
+    check_log(output, done.returncode, log)
+    return output
+
+
+def check_log(text, returncode, where="ngspice"):
+    failure = FAILURE.search(text)
+    if returncode != 0 or failure:
+        reason = failure.group(1).strip() if failure else f"exit code {returncode}"
+        raise RuntimeError(f"ngspice failed in {where}: {reason}")
+
+
+def transient(setup, name, stop, vectors, *, step="10n", options="", **conditions):
+    """Run a transient of the core and return the saved vectors, such as v(y) or i(vdda), by name with time."""
+    data = setup.folder / f"{name}.txt"
+    data.unlink(missing_ok=True)
+    saves = " ".join(vectors)
+    body = f"""{options}
+.ic v({RING_NODE})=0
+.save {saves}
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step} {stop}
+wrdata {data.name} {saves}
+.endc"""
+    run(setup, name, deck(setup, name, **conditions, body=body))
+    return wave.read_wrdata(data)
+
+
+def ring_frequency(setup, name, *, stop=7e-6, settle=1e-6, **conditions):
+    """Ring frequency timed at the buffer output, over at least ten periods after the settle time."""
+    vdd = conditions.get("vdd") or setup.vdd
+    trace = transient(setup, name, stop, [f"v({BUFFER_NODE})"], **conditions)
+    return wave.frequency(trace["time"], trace[f"v({BUFFER_NODE})"], vdd / 2, settle=settle)
+
+
+def centre_trim(setup, *, vdd=None, ibias=None):
+    """Successive approximation of the trim code for 5 MHz at zero input and 27 C."""
+
+    def measure(code):
+        return ring_frequency(setup, f"trim_code{code:02d}", code=code, temp=TRIM_TEMP, vdd=vdd, ibias=ibias)
+
+    return trim.search(measure, CENTRE_HZ)
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)

@@ -1,0 +1,27 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -40 80 -40 {}
+L 4 -80 40 80 40 {}
+L 4 -80 -40 -80 40 {}
+L 4 80 -40 80 40 {}
+L 4 -100 -20 -80 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=VDDA dir=inout}
+T {VDDA} -75 -27 0 0 0.12 0.12 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VSS dir=inout}
+T {VSS} -75 -7 0 0 0.12 0.12 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=A dir=in}
+T {A} -75 13 0 0 0.12 0.12 {}
+L 4 100 -20 80 -20 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=Y dir=out}
+T {Y} 40 -27 0 0 0.12 0.12 {}
+T {@symname} -60 -65 0 0 0.25 0.25 {}
+T {@name} -60 45 0 0 0.2 0.2 {}

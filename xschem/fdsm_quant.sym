@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -50 80 -50 {}
+L 4 -80 50 80 50 {}
+L 4 -80 -50 -80 50 {}
+L 4 80 -50 80 50 {}
+L 4 -100 -30 -80 -30 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=VDDD dir=inout}
+T {VDDD} -75 -37 0 0 0.12 0.12 {}
+L 4 -100 -10 -80 -10 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=VSS dir=inout}
+T {VSS} -75 -17 0 0 0.12 0.12 {}
+L 4 -100 10 -80 10 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=CLK dir=in}
+T {CLK} -75 3 0 0 0.12 0.12 {}
+L 4 -100 30 -80 30 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=D dir=in}
+T {D} -75 23 0 0 0.12 0.12 {}
+L 4 100 -30 80 -30 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=Y dir=out}
+T {Y} 40 -37 0 0 0.12 0.12 {}
+T {@symname} -60 -75 0 0 0.25 0.25 {}
+T {@name} -60 55 0 0 0.2 0.2 {}
