@@ -46,19 +46,24 @@ comes from an extracted layout or from the model, which do not exist yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Centre frequency after trim, 27 C | 4.9 to 5.1 MHz | 5.00 MHz (code 13) | code 23 | code 7 | trim |
+| Centre frequency after trim, 27 C, 10 mismatch samples a corner | 4.9 to 5.1 MHz | 4.94 to 5.05 MHz over all 30 samples, codes 7 to 24 | | | trim |
 | Peak deviation at full scale | ≥ 1.6 MHz | 2.08 MHz | 1.63 MHz | 2.30 MHz | tuning |
 | Nonlinearity, 17 points | ≤ 3% of span | 0.45% | 2.58% | 1.96% | tuning |
 | Input-referred noise, 20 Hz to 19 kHz | ≤ 40 uVrms | 36.2 uVrms | 37.2 uVrms | 36.2 uVrms | noise |
 | Power, analog path and quantizer | ≤ 250 uW | 184 uW | | | power |
-| Whole circuit, deviation from the bitstream | ≥ 1.6 MHz | 2.10 MHz | | | system |
+| Whole circuit, deviation read from the bitstream | ≥ 1.6 MHz | 2.10 MHz | 1.63 MHz | 2.35 MHz | system |
 | Start-up at code 0 and -FS | ≤ 10 us | 1.55 us | 1.66 us | 1.48 us | startup |
 | Highest ring frequency, inputs at the rails | ≤ 9.5 MHz | 8.89 MHz | 7.48 MHz | 9.47 MHz | overrange |
 | Lowest ring frequency, inputs at the rails | ≥ 0.5 MHz | 0.99 MHz | 1.40 MHz | 0.84 MHz | overrange |
+| Smallest Vds - Vdsat, code 31, ±FS | ≥ 50 mV | | 81 mV | | headroom |
+| Effective degeneration Reff | printed | 72.4 kOhm | 78.7 kOhm | 67.7 kOhm | gmsweep |
 | Supply shift of the trimmed centre (stretch) | ≤ 1% | 3.7% (unmet) | | | supply |
 
-The whole-run figures, with the mismatch samples of the trim row, are in the report of `signoff run`
-(build/signoff/fdsm/report.json). The supply stretch row is unmet: the ring's frequency at a fixed current falls as
+The trim and system rows come from `signoff run signoff/fdsm.toml` (7 min 49 s on 8 cores), the others from `signoff
+sim` of their bench at the corners shown. Two margins are thin: the deviation at ss_cold and the ring ceiling at ff_hot.
+
+The report of `signoff run` (build/signoff/fdsm/report.json) holds every figure with its corner and sample. The supply
+stretch row is unmet: the ring's frequency at a fixed current falls as
 1/VDD, and no regulator is planned.
 
 ## Tools
