@@ -25,7 +25,7 @@ C {lab_pin.sym} 0 50 0 1 {name=l2d lab=YB}
 C {lab_pin.sym} -40 80 0 0 {name=l2g lab=A}
 C {lab_pin.sym} 0 110 0 1 {name=l2s lab=VSS}
 C {lab_pin.sym} 0 80 0 1 {name=l2b lab=VSS}
-T {long channel 0.42/1 and 0.42/2: crowbar current of a few uA on 36 ns ring edges, 3 fF on the ring} 20 130 0 0 0.15 0.15 {}
+T {long channel 0.42/1 and 0.42/2 limits the crowbar current on the slow ring edges and loads the ring with about 3 fF} 20 130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 280 -80 0 0 {name=MP2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
