@@ -24,7 +24,7 @@ def test_clean_log_passes():
     bench.check_log((CASES / "ngspice_clean.log").read_text(), 0)
 
 
-@pytest.mark.parametrize("name", ["ngspice_timestep.log", "ngspice_subckt.log"])
+@pytest.mark.parametrize("name", ["ngspice_timestep.log", "ngspice_subckt.log", "ngspice_ic.log"])
 def test_failed_run_is_caught(name):
     with pytest.raises(RuntimeError):
         bench.check_log((CASES / name).read_text(), 0)

@@ -19,7 +19,7 @@ BUFFER_NODE = "xdut.d"
 
 # a log line that voids a run
 FAILURE = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*simulation interrupted.*"
-                     r"|.*could not find a valid modelname.*|.*unknown subckt.*|.*singular matrix.*)$")
+                     r"|.*could not find a valid modelname.*|.*unknown subckt.*|.*singular matrix.*|.*ic on non-existent node.*)$")
 
 
 @dataclass
@@ -101,10 +101,9 @@ def run(setup, name, text):
     path = setup.folder / f"{name}.sp"
     path.write_text(text)
     log = setup.folder / f"{name}.log"
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=setup.folder, stdout=handle, stderr=subprocess.STDOUT,
-                              env=environment, timeout=1800)
+                              timeout=1800)
     output = log.read_text(errors="replace")
     check_log(output, done.returncode, log)
     return output
