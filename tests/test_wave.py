@@ -138,3 +138,21 @@ def test_read_values_known_file():
 def test_read_values_rejects_bad_files(name):
     with pytest.raises(ValueError):
         wave.read_values(CASES / name)
+
+
+def test_average_of_uneven_steps():
+    time = np.array([0.0, 1.0, 1.5, 4.0])
+    assert wave.average(time, 2.0 * time) == pytest.approx(4.0)
+    assert wave.average(time, np.full(4, -3.0)) == pytest.approx(-3.0)
+
+
+def test_average_keeps_the_window():
+    time = np.linspace(0.0, 10.0, 101)
+    values = np.where(time < 2.0, 100.0, 1.0)
+    assert wave.average(time, values, start=2.0) == pytest.approx(1.0)
+    assert wave.average(time, values) > 10.0
+
+
+def test_average_needs_a_window():
+    with pytest.raises(ValueError):
+        wave.average([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], start=5.0)

@@ -116,3 +116,12 @@ def read_values(path):
             raise ValueError(f"{path} line {number} repeats {name}")
         values[name] = value
     return values
+
+
+def average(time, values, start=0.0):
+    """Time average from start to the end of the record, by the trapezoid rule, for uneven steps."""
+    time, values = _trace(time, values)
+    window = time >= start
+    if np.count_nonzero(window) < 2:
+        raise ValueError(f"fewer than 2 points after {start}")
+    return float(np.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0]))
