@@ -50,3 +50,34 @@ def test_deck_drives_code_and_inputs(tmp_path):
     assert "vinn inn_drive 0 dc 0.85" in text
     assert "iibias ibias 0 dc 5e-06" in text
     assert ".temp 27.0" in text
+
+
+def _signoff_environment(monkeypatch, tmp_path, **extra):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    monkeypatch.setenv("SIGNOFF_TEMP", "0")
+    for name, value in extra.items():
+        monkeypatch.setenv(name, value)
+
+
+def test_setup_takes_a_fine_step_by_default(monkeypatch, tmp_path):
+    _signoff_environment(monkeypatch, tmp_path)
+    setup = bench.Setup.from_environment()
+    assert setup.tmax == 1e-9
+    assert (setup.vdd, setup.temp) == (1.71, 0.0)
+
+
+def test_setup_takes_a_halved_step(monkeypatch, tmp_path):
+    _signoff_environment(monkeypatch, tmp_path, SIGNOFF_TMAX="0.5e-9")
+    assert bench.Setup.from_environment().tmax == 0.5e-9
+
+
+@pytest.mark.parametrize("tmax", ["10e-9", "0", "-1e-9", "1n"])
+def test_setup_rejects_a_coarse_or_garbled_step(monkeypatch, tmp_path, tmax):
+    _signoff_environment(monkeypatch, tmp_path, SIGNOFF_TMAX=tmax)
+    with pytest.raises(ValueError):
+        bench.Setup.from_environment()

@@ -14,6 +14,8 @@ FULL_SCALE = 0.3
 COMMON_MODE = 1.0
 IBIAS = 5e-6
 TRIM_TEMP = 27.0
+# largest time step of every timing transient: halving it from 1 ns moved a tuning point by 0.014 %
+TMAX = 1e-9
 RING_NODE = "xdut.xvco.x2.n1"
 BUFFER_NODE = "xdut.d"
 
@@ -30,6 +32,7 @@ class Setup:
     vdd: float
     temp: float
     ibias: float = IBIAS
+    tmax: float = TMAX
 
     @classmethod
     def from_environment(cls):
@@ -39,7 +42,9 @@ class Setup:
             raise ValueError(f"not run by signoff: {', '.join(missing)} unset")
         setup = cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
                     float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
-                    float(os.environ.get("SIGNOFF_IBIAS", IBIAS)))
+                    float(os.environ.get("SIGNOFF_IBIAS", IBIAS)), float(os.environ.get("SIGNOFF_TMAX", TMAX)))
+        if not 0 < setup.tmax <= 5e-9:
+            raise ValueError(f"largest time step {setup.tmax} s outside (0, 5 ns]")
         for path in (setup.header, setup.netlist, setup.folder, CORE):
             if not path.exists():
                 raise ValueError(f"{path} does not exist")
@@ -98,6 +103,8 @@ xload clk y 0 0 vddd vddd y_sampled sky130_fd_sc_hd__dfxtp_1
 
 
 def run(setup, name, text):
+    # ngspice reads .spiceinit from its working folder; without it a run takes two threads
+    (setup.folder / ".spiceinit").write_text("set num_threads=1\n")
     path = setup.folder / f"{name}.sp"
     path.write_text(text)
     log = setup.folder / f"{name}.log"
@@ -127,7 +134,7 @@ def transient(setup, name, stop, vectors, *, step="10n", options="", **condition
 .control
 set wr_singlescale
 set wr_vecnames
-tran {step} {stop}
+tran {step} {stop} 0 {setup.tmax}
 wrdata {data.name} {saves}
 .endc"""
     run(setup, name, deck(setup, name, **conditions, body=body))
