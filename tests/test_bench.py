@@ -81,3 +81,9 @@ def test_setup_rejects_a_coarse_or_garbled_step(monkeypatch, tmp_path, tmax):
     _signoff_environment(monkeypatch, tmp_path, SIGNOFF_TMAX=tmax)
     with pytest.raises(ValueError):
         bench.Setup.from_environment()
+
+
+def test_deck_drives_ac_only_when_asked(tmp_path):
+    setup = bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
+    assert "vinp inp_drive 0 dc 1.0 ac 1\n" in bench.deck(setup, "check", code=12, temp=27.0, ac=True)
+    assert "vinp inp_drive 0 dc 1.0\n" in bench.deck(setup, "check", code=12, temp=27.0)

@@ -57,7 +57,7 @@ def trim_levels(code, vdd):
     return [vdd * ((int(code) >> bit) & 1) for bit in (4, 3, 2, 1, 0)]
 
 
-def deck(setup, title, *, code, temp, vdd=None, vinp=None, vinn=None, vid=0.0, ibias=None, clock=False, body=""):
+def deck(setup, title, *, code, temp, vdd=None, vinp=None, vinn=None, vid=0.0, ibias=None, clock=False, ac=False, body=""):
     """A bench around fdsm_core: inputs through 1 kOhm and 1 pF a side, IBIAS sunk with 10 MOhm beside it, Y into a dfxtp_1."""
     vdd = setup.vdd if vdd is None else vdd
     ibias = setup.ibias if ibias is None else ibias
@@ -80,7 +80,7 @@ vdda vdda 0 dc {vdd}
 vddd vddd 0 dc {vdd}
 
 * inputs
-vinp inp_drive 0 dc {vinp}
+vinp inp_drive 0 dc {vinp}{" ac 1" if ac else ""}
 rinp inp_drive inp 1k
 cinp inp 0 1p
 vinn inn_drive 0 dc {vinn}

@@ -1,0 +1,77 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from tools import noise
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_starve_noise_of_the_reviewed_devices():
+    # 0.60 and 0.96 nArms over five stages, 13.8 uA/V at the ring: 18.3 uVrms at the input
+    volts = noise.starve_input_noise(0.60e-9, 0.96e-9, 5, 13.8e-6)
+    assert volts == pytest.approx(math.sqrt(5 * (0.60 ** 2 + 0.96 ** 2)) * 1e-9 / 10 / 13.8e-6, rel=1e-12)
+    assert volts == pytest.approx(18.34e-6, rel=1e-3)
+
+
+def test_one_stage_device_takes_half_the_period():
+    assert noise.starve_input_noise(1e-9, 1e-30, 1, 1.0) == pytest.approx(0.5e-9, rel=1e-9)
+
+
+def test_starve_noise_scales_with_current_and_slope():
+    base = noise.starve_input_noise(0.3e-9, 0.8e-9, 5, 14e-6)
+    assert noise.starve_input_noise(0.6e-9, 1.6e-9, 5, 14e-6) == pytest.approx(2 * base)
+    assert noise.starve_input_noise(0.3e-9, 0.8e-9, 5, 28e-6) == pytest.approx(base / 2)
+    assert noise.starve_input_noise(0.8e-9, 0.3e-9, 5, 14e-6) == pytest.approx(base)
+
+
+def test_more_stages_average_the_devices():
+    assert noise.starve_input_noise(1e-9, 1e-9, 20, 1.0) == pytest.approx(noise.starve_input_noise(1e-9, 1e-9, 5, 1.0) / 2)
+
+
+@pytest.mark.parametrize("pmos, nmos, stages, slope", [
+    (math.nan, 1e-9, 5, 1e-5), (1e-9, -1e-9, 5, 1e-5), (1e-9, 1e-9, 5, 0.0), (1e-9, 1e-9, 0, 1e-5),
+    (1e-9, 1e-9, 2.5, 1e-5), ("garbled", 1e-9, 5, 1e-5), (1e-9, None, 5, 1e-5), (1e-9, 1e-9, 5, math.inf),
+])
+def test_starve_noise_rejects_bad_input(pmos, nmos, stages, slope):
+    with pytest.raises(ValueError):
+        noise.starve_input_noise(pmos, nmos, stages, slope)
+
+
+def test_power_sum():
+    assert noise.power_sum(3.0, 4.0) == pytest.approx(5.0)
+    assert noise.power_sum(36.2e-6, 12.7e-6) == pytest.approx(38.36e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("levels", [(), (3.0, math.nan), (3.0, -4.0), ("x",)])
+def test_power_sum_rejects_bad_input(levels):
+    with pytest.raises(ValueError):
+        noise.power_sum(*levels)
+
+
+def test_subcircuit_block_is_cut_whole_and_renamed():
+    block = noise.subcircuit((CASES / "two_subcircuits.spice").read_text(), "stage")
+    lines = block.splitlines()
+    assert lines[0] == ".SUBCKT stage VDDA VSS A Y"
+    assert lines[-1] == ".ENDS stage"
+    assert len(lines) == 4
+    renamed = noise.rename(block, "lone_stage").splitlines()
+    assert renamed[0] == ".SUBCKT lone_stage VDDA VSS A Y"
+    assert renamed[-1] == ".ends lone_stage"
+    assert renamed[1:-1] == lines[1:-1]
+
+
+@pytest.mark.parametrize("case, name", [
+    ("two_subcircuits.spice", "missing"), ("two_subcircuits.spice", "stag"), ("unended_subcircuit.spice", "stage"),
+    ("empty.txt", "stage"),
+])
+def test_subcircuit_missing_or_cut_off_fails(case, name):
+    with pytest.raises(ValueError):
+        noise.subcircuit((CASES / case).read_text(), name)
+
+
+def test_subcircuit_defined_twice_fails():
+    text = (CASES / "two_subcircuits.spice").read_text()
+    with pytest.raises(ValueError):
+        noise.subcircuit(text + text, "stage")
