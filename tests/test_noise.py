@@ -75,3 +75,26 @@ def test_subcircuit_defined_twice_fails():
     text = (CASES / "two_subcircuits.spice").read_text()
     with pytest.raises(ValueError):
         noise.subcircuit(text + text, "stage")
+
+
+def test_flicker_of_a_linear_device_follows_noia():
+    # 10/6 at 4.02 uA, 0.471 V overdrive, 451 fF of gate, 27 C: q kT NOIA L^2 / (1e10 Lnoi^2 Cgg (Vg + 2vt) (N0 + N*))
+    density = noise.flicker_linear(4.020186e-6, 0.470891, 4.511e-13, 6e-6, 27.0)
+    assert density / 4.020186e-6 ** 2 == pytest.approx(2.5546e-11, rel=1e-3)
+
+
+def test_flicker_scales_with_noia_current_and_area():
+    base = noise.flicker_linear(4e-6, 0.47, 4.5e-13, 6e-6, 27.0)
+    assert noise.flicker_linear(4e-6, 0.47, 4.5e-13, 6e-6, 27.0, noia=2 * noise.NOIA) == pytest.approx(2 * base)
+    assert noise.flicker_linear(8e-6, 0.47, 4.5e-13, 6e-6, 27.0) == pytest.approx(4 * base)
+    assert noise.flicker_linear(4e-6, 0.47, 9e-13, 6e-6, 27.0) == pytest.approx(base / 2)
+    assert noise.flicker_linear(4e-6, 0.47, 4.5e-13, 6e-6, 85.0) > base
+
+
+@pytest.mark.parametrize("arguments", [
+    (math.nan, 0.47, 4.5e-13, 6e-6, 27.0), (4e-6, 0.1, 4.5e-13, 6e-6, 27.0), (4e-6, -0.47, 4.5e-13, 6e-6, 27.0),
+    (4e-6, 0.47, 0.0, 6e-6, 27.0), (4e-6, 0.47, 4.5e-13, 6e-6, "warm"), (4e-6, 0.47, 4.5e-13, 6e-6, -300.0),
+])
+def test_flicker_rejects_bad_input(arguments):
+    with pytest.raises(ValueError):
+        noise.flicker_linear(*arguments)

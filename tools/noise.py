@@ -53,3 +53,41 @@ def rename(block, name):
     header[1] = name
     footer = ".ends " + name
     return "\n".join([" ".join(header)] + words[1:-1] + [footer])
+
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+VACUUM_PERMITTIVITY = 8.8541878128e-12
+
+# nfet_01v8 flicker parameters of the kit's continuous model cards, every corner alike
+NOIA = 2.5e42
+TOXE = 4.148e-9
+EPSROX = 3.9
+LINTNOI = -1e-7
+
+
+def flicker_linear(drain_amps, overdrive, gate_farads, length, temp_c, noia=NOIA, toxe=TOXE, lintnoi=LINTNOI):
+    """Drain flicker density at 1 Hz of a device deep in the linear region, from BSIM4's FNOIMOD = 1 with NOIA alone.
+
+    At a small Vds the trap term reduces to q kT NOIA Id^2 L^2 / (1e10 Lnoi^2 Cgg (Vgsteff + 2 vt) (N0 + N*)),
+    with the gate capacitance Cgg standing in for Coxeff W L, the charge that sets the current.
+    """
+    drain_amps = _positive(drain_amps, "drain_amps")
+    overdrive = _positive(overdrive, "overdrive")
+    gate_farads = _positive(gate_farads, "gate_farads")
+    length = _positive(length, "length")
+    try:
+        kelvin = float(temp_c) + 273.15
+    except (TypeError, ValueError):
+        raise ValueError(f"temperature is {temp_c!r}, not a number") from None
+    kelvin = _positive(kelvin, "temperature in kelvin")
+    if overdrive < 0.2:
+        raise ValueError(f"overdrive {overdrive} V is not strong inversion")
+
+    thermal = BOLTZMANN * kelvin
+    coxe = EPSROX * VACUUM_PERMITTIVITY / _positive(toxe, "toxe")
+    carriers = coxe * overdrive / CHARGE
+    nstar = thermal * coxe / CHARGE ** 2
+    noise_length = length - 2 * lintnoi
+    return (CHARGE * thermal * _positive(noia, "noia") * drain_amps ** 2 * length ** 2
+            / (1e10 * noise_length ** 2 * gate_farads * (overdrive + 2 * thermal / CHARGE) * (carriers + nstar)))
