@@ -5,10 +5,12 @@ CELLS := fdsm_gm fdsm_vco fdsm_buf fdsm_quant
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONFIG := signoff/fdsm.toml
 CORNER ?= tt
+SHELL := bash
+.SHELLFLAGS := -o pipefail -c
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup netlists main test sim signoff trim-range clean
+.PHONY: all setup netlists main test sim signoff trim-range timestep clean
 
 all: netlists
 
@@ -40,6 +42,12 @@ signoff: netlists
 trim-range: netlists
 	@mkdir -p runs
 	signoff sim $(CONFIG) trim --corner tt --samples 0 --at ibias=3.75e-6,6.25e-6 | tee runs/trim_range.txt
+
+# the trimmed centre at tt with the largest time step of 1 ns and then halved; the result is kept in runs/
+timestep: netlists
+	@mkdir -p runs
+	{ signoff sim $(CONFIG) trim --corner tt --samples 0 && \
+	  signoff sim $(CONFIG) trim --corner tt --samples 0 --at tmax=0.5e-9; } | tee runs/timestep.txt
 
 clean:
 	rm -rf $(BUILD)
