@@ -9,7 +9,7 @@ C {iopin.sym} -300 -240 0 0 {name=p19 lab=VDDA}
 C {iopin.sym} -300 -200 0 0 {name=p20 lab=VSS}
 C {iopin.sym} -300 -160 0 0 {name=p21 lab=IIN}
 C {opin.sym} -300 -120 0 0 {name=p22 lab=OUT}
-C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RP W=1 L=37 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 -200 0 0 {name=RP L=23.6 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -230 0 1 {name=lRPp lab=VDDA}
 C {lab_pin.sym} 0 -170 0 1 {name=lRPm lab=RPD}
 C {lab_pin.sym} -20 -200 0 0 {name=lRPb lab=VSS}
@@ -23,7 +23,7 @@ C {lab_pin.sym} -40 -80 0 0 {name=l1g lab=IIN}
 C {lab_pin.sym} 0 -110 0 1 {name=l1s lab=RPD}
 C {lab_pin.sym} 0 -80 0 1 {name=l1b lab=VDDA}
 T {Vbp diode takes the DAC current; lvt 48/3, the starve ratio with area for flicker, leaves the DAC base 0.1 V of headroom at ss_cold, code 31 and +FS} 20 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -200 0 0 {name=RQ W=1 L=37 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 -200 0 0 {name=RQ L=23.6 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -230 0 1 {name=lRQp lab=VDDA}
 C {lab_pin.sym} 300 -170 0 1 {name=lRQm lab=RPQ}
 C {lab_pin.sym} 280 -200 0 0 {name=lRQb lab=VSS}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 260 80 0 0 {name=l3g lab=VBN}
 C {lab_pin.sym} 300 110 0 1 {name=l3s lab=RND}
 C {lab_pin.sym} 300 80 0 1 {name=l3b lab=VSS}
 T {Vbn diode 12/12: the starve ratio with area for flicker} 320 90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 300 200 0 0 {name=RN W=1 L=37 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 200 0 0 {name=RN L=23.6 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 170 0 1 {name=lRNp lab=RND}
 C {lab_pin.sym} 300 230 0 1 {name=lRNm lab=VSS}
 C {lab_pin.sym} 280 200 0 0 {name=lRNb lab=VSS}

@@ -11,7 +11,7 @@ C {ipin.sym} -300 -160 0 0 {name=p21 lab=A}
 C {opin.sym} -300 -120 0 0 {name=p22 lab=Y}
 C {ipin.sym} -300 -80 0 0 {name=p23 lab=VBP}
 C {ipin.sym} -300 -40 0 0 {name=p24 lab=VBN}
-C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RP W=1 L=37 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 -200 0 0 {name=RP L=23.6 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -230 0 1 {name=lRPp lab=VDDA}
 C {lab_pin.sym} 0 -170 0 1 {name=lRPm lab=RPS}
 C {lab_pin.sym} -20 -200 0 0 {name=lRPb lab=VSS}
@@ -51,7 +51,7 @@ C {lab_pin.sym} -40 280 0 0 {name=l4g lab=VBN}
 C {lab_pin.sym} 0 310 0 1 {name=l4s lab=RNS}
 C {lab_pin.sym} 0 280 0 1 {name=l4b lab=VSS}
 T {starve 4/4: the Vbn diode ratio in a small drain} 20 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=RN W=1 L=37 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 400 0 0 {name=RN L=23.6 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 370 0 1 {name=lRNp lab=RNS}
 C {lab_pin.sym} 0 430 0 1 {name=lRNm lab=VSS}
 C {lab_pin.sym} -20 400 0 0 {name=lRNb lab=VSS}
@@ -59,7 +59,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=CL model=cap_mim_m3_1 W=10.5
 C {lab_pin.sym} 300 70 0 1 {name=lclp lab=Y}
 C {lab_pin.sym} 300 130 0 1 {name=lclm lab=VSS}
 T {MIM 10.5 x 10.5: 220 fF sets 5 MHz at 10 uA} 320 140 0 0 0.15 0.15 {}
-C {capa.sym} 500 100 0 0 {name=CW value=3f}
-C {lab_pin.sym} 500 70 0 1 {name=lCWp lab=Y}
-C {lab_pin.sym} 500 130 0 1 {name=lCWm lab=VSS}
-T {estimated wire load} 520 140 0 0 0.15 0.15 {}

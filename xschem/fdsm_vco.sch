@@ -29,7 +29,3 @@ C {lab_pin.sym} 500 -20 0 0 {name=lr0 lab=VDDA}
 C {lab_pin.sym} 500 0 0 0 {name=lr1 lab=VSS}
 C {lab_pin.sym} 500 20 0 0 {name=lr2 lab=IDAC}
 C {lab_pin.sym} 700 -20 0 1 {name=lr3 lab=OUT}
-C {capa.sym} 400 120 0 0 {name=CW value=10f}
-C {lab_pin.sym} 400 90 0 1 {name=lCWp lab=IDAC}
-C {lab_pin.sym} 400 150 0 1 {name=lCWm lab=VSS}
-T {estimated wire load between the DAC and the Vbp diode} 420 160 0 0 0.15 0.15 {}

@@ -1,0 +1,614 @@
+# fdsm_vco: trim DAC array, ring bias and five starved stages, drawn with the kit's device generators.
+# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/fdsm_vco.tcl
+
+# sizes that follow the schematics
+set unit_w 4
+set unit_l 5
+set rref_l 15.47
+set rbase_l 39.87
+set rbase_segments 2
+set rcopy_l 115.08
+set rcopy_segments 5
+set ring_r_l 23.6
+set dac_rows 8
+set dac_columns 30
+
+# drawing pitches in um
+set track 0.62
+set bus_w 0.44
+set trunk_pitch 1.0
+set trunk_w 0.44
+set device_gap 1.0
+
+set out_dir [file normalize build/gds]
+set work_dir [file normalize build/layout]
+file mkdir $out_dir $work_dir
+cd $work_dir
+
+tech unlock *
+snap internal
+load fdsm_vco -force
+
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# contact between two metals, centred on x y
+proc via {lower upper x y} {
+    switch -- "$lower $upper" {
+        "metal1 metal2" { square metal1 $x $y 0.40; square metal2 $x $y 0.44; square via1 $x $y 0.26 }
+        "metal2 metal3" { square metal2 $x $y 0.44; square metal3 $x $y 0.44; square via2 $x $y 0.28 }
+        "metal3 metal4" { square metal3 $x $y 0.50; square metal4 $x $y 0.50; square via3 $x $y 0.32 }
+        "metal2 metal4" { via metal2 metal3 $x $y; via metal3 metal4 $x $y }
+        default { error "no via from $lower to $upper" }
+    }
+}
+
+# device cells
+array set device_cache {}
+
+proc make_device {generator args} {
+    global device_cache work_dir
+    set key "$generator $args"
+    if {[info exists device_cache($key)]} {
+        return $device_cache($key)
+    }
+    set parameters [sky130::${generator}_defaults]
+    foreach {name value} $args {
+        dict set parameters $name $value
+    }
+    set def [magic::gencell_makecell sky130::$generator {*}$parameters]
+
+    # bounding box and metal shapes of the new cell, read back from its saved view
+    writeall force $def
+    set shapes [read_shapes $work_dir/$def.mag]
+    set probe [getcell $def child 0 0 parent 0 0]
+    set bbox [box values]
+    set scale [expr {1.0 / 200.0}]
+    set bbox [lmap value $bbox {expr {$value * $scale}}]
+    select cell $probe
+    delete
+    set device_cache($key) [list $def $bbox $shapes]
+    return $device_cache($key)
+}
+
+proc read_shapes {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set unit 0.01
+    if {[regexp {magscale (\d+) (\d+)} $text -> numerator denominator]} {
+        set unit [expr {0.01 * $numerator / $denominator}]
+    }
+    set shapes {}
+    set layer ""
+    foreach line [split $text "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            lappend shapes [list $layer [expr {$x1 * $unit}] [expr {$y1 * $unit}] [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
+        }
+    }
+    return $shapes
+}
+
+# touching rectangles of the given layers, merged into bounding boxes
+proc components {shapes layers} {
+    set boxes {}
+    foreach shape $shapes {
+        if {[lindex $shape 0] in $layers} {
+            lappend boxes [lrange $shape 1 4]
+        }
+    }
+    set merged 1
+    while {$merged} {
+        set merged 0
+        set result {}
+        foreach b $boxes {
+            set joined 0
+            for {set i 0} {$i < [llength $result]} {incr i} {
+                lassign [lindex $result $i] ax1 ay1 ax2 ay2
+                lassign $b bx1 by1 bx2 by2
+                if {$bx1 <= $ax2 + 1e-6 && $ax1 <= $bx2 + 1e-6 && $by1 <= $ay2 + 1e-6 && $ay1 <= $by2 + 1e-6} {
+                    lset result $i [list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]]
+                    set joined 1
+                    set merged 1
+                    break
+                }
+            }
+            if {!$joined} {
+                lappend result $b
+            }
+        }
+        set boxes $result
+    }
+    return [lsort -real -index 0 $boxes]
+}
+
+# pins of a generated device: MOSFET gates (up), sources and drains (down); resistor ends; MIM plates
+proc mos_pins {shapes gate source drain} {
+    set parts [components $shapes {metal1 viali}]
+    set bottom [tcl::mathfunc::min {*}[lmap part $parts {lindex $part 1}]]
+    set pins {}
+    set strip 0
+    foreach part $parts {
+        if {abs([lindex $part 1] - $bottom) < 0.01} {
+            set net [expr {$strip % 2 == 0 ? $source : $drain}]
+            lappend pins [list $net down metal1 {*}$part]
+            incr strip
+        } else {
+            lassign $part x1 y1 x2 y2
+            set centre [expr {($x1 + $x2) / 2.0}]
+            set half [expr {min(0.145, ($x2 - $x1) / 2.0)}]
+            lappend pins [list $gate up metal1 [expr {$centre - $half}] $y1 [expr {$centre + $half}] $y2]
+        }
+    }
+    return $pins
+}
+
+proc resistor_pins {shapes top bottom} {
+    set parts [lsort -real -index 1 [components $shapes {metal1 viali}]]
+    if {[llength $parts] != 2} {
+        error "resistor with [llength $parts] terminals"
+    }
+    return [list [list $bottom down metal1 {*}[lindex $parts 0]] [list $top up metal1 {*}[lindex $parts 1]]]
+}
+
+proc mim_pins {shapes top bottom} {
+    set plates [components $shapes {metal4}]
+    set largest [lindex [lsort -real -decreasing -index 4 [lmap p $plates {list {*}$p [expr {([lindex $p 2] - [lindex $p 0]) * ([lindex $p 3] - [lindex $p 1])}]}]] 0]
+    lassign $largest x1 y1 x2 y2
+    set centre [expr {($x1 + $x2) / 2.0}]
+    set lower [components $shapes {metal3}]
+    lassign [lindex $lower 0] bx1 by1 bx2 by2
+    foreach part $lower {
+        set by1 [expr {min($by1, [lindex $part 1])}]
+        set bx2 [expr {max($bx2, [lindex $part 2])}]
+    }
+    return [list [list $top down metal4 [expr {$centre - 0.3}] $y1 [expr {$centre + 0.3}] $y2] \
+                 [list $bottom down metal3 [expr {$bx2 - 0.9}] $by1 [expr {$bx2 - 0.3}] [expr {$by1 + 0.5}]]]
+}
+
+# tap strip along a row from x = 0, joined to its bus by a pad at the left end
+proc tap {diffusion contact length tap_y bus_channel net direction} {
+    rect $diffusion 0 [expr {$tap_y - 0.3}] $length [expr {$tap_y + 0.3}]
+    rect locali 0 [expr {$tap_y - 0.2}] $length [expr {$tap_y + 0.2}]
+    rect $contact 0.2 [expr {$tap_y - 0.085}] [expr {$length - 0.2}] [expr {$tap_y + 0.085}]
+    set pad_x -0.6
+    rect locali $pad_x [expr {$tap_y - 0.2}] 0 [expr {$tap_y + 0.2}]
+    square mcon $pad_x $tap_y 0.17
+    square metal1 $pad_x $tap_y 0.29
+    return [list $bus_channel $net metal1 [expr {$pad_x - 0.145}] [expr {$tap_y - 0.145}] [expr {$pad_x + 0.145}] [expr {$tap_y + 0.145}] $direction $pad_x]
+}
+
+# rows: each device is a name, a cell and its pins; rows are stacked downwards with a channel of buses above and below
+set rows {}
+set row_kind {}
+
+proc row {kind devices} {
+    global rows row_kind
+    lappend rows $devices
+    lappend row_kind $kind
+}
+
+proc mos {name generator w l nf gate source drain} {
+    lassign [make_device $generator w $w l $l nf $nf guard 0 botc 0] def bbox shapes
+    return [list $name $def $bbox [mos_pins $shapes $gate $source $drain]]
+}
+
+proc res {name l top bottom} {
+    lassign [make_device sky130_fd_pr__res_high_po_0p69 l $l guard 0] def bbox shapes
+    return [list $name $def $bbox [resistor_pins $shapes $top $bottom]]
+}
+
+proc mim {name top bottom} {
+    lassign [make_device sky130_fd_pr__cap_mim_m3_1 w 10.5 l 10.5] def bbox shapes
+    return [list $name $def $bbox [mim_pins $shapes $top $bottom]]
+}
+
+proc segments {name length count from to} {
+    set devices {}
+    set piece [expr {$length / $count}]
+    set upper $from
+    for {set i 1} {$i <= $count} {incr i} {
+        set next [expr {$i == $count ? $to : "${name}_$i"}]
+        if {$i % 2} {
+            lappend devices [res ${name}_$i $piece $upper $next]
+        } else {
+            lappend devices [res ${name}_$i $piece $next $upper]
+        }
+        set upper $next
+    }
+    return $devices
+}
+
+# ring nets: stage k takes A from the stage before and drives Y
+set stage_in {OUT n1 n2 n3 n4}
+set stage_out {n1 n2 n3 n4 OUT}
+
+set nmos sky130_fd_pr__nfet_01v8
+set pmos sky130_fd_pr__pfet_01v8
+set plvt sky130_fd_pr__pfet_01v8_lvt
+
+# load capacitors
+set devices {}
+for {set k 0} {$k < 5} {incr k} {
+    lappend devices [mim CL[expr {$k + 1}] [lindex $stage_out $k] VSS]
+}
+row metal $devices
+
+# pmos row: turnaround, starve devices with the Vbp diode and the Vbn copy among them, switches
+set devices [list [mos MPG $plvt 4 8 1 pg VDDA pg] [mos MPG2 $plvt 4 8 1 pg VDDA ng]]
+for {set k 0} {$k < 5} {incr k} {
+    set s [expr {$k + 1}]
+    lappend devices [mos MPS$s $plvt 24 1.5 1 idac rps$s sp$s]
+    lappend devices [mos MPI$s $pmos 2 0.15 1 [lindex $stage_in $k] sp$s [lindex $stage_out $k]]
+    if {$k == 1} {
+        lappend devices [mos MPD $plvt 24 3 2 idac rpd idac]
+    }
+    if {$k == 2} {
+        lappend devices [mos MPQ $plvt 24 3 2 idac rpq vbn]
+    }
+}
+row p $devices
+
+# nmos row: DAC output switches, ring switches and starve devices with the Vbn diode among them
+set devices [list [mos MSB $nmos 1 0.15 1 VDDA db idac]]
+for {set bit 0} {$bit < 5} {incr bit} {
+    lappend devices [mos MS$bit $nmos 1 0.15 1 TRIM\[$bit\] dg$bit idac]
+}
+for {set k 0} {$k < 5} {incr k} {
+    set s [expr {$k + 1}]
+    lappend devices [mos MNI$s $nmos 1 0.15 1 [lindex $stage_in $k] sn$s [lindex $stage_out $k]]
+    lappend devices [mos MNS$s $nmos 4 4 1 vbn rns$s sn$s]
+    if {$k == 2} {
+        lappend devices [mos MND $nmos 12 12 1 vbn rnd vbn]
+    }
+}
+row n $devices
+
+# poly resistors
+set devices [list [res RREF $rref_l sref VSS]]
+lappend devices {*}[segments RBASE $rbase_l $rbase_segments sbase VSS]
+lappend devices {*}[segments RCOPY $rcopy_l $rcopy_segments scopy VSS]
+for {set k 0} {$k < 5} {incr k} {
+    set s [expr {$k + 1}]
+    lappend devices [res RP$s $ring_r_l VDDA rps$s]
+    if {$k == 1} {
+        lappend devices [res RPD $ring_r_l VDDA rpd]
+        lappend devices [res RPQ $ring_r_l VDDA rpq]
+    }
+    lappend devices [res RN$s $ring_r_l rns$s VSS]
+    if {$k == 2} {
+        lappend devices [res RND $ring_r_l rnd VSS]
+    }
+}
+row n $devices
+
+# DAC array: one unit device, common centroid, dummies at both ends of each row
+set groups {
+    MREF 114 iin iin sref
+    MBASE 45 iin db sbase
+    MCOPY 16 iin pg scopy
+    MREF2 16 ng ng VSS
+    MG0 1 ng dg0 VSS
+    MG1 2 ng dg1 VSS
+    MG2 4 ng dg2 VSS
+    MG3 8 ng dg3 VSS
+    MG4 16 ng dg4 VSS
+}
+
+# slot pairs that mirror through the centre, nearest first
+set pairs {}
+set middle_row [expr {($dac_rows - 1) / 2.0}]
+set middle_column [expr {($dac_columns - 1) / 2.0}]
+for {set r 0} {$r < $dac_rows} {incr r} {
+    for {set c 1} {$c < $dac_columns - 1} {incr c} {
+        set mirror_r [expr {$dac_rows - 1 - $r}]
+        set mirror_c [expr {$dac_columns - 1 - $c}]
+        if {$r * $dac_columns + $c < $mirror_r * $dac_columns + $mirror_c} {
+            set distance [expr {hypot(($r - $middle_row) * 2.0, $c - $middle_column)}]
+            lappend pairs [list $distance $r $c $mirror_r $mirror_c]
+        }
+    }
+}
+set pairs [lsort -real -index 0 $pairs]
+
+# the odd units of MBASE and MG0 share the pair nearest the centre; spare slots take dummies
+set wanted {}
+set odd {}
+set total 0
+foreach {group count gate drain source} $groups {
+    dict set wanted $group [expr {$count / 2}]
+    if {$count % 2} {
+        lappend odd $group
+    }
+    incr total $count
+}
+if {[llength $odd] != 2} {
+    error "expected two groups of odd size, found $odd"
+}
+set slot_of {}
+lassign [lindex $pairs 0] distance r c mirror_r mirror_c
+dict set slot_of $r,$c [lindex $odd 0]
+dict set slot_of $mirror_r,$mirror_c [lindex $odd 1]
+set free [expr {[llength $pairs] - 1}]
+set needed [tcl::mathop::+ {*}[dict values $wanted]]
+if {$needed > $free} {
+    error "DAC array of $dac_rows x $dac_columns holds [expr {2 * $free}] units, needs [expr {2 * $needed}]"
+}
+
+# interleave the groups so that each spreads evenly from the centre outwards
+set given [dict map {group count} $wanted {expr 0}]
+set step 0
+foreach pair [lrange $pairs 1 end] {
+    lassign $pair distance r c mirror_r mirror_c
+    incr step
+    set best DUMMY
+    set best_lag -1e9
+    if {$step <= $needed} {
+        foreach {group count} $wanted {
+            if {[dict get $given $group] >= $count} {
+                continue
+            }
+            set lag [expr {double($count) * $step / $needed - [dict get $given $group]}]
+            if {$lag > $best_lag} {
+                set best $group
+                set best_lag $lag
+            }
+        }
+    }
+    if {$best ne "DUMMY"} {
+        dict incr given $best
+    }
+    dict set slot_of $r,$c $best
+    dict set slot_of $mirror_r,$mirror_c $best
+}
+
+set nets_of [dict create DUMMY {VSS VSS VSS}]
+foreach {group count gate drain source} $groups {
+    dict set nets_of $group [list $gate $drain $source]
+}
+set unit_count [dict create]
+for {set r 0} {$r < $dac_rows} {incr r} {
+    set devices {}
+    for {set c 0} {$c < $dac_columns} {incr c} {
+        if {$c == 0 || $c == $dac_columns - 1} {
+            set group DUMMY
+        } else {
+            set group [dict get $slot_of $r,$c]
+        }
+        set index [expr {[dict exists $unit_count $group] ? [dict get $unit_count $group] : 0}]
+        dict set unit_count $group [expr {$index + 1}]
+        lassign [dict get $nets_of $group] gate drain source
+        lappend devices [mos ${group}_$index $nmos $unit_w $unit_l 1 $gate $source $drain]
+    }
+    row n $devices
+}
+
+# placement: rows downwards, each with its top channel, devices, taps and bottom channel
+set stubs {}
+set buses [dict create]
+set y 0.0
+set right_edge 0.0
+set channel 0
+set tap_margin 0.6
+foreach devices $rows kind $row_kind {
+    set up_nets {}
+    set down_nets {}
+    foreach device $devices {
+        foreach pin [lindex $device 3] {
+            lassign $pin net direction
+            if {$direction eq "up" && $net ni $up_nets} {
+                lappend up_nets $net
+            }
+            if {$direction eq "down" && $net ni $down_nets} {
+                lappend down_nets $net
+            }
+        }
+    }
+    if {$kind eq "p"} {
+        if {"VDDA" ni $up_nets} {
+            lappend up_nets VDDA
+        }
+        if {"VDDA" ni $down_nets} {
+            lappend down_nets VDDA
+        }
+    }
+    if {$kind eq "n" && "VSS" ni $down_nets} {
+        lappend down_nets VSS
+    }
+
+    # top channel
+    set top_channel $channel
+    set index 0
+    foreach net $up_nets {
+        dict set buses $channel,$net [list [expr {$y - 0.5 - $index * $track}] 1e9 -1e9]
+        incr index
+    }
+    set y [expr {$y - 0.5 - [llength $up_nets] * $track - 0.6}]
+    incr channel
+
+    # n-well tap strip above a pmos row
+    set height [tcl::mathfunc::max {*}[lmap device $devices {expr {[lindex $device 2 3] - [lindex $device 2 1]}}]]
+    set strip_top $y
+    if {$kind eq "p"} {
+        set y [expr {$y - 1.6}]
+    }
+
+    # devices, bottoms aligned
+    set row_top $y
+    set bottom [expr {$y - $height}]
+    set gap [expr {$kind eq "metal" ? 3.0 : $device_gap}]
+    set x 0.0
+    foreach device $devices {
+        lassign $device name def bbox pins
+        lassign $bbox bx1 by1 bx2 by2
+        set origin_x [expr {$x - $bx1}]
+        set origin_y [expr {$bottom - $by1}]
+        getcell $def child 0 0 parent [um $origin_x] [um $origin_y]
+        identify $name
+        select clear
+        foreach pin $pins {
+            lassign $pin net direction layer px1 py1 px2 py2
+            lappend stubs [list [expr {$direction eq "up" ? $top_channel : $channel}] $net $layer \
+                [expr {$origin_x + $px1}] [expr {$origin_y + $py1}] [expr {$origin_x + $px2}] [expr {$origin_y + $py2}] $direction \
+                [expr {$origin_x + ($bx1 + $bx2) / 2.0}]]
+        }
+        set x [expr {$x + $bx2 - $bx1 + $gap}]
+    }
+    set row_right [expr {$x - $gap}]
+    set right_edge [expr {max($right_edge, $row_right)}]
+    set y $bottom
+
+    # wells and taps: n-well taps above and below a pmos row, substrate taps below the others
+    if {$kind eq "p"} {
+        rect nwell -1.5 [expr {$bottom - 1.8}] [expr {$row_right + 1.5}] [expr {$strip_top + 0.2}]
+        lappend stubs [tap nsd nsc $row_right [expr {$strip_top - 0.7}] $top_channel VDDA up]
+        lappend stubs [tap nsd nsc $row_right [expr {$bottom - 0.9}] $channel VDDA down]
+        set y [expr {$y - 1.8}]
+    }
+    if {$kind eq "n"} {
+        lappend stubs [tap psd psc $row_right [expr {$bottom - 0.9}] $channel VSS down]
+        set y [expr {$y - 1.6}]
+    }
+    if {$kind eq "metal"} {
+        set y [expr {$y - 3.0}]
+    }
+
+    # bottom channel
+    set index 0
+    foreach net $down_nets {
+        dict set buses $channel,$net [list [expr {$y - 0.5 - $index * $track}] 1e9 -1e9]
+        incr index
+    }
+    set y [expr {$y - 0.5 - [llength $down_nets] * $track - 0.3}]
+    incr channel
+}
+
+# stubs from each pin to its bus, with the via at the bus
+foreach stub $stubs {
+    lassign $stub bus_channel net layer x1 y1 x2 y2 direction device_centre
+    lassign [dict get $buses $bus_channel,$net] bus_y low high
+    set centre [expr {($x1 + $x2) / 2.0}]
+    switch $layer {
+        metal1 {
+            set width [expr {$x2 - $x1}]
+            if {$direction eq "up"} {
+                rect metal1 $x1 $y2 $x2 [expr {$bus_y + 0.2}]
+            } else {
+                rect metal1 $x1 $y1 $x2 [expr {$bus_y - 0.2}]
+            }
+            # the via pad grows away from the device centre so that it clears the neighbouring strip
+            set shift [expr {$width < 0.4 ? ($centre < $device_centre - 0.01 ? -(0.4 - $width) / 2.0 : ($centre > $device_centre + 0.01 ? (0.4 - $width) / 2.0 : 0.0)) : 0.0}]
+            set via_x [expr {$centre + $shift}]
+            via metal1 metal2 $via_x $bus_y
+        }
+        metal3 {
+            rect metal3 $x1 $y1 $x2 [expr {$bus_y - 0.25}]
+            set via_x $centre
+            via metal2 metal3 $via_x $bus_y
+        }
+        metal4 {
+            rect metal4 $x1 $y1 $x2 [expr {$bus_y - 0.25}]
+            set via_x $centre
+            via metal2 metal4 $via_x $bus_y
+        }
+    }
+    dict set buses $bus_channel,$net [list $bus_y [expr {min($low, $via_x)}] [expr {max($high, $via_x)}]]
+}
+
+# vertical trunks in metal3 join the buses of a net; each takes the first free column from its leftmost pin
+set channels_of [dict create]
+dict for {key value} $buses {
+    lassign [split $key ,] bus_channel net
+    dict lappend channels_of $net $key
+}
+set ports {VDDA VSS iin TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] OUT}
+set taken {}
+set metal3_blocks {}
+foreach stub $stubs {
+    lassign $stub bus_channel net layer x1 y1 x2 y2
+    if {$layer in {metal3 metal4}} {
+        lassign [dict get $buses $bus_channel,$net] bus_y
+        lappend metal3_blocks [list [expr {$x1 - 1.0}] [expr {$x2 + 1.0}] [expr {$bus_y - 0.5}] [expr {$y2 + 0.5}]]
+    }
+}
+set trunk_x_of [dict create]
+foreach net [lsort [dict keys $channels_of]] {
+    set keys [dict get $channels_of $net]
+    if {[llength $keys] < 2 && $net ni $ports} {
+        continue
+    }
+    set ys [lmap key $keys {lindex [dict get $buses $key] 0}]
+    set lows [lmap key $keys {lindex [dict get $buses $key] 1}]
+    set top [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    set low_y [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+    set x [expr {floor([tcl::mathfunc::min {*}$lows])}]
+    set placed 0
+    for {set attempt 0} {$attempt < 2000} {incr attempt} {
+        set clash 0
+        foreach block [concat $taken $metal3_blocks] {
+            lassign $block bx1 bx2 by1 by2
+            if {$x + $trunk_pitch / 2.0 > $bx1 && $x - $trunk_pitch / 2.0 < $bx2 && $top + 0.5 > $by1 && $low_y - 0.5 < $by2} {
+                set clash 1
+                break
+            }
+        }
+        if {!$clash} {
+            set placed 1
+            break
+        }
+        set x [expr {$x + $trunk_pitch}]
+    }
+    if {!$placed} {
+        error "no free trunk column for $net"
+    }
+    lappend taken [list [expr {$x - $trunk_w / 2.0}] [expr {$x + $trunk_w / 2.0}] $low_y $top]
+    dict set trunk_x_of $net $x
+    rect metal3 [expr {$x - $trunk_w / 2.0}] $low_y [expr {$x + $trunk_w / 2.0}] $top
+    foreach key $keys {
+        lassign [dict get $buses $key] bus_y low high
+        via metal2 metal3 $x $bus_y
+        dict set buses $key [list $bus_y [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    }
+}
+
+# buses
+dict for {key value} $buses {
+    lassign $value bus_y low high
+    if {$high < $low} {
+        continue
+    }
+    rect metal2 [expr {$low - 0.22}] [expr {$bus_y - $bus_w / 2.0}] [expr {$high + 0.22}] [expr {$bus_y + $bus_w / 2.0}]
+}
+
+# port labels on the trunks
+set port_names {VDDA VSS iin TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] OUT}
+set label_names {VDDA VSS IIN TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] OUT}
+set order 1
+foreach net $port_names label $label_names {
+    set x [dict get $trunk_x_of $net]
+    set keys [dict get $channels_of $net]
+    set bus_y [lindex [dict get $buses [lindex $keys 0]] 0]
+    box [um [expr {$x - 0.2}]] [um [expr {$bus_y - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$bus_y + 0.2}]]
+    label $label c metal3
+    port make $order
+    incr order
+}
+
+select top cell
+puts "fdsm_vco: [box size] internal units, right edge $right_edge um"
+gds write $out_dir/fdsm_vco.gds
+quit -noprompt
