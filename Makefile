@@ -8,7 +8,7 @@ CORNER ?= tt
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup netlists main test sim signoff trim-range clean
+.PHONY: all setup netlists main test sim signoff trim-range clean layout layout-png
 
 all: netlists
 
@@ -33,13 +33,28 @@ test: setup
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 # trim range at tt with IBIAS 25% low and high; the result is kept in runs/
 trim-range: netlists
 	@mkdir -p runs
 	signoff sim $(CONFIG) trim --corner tt --samples 0 --at ibias=3.75e-6,6.25e-6 | tee runs/trim_range.txt
+
+# drawn fdsm_vco: Magic runs the script in batch, and a script error leaves no GDS
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: $(BUILD)/gds/fdsm_vco.gds
+
+$(BUILD)/gds/fdsm_vco.gds: layout/fdsm_vco.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fdsm_vco.tcl < /dev/null > $(BUILD)/layout.log 2>&1
+	@test -s $@ || { tail -20 $(BUILD)/layout.log; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/fdsm_vco.gds doc/fdsm_vco_layout.png
 
 clean:
 	rm -rf $(BUILD)

@@ -10,6 +10,7 @@ set rbase_segments 2
 set rcopy_l 115.08
 set rcopy_segments 5
 set ring_r_l 23.6
+set load_cap_side 10
 set dac_rows 8
 set dac_columns 30
 
@@ -213,7 +214,8 @@ proc res {name l top bottom} {
 }
 
 proc mim {name top bottom} {
-    lassign [make_device sky130_fd_pr__cap_mim_m3_1 w 10.5 l 10.5] def bbox shapes
+    global load_cap_side
+    lassign [make_device sky130_fd_pr__cap_mim_m3_1 w $load_cap_side l $load_cap_side] def bbox shapes
     return [list $name $def $bbox [mim_pins $shapes $top $bottom]]
 }
 

@@ -81,3 +81,18 @@ def test_setup_rejects_a_coarse_or_garbled_step(monkeypatch, tmp_path, tmax):
     _signoff_environment(monkeypatch, tmp_path, SIGNOFF_TMAX=tmax)
     with pytest.raises(ValueError):
         bench.Setup.from_environment()
+
+
+def test_live_subcircuit_uncomments_the_subckt_and_drops_the_end(tmp_path):
+    target = bench.live_subcircuit(CASES / "xschem_top.spice", tmp_path / "quant.spice")
+    lines = target.read_text().splitlines()
+    assert ".subckt fdsm_quant VDDD VSS CLK D Y" in lines
+    assert lines.index(".ends") > lines.index(".subckt fdsm_quant VDDD VSS CLK D Y")
+    assert ".end" not in lines
+    assert "X1 CLK D VSS VSS VDDD VDDD Q1 sky130_fd_sc_hd__dfxtp_1" in lines
+
+
+@pytest.mark.parametrize("name", ["xschem_no_subckt.spice", "missing.spice", "empty.txt"])
+def test_live_subcircuit_refuses_a_netlist_without_one_subcircuit(tmp_path, name):
+    with pytest.raises(ValueError):
+        bench.live_subcircuit(CASES / name, tmp_path / "out.spice")

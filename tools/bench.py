@@ -16,7 +16,7 @@ IBIAS = 5e-6
 TRIM_TEMP = 27.0
 # largest time step of every timing transient: halving it from 1 ns moved a tuning point by 0.014 %
 TMAX = 1e-9
-RING_NODE = "xdut.xvco.x2.n1"
+RING_NODE = "xdut.ring"
 BUFFER_NODE = "xdut.d"
 
 # a log line that voids a run
@@ -100,6 +100,25 @@ xload clk y 0 0 vddd vddd y_sampled sky130_fd_sc_hd__dfxtp_1
 {body}
 .end
 """
+
+
+def live_subcircuit(source, target):
+    """Copy an xschem netlist of a top-level schematic with its commented .subckt and .ends lines made live."""
+    try:
+        lines = Path(source).read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"cannot read {source}: {error}") from error
+    opened = [i for i, line in enumerate(lines) if line.lower().startswith("**.subckt ")]
+    closed = [i for i, line in enumerate(lines) if line.strip().lower() == "**.ends"]
+    if len(opened) != 1 or len(closed) != 1 or closed[0] < opened[0]:
+        raise ValueError(f"{source} does not hold exactly one commented subcircuit")
+    lines[opened[0]] = lines[opened[0]][2:]
+    lines[closed[0]] = lines[closed[0]][2:]
+
+    # a .end inside an included file would end the deck there
+    lines = [line for line in lines if line.strip().lower() != ".end"]
+    Path(target).write_text("\n".join(lines) + "\n")
+    return Path(target)
 
 
 def run(setup, name, text):

@@ -55,7 +55,7 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 0 400 0 0 {name=RN L=23.6 model=res_high_p
 C {lab_pin.sym} 0 370 0 1 {name=lRNp lab=RNS}
 C {lab_pin.sym} 0 430 0 1 {name=lRNm lab=VSS}
 C {lab_pin.sym} -20 400 0 0 {name=lRNb lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=CL model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=CL model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 70 0 1 {name=lclp lab=Y}
 C {lab_pin.sym} 300 130 0 1 {name=lclm lab=VSS}
-T {MIM 10.5 x 10.5: 220 fF sets 5 MHz at 10 uA} 320 140 0 0 0.15 0.15 {}
+T {MIM 10 x 10, about 208 fF: with the drawn wiring on each ring node it sets 5 MHz near mid-code} 320 140 0 0 0.15 0.15 {}

@@ -1,0 +1,18 @@
+# Generates doc/fdsm_vco_layout.png from build/gds/fdsm_vco.gds with the kit's layer colours.
+import os
+import sys
+
+from klayout import db, lay
+
+gds, png = sys.argv[1], sys.argv[2]
+layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(gds, True)
+view.load_layer_props(layers)
+view.max_hier()
+view.zoom_fit()
+view.save_image_with_options(png, 1000, 1400, 0, 0, 0, db.DBox(), True)
