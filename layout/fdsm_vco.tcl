@@ -1,6 +1,3 @@
-# fdsm_vco: trim DAC array, ring bias and five starved stages, drawn with the kit's device generators.
-# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/fdsm_vco.tcl
-
 # sizes that follow the schematics
 set unit_w 4
 set unit_l 5
@@ -181,26 +178,30 @@ proc mim_pins {shapes top bottom} {
                  [list $bottom down metal3 [expr {$bx2 - 0.9}] $by1 [expr {$bx2 - 0.3}] [expr {$by1 + 0.5}]]]
 }
 
-# tap strip along a row from x = 0, joined to its bus by a pad at the left end
-proc tap {diffusion contact length tap_y bus_channel net direction} {
-    rect $diffusion 0 [expr {$tap_y - 0.3}] $length [expr {$tap_y + 0.3}]
-    rect locali 0 [expr {$tap_y - 0.2}] $length [expr {$tap_y + 0.2}]
-    rect $contact 0.2 [expr {$tap_y - 0.085}] [expr {$length - 0.2}] [expr {$tap_y + 0.085}]
-    set pad_x -0.6
-    rect locali $pad_x [expr {$tap_y - 0.2}] 0 [expr {$tap_y + 0.2}]
+# tap strip along a row from x1 to x2, joined to its bus by a pad at the left end
+proc tap {diffusion contact x1 x2 tap_y bus_channel net direction} {
+    rect $diffusion $x1 [expr {$tap_y - 0.3}] $x2 [expr {$tap_y + 0.3}]
+    rect locali $x1 [expr {$tap_y - 0.2}] $x2 [expr {$tap_y + 0.2}]
+    rect $contact [expr {$x1 + 0.2}] [expr {$tap_y - 0.085}] [expr {$x2 - 0.2}] [expr {$tap_y + 0.085}]
+    set pad_x [expr {$x1 - 0.6}]
+    rect locali $pad_x [expr {$tap_y - 0.2}] $x1 [expr {$tap_y + 0.2}]
     square mcon $pad_x $tap_y 0.17
     square metal1 $pad_x $tap_y 0.29
     return [list $bus_channel $net metal1 [expr {$pad_x - 0.145}] [expr {$tap_y - 0.145}] [expr {$pad_x + 0.145}] [expr {$tap_y + 0.145}] $direction $pad_x]
 }
 
-# rows: each device is a name, a cell and its pins; rows are stacked downwards with a channel of buses above and below
+# rows: each device is a name, a cell and its pins; rows are stacked downwards with a channel of buses above and below,
+# the ring and the DAC periphery in the left column and the DAC array in the right one
 set rows {}
 set row_kind {}
+set row_column {}
+set column 0
 
 proc row {kind devices} {
-    global rows row_kind
+    global rows row_kind row_column column
     lappend rows $devices
     lappend row_kind $kind
+    lappend row_column $column
 }
 
 proc mos {name generator w l nf gate source drain} {
@@ -378,11 +379,26 @@ foreach pair [lrange $pairs 1 end] {
     dict set slot_of $mirror_r,$mirror_c $best
 }
 
+# centroid of each group from the array centre, in unit pitches
+foreach {group count gate drain source} $groups {
+    set sum_r 0.0
+    set sum_c 0.0
+    dict for {slot owner} $slot_of {
+        if {$owner eq $group} {
+            lassign [split $slot ,] r c
+            set sum_r [expr {$sum_r + $r - $middle_row}]
+            set sum_c [expr {$sum_c + $c - $middle_column}]
+        }
+    }
+    puts [format "centroid %-6s %3d units: row %+.3f, column %+.3f" $group $count [expr {$sum_r / $count}] [expr {$sum_c / $count}]]
+}
+
 set nets_of [dict create DUMMY {VSS VSS VSS}]
 foreach {group count gate drain source} $groups {
     dict set nets_of $group [list $gate $drain $source]
 }
 set unit_count [dict create]
+set column 1
 for {set r 0} {$r < $dac_rows} {incr r} {
     set devices {}
     for {set c 0} {$c < $dac_columns} {incr c} {
@@ -399,14 +415,37 @@ for {set r 0} {$r < $dac_rows} {incr r} {
     row n $devices
 }
 
+# nets of each column; the trunks of the nets that both columns share run in the gap between them
+set column_nets {{VDDA VSS} {VSS}}
+foreach devices $rows kind $row_kind side $row_column {
+    foreach device $devices {
+        foreach pin [lindex $device 3] {
+            set nets [lindex $column_nets $side]
+            if {[lindex $pin 0] ni $nets} {
+                lset column_nets $side [list {*}$nets [lindex $pin 0]]
+            }
+        }
+    }
+}
+set shared [lmap net [lindex $column_nets 0] {expr {$net in [lindex $column_nets 1] ? $net : [continue]}}]
+set gap_width [expr {2 * ([llength $shared] + 3) * $trunk_pitch}]
+set channel_column [dict create]
+
 # placement: rows downwards, each with its top channel, devices, taps and bottom channel
 set stubs {}
 set buses [dict create]
-set y 0.0
 set right_edge 0.0
 set channel 0
-set tap_margin 0.6
-foreach devices $rows kind $row_kind {
+set x0 0.0
+set y 0.0
+set current_column 0
+foreach devices $rows kind $row_kind side $row_column {
+    if {$side != $current_column} {
+        set gap_start [expr {$right_edge + 2.0}]
+        set x0 [expr {$gap_start + $gap_width}]
+        set y 0.0
+        set current_column $side
+    }
     set up_nets {}
     set down_nets {}
     foreach device $devices {
@@ -440,6 +479,7 @@ foreach devices $rows kind $row_kind {
         incr index
     }
     set y [expr {$y - 0.5 - [llength $up_nets] * $track - 0.6}]
+    dict set channel_column $channel $side
     incr channel
 
     # n-well tap strip above a pmos row
@@ -450,10 +490,9 @@ foreach devices $rows kind $row_kind {
     }
 
     # devices, bottoms aligned
-    set row_top $y
     set bottom [expr {$y - $height}]
     set gap [expr {$kind eq "metal" ? 3.0 : $device_gap}]
-    set x 0.0
+    set x $x0
     foreach device $devices {
         lassign $device name def bbox pins
         lassign $bbox bx1 by1 bx2 by2
@@ -476,13 +515,13 @@ foreach devices $rows kind $row_kind {
 
     # wells and taps: n-well taps above and below a pmos row, substrate taps below the others
     if {$kind eq "p"} {
-        rect nwell -1.5 [expr {$bottom - 1.8}] [expr {$row_right + 1.5}] [expr {$strip_top + 0.2}]
-        lappend stubs [tap nsd nsc $row_right [expr {$strip_top - 0.7}] $top_channel VDDA up]
-        lappend stubs [tap nsd nsc $row_right [expr {$bottom - 0.9}] $channel VDDA down]
+        rect nwell [expr {$x0 - 1.5}] [expr {$bottom - 1.8}] [expr {$row_right + 1.5}] [expr {$strip_top + 0.2}]
+        lappend stubs [tap nsd nsc $x0 $row_right [expr {$strip_top - 0.7}] $top_channel VDDA up]
+        lappend stubs [tap nsd nsc $x0 $row_right [expr {$bottom - 0.9}] $channel VDDA down]
         set y [expr {$y - 1.8}]
     }
     if {$kind eq "n"} {
-        lappend stubs [tap psd psc $row_right [expr {$bottom - 0.9}] $channel VSS down]
+        lappend stubs [tap psd psc $x0 $row_right [expr {$bottom - 0.9}] $channel VSS down]
         set y [expr {$y - 1.6}]
     }
     if {$kind eq "metal"} {
@@ -496,6 +535,7 @@ foreach devices $rows kind $row_kind {
         incr index
     }
     set y [expr {$y - 0.5 - [llength $down_nets] * $track - 0.3}]
+    dict set channel_column $channel $side
     incr channel
 }
 
@@ -531,13 +571,15 @@ foreach stub $stubs {
     dict set buses $bus_channel,$net [list $bus_y [expr {min($low, $via_x)}] [expr {max($high, $via_x)}]]
 }
 
-# vertical trunks in metal3 join the buses of a net; each takes the first free column from its leftmost pin
+# vertical trunks in metal3 join the buses of a net; each takes the first free place from its leftmost pin, or from
+# the gap for a net of both columns, and stays out of the other column so that no bus crosses it
 set channels_of [dict create]
 dict for {key value} $buses {
     lassign [split $key ,] bus_channel net
     dict lappend channels_of $net $key
 }
 set ports {VDDA VSS iin TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] OUT}
+set port_labels {VDDA VSS IIN TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] OUT}
 set taken {}
 set metal3_blocks {}
 foreach stub $stubs {
@@ -547,19 +589,20 @@ foreach stub $stubs {
         lappend metal3_blocks [list [expr {$x1 - 1.0}] [expr {$x2 + 1.0}] [expr {$bus_y - 0.5}] [expr {$y2 + 0.5}]]
     }
 }
-set trunk_x_of [dict create]
-foreach net [lsort [dict keys $channels_of]] {
-    set keys [dict get $channels_of $net]
-    if {[llength $keys] < 2 && $net ni $ports} {
-        continue
-    }
+
+# a net of both columns has a trunk in each half of the gap, joined above the rows, so that the buses of the left
+# column stop in the left half and those of the right column in the right half
+set gap_middle [expr {$gap_start + $gap_width / 2.0}]
+set join_y 1.0
+proc trunk {net keys start limit extra_y} {
+    global buses taken metal3_blocks trunk_pitch trunk_w
     set ys [lmap key $keys {lindex [dict get $buses $key] 0}]
-    set lows [lmap key $keys {lindex [dict get $buses $key] 1}]
+    lappend ys {*}$extra_y
     set top [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     set low_y [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
-    set x [expr {floor([tcl::mathfunc::min {*}$lows])}]
+    set x $start
     set placed 0
-    for {set attempt 0} {$attempt < 2000} {incr attempt} {
+    for {set attempt 0} {$attempt < 2000 && $x <= $limit} {incr attempt} {
         set clash 0
         foreach block [concat $taken $metal3_blocks] {
             lassign $block bx1 bx2 by1 by2
@@ -578,12 +621,36 @@ foreach net [lsort [dict keys $channels_of]] {
         error "no free trunk column for $net"
     }
     lappend taken [list [expr {$x - $trunk_w / 2.0}] [expr {$x + $trunk_w / 2.0}] $low_y $top]
-    dict set trunk_x_of $net $x
     rect metal3 [expr {$x - $trunk_w / 2.0}] $low_y [expr {$x + $trunk_w / 2.0}] $top
     foreach key $keys {
         lassign [dict get $buses $key] bus_y low high
         via metal2 metal3 $x $bus_y
         dict set buses $key [list $bus_y [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    }
+    return $x
+}
+
+set trunk_x_of [dict create]
+foreach net [lsort [dict keys $channels_of]] {
+    set keys [dict get $channels_of $net]
+    if {[llength $keys] < 2 && $net ni $ports} {
+        continue
+    }
+    set first [expr {floor([tcl::mathfunc::min {*}[lmap key $keys {lindex [dict get $buses $key] 1}]])}]
+    if {$net in $shared} {
+        set left [lmap key $keys {expr {[dict get $channel_column [lindex [split $key ,] 0]] == 0 ? $key : [continue]}}]
+        set right [lmap key $keys {expr {[dict get $channel_column [lindex [split $key ,] 0]] == 1 ? $key : [continue]}}]
+        set x_left [trunk $net $left [expr {$gap_start + 1.0}] [expr {$gap_middle - 0.5}] $join_y]
+        set x_right [trunk $net $right [expr {$gap_middle + 0.5}] [expr {$x0 - 1.0}] $join_y]
+        via metal2 metal3 $x_left $join_y
+        via metal2 metal3 $x_right $join_y
+        rect metal2 [expr {$x_left - 0.22}] [expr {$join_y - $bus_w / 2.0}] [expr {$x_right + 0.22}] [expr {$join_y + $bus_w / 2.0}]
+        set join_y [expr {$join_y + $track}]
+        dict set trunk_x_of $net $x_left
+    } elseif {$net in [lindex $column_nets 0]} {
+        dict set trunk_x_of $net [trunk $net $keys $first [expr {$gap_middle - 0.5}] {}]
+    } else {
+        dict set trunk_x_of $net [trunk $net $keys $first 1e9 {}]
     }
 }
 
@@ -597,10 +664,8 @@ dict for {key value} $buses {
 }
 
 # port labels on the trunks
-set port_names {VDDA VSS iin TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] OUT}
-set label_names {VDDA VSS IIN TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] OUT}
 set order 1
-foreach net $port_names label $label_names {
+foreach net $ports label $port_labels {
     set x [dict get $trunk_x_of $net]
     set keys [dict get $channels_of $net]
     set bus_y [lindex [dict get $buses [lindex $keys 0]] 0]

@@ -4,6 +4,8 @@ import sys
 
 from klayout import db, lay
 
+WIDTH = 1000
+
 gds, png = sys.argv[1], sys.argv[2]
 layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
@@ -15,4 +17,7 @@ view.load_layout(gds, True)
 view.load_layer_props(layers)
 view.max_hier()
 view.zoom_fit()
-view.save_image_with_options(png, 800, 1100, 0, 0, 0, db.DBox(), False)
+
+box = view.cellview(0).layout().top_cell().dbbox()
+height = max(1, round(WIDTH * box.height() / box.width()))
+view.save_image_with_options(png, WIDTH, height, 0, 0, 0, db.DBox(), False)
