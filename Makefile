@@ -24,34 +24,33 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xsche
 	@test -s $@ && ! grep -q 'IS MISSING' $@ || { cat $(@D)/$*.log; grep 'IS MISSING' $@; rm -f $@; exit 1; }
 
 # the whole circuit at the typical corner: trim, then -FS, 0 and +FS through the quantizer
-main: setup netlists
+main: setup netlists layout
 	signoff sim $(CONFIG) system --corner tt
 
 test: setup
 	python3 -m pytest -q
 
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: netlists layout
 	signoff run $(CONFIG)
 
 # trim range at tt with IBIAS 25% low and high; the result is kept in runs/
-trim-range: netlists
+trim-range: netlists layout
 	@mkdir -p runs
 	signoff sim $(CONFIG) trim --corner tt --samples 0 --at ibias=3.75e-6,6.25e-6 | tee runs/trim_range.txt
 
-# drawn fdsm_vco: Magic runs the script in batch, and a script error leaves no GDS
+# drawn fdsm_vco, redrawn on every call because it takes a second and a copied GDS can look newer than its script;
+# a script error leaves no GDS
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-layout: $(BUILD)/gds/fdsm_vco.gds
-
-$(BUILD)/gds/fdsm_vco.gds: layout/fdsm_vco.tcl
-	@mkdir -p $(@D)
-	rm -f $@
+layout:
+	@mkdir -p $(BUILD)/gds
+	rm -f $(BUILD)/gds/fdsm_vco.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fdsm_vco.tcl < /dev/null > $(BUILD)/layout.log 2>&1
-	@test -s $@ || { tail -20 $(BUILD)/layout.log; exit 1; }
+	@test -s $(BUILD)/gds/fdsm_vco.gds || { tail -20 $(BUILD)/layout.log; exit 1; }
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/fdsm_vco.gds doc/fdsm_vco_layout.png
