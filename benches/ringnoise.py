@@ -8,37 +8,44 @@ STAGE_NETLIST = bench.ROOT / "build" / "netlist" / "fdsm_vco.spice"
 setup = bench.Setup.from_environment()
 ratio = (45 + CODE) / 114
 
-# transconductor slope into the VCO, and the transconductor's own noise as the noise bench takes it
-core = f"""* transconductor into the VCO through an ammeter
-vsid sid 0 dc 0
-esinp sinp_drive 0 value={{{bench.COMMON_MODE} + v(sid)/2}}
-rsinp sinp_drive sinp 1k
-esinn sinn_drive 0 value={{{bench.COMMON_MODE} - v(sid)/2}}
-rsinn sinn_drive sinn 1k
-isbias sbias 0 dc {setup.ibias}
-rsbias sbias 0 10meg
-xgms vdda 0 sinp sinn sbias sisum fdsm_gm
-vsum sisum siin 0
-xvcos vdda 0 siin trim4 trim3 trim2 trim1 trim0 sring fdsm_vco
+# transconductor slope into the VCO at code 12, read through an ammeter
+trims = "\n".join(f"vtrim{bit} trim{bit} 0 dc {level}" for bit, level in zip((4, 3, 2, 1, 0), bench.trim_levels(CODE, setup.vdd)))
+slope = f"""* transconductor slope into the VCO
+.include "{setup.header}"
+.include "{setup.netlist}"
+.temp {setup.temp}
+
+vdda vdda 0 dc {setup.vdd}
+vid vid 0 dc 0
+einp inp_drive 0 value={{{bench.COMMON_MODE} + v(vid)/2}}
+rinp inp_drive inp 1k
+einn inn_drive 0 value={{{bench.COMMON_MODE} - v(vid)/2}}
+rinn inn_drive inn 1k
+iibias ibias 0 dc {setup.ibias}
+ribias ibias 0 10meg
+{trims}
+xgm vdda 0 inp inn ibias isum fdsm_gm
+vsum isum iin 0
+xvco vdda 0 iin trim4 trim3 trim2 trim1 trim0 ring fdsm_vco
 
 .control
-dc vsid -{STEP} {STEP} {STEP}
+dc vid -{STEP} {STEP} {STEP}
 let slope_siemens = (i(vsum)[2] - i(vsum)[0]) / {2 * STEP}
 let isum_amps = i(vsum)[1]
-* ngspice numbers its plots unevenly, so each value is taken while its own plot is current
-noise v(xdut.xvco.x2.vbn, xdut.xvco.idac) vinp dec 20 20 19k 1
-let slope_siemens = dc1.slope_siemens
-let isum_amps = dc1.isum_amps
-let vn_gm_volts = inoise_total
-print slope_siemens isum_amps vn_gm_volts > ringnoise_core.txt
-.endc"""
-bench.run(setup, "ringnoise_core", bench.deck(setup, "ringnoise_core", code=CODE, temp=setup.temp, ac=True, body=core))
-values = wave.read_values(setup.folder / "ringnoise_core.txt")
+print slope_siemens isum_amps > ringnoise_slope.txt
+.endc
+.end
+"""
+bench.run(setup, "ringnoise_slope", slope)
+values = wave.read_values(setup.folder / "ringnoise_slope.txt")
 ring_amps = ratio * values["isum_amps"]
 ring_slope = ratio * values["slope_siemens"]
 
+# the transconductor's own noise, as the noise bench takes it
+vn_gm, _ = bench.input_noise(setup, "ringnoise_core", CODE)
+
 # lone starve devices of one stage at the ring current, each with its switch on
-stage = noise.rename(noise.subcircuit(STAGE_NETLIST.read_text(), "fdsm_stage"), "lone_stage")
+stage = bench.rename(bench.subcircuit(STAGE_NETLIST.read_text(), "fdsm_stage"), "lone_stage")
 lone = f"""* lone starve devices at the ring current
 .include "{setup.header}"
 .temp {setup.temp}
@@ -82,6 +89,6 @@ print(f"point: ring current {ring_amps * 1e6:.3f} uA at code {CODE}, slope {ring
 print(f"point: starve noise pmos {devices['pmos_amps'] * 1e9:.3f} nArms at Vbp {devices['vbp_volts']:.3f} V, "
       f"nmos {devices['nmos_amps'] * 1e9:.3f} nArms at Vbn {devices['vbn_volts']:.3f} V")
 vn_ring = noise.starve_input_noise(devices["pmos_amps"], devices["nmos_amps"], STAGES, ring_slope)
-bench.say("vn_gm_uvrms", values["vn_gm_volts"] * 1e6)
+bench.say("vn_gm_uvrms", vn_gm * 1e6)
 bench.say("vn_ring_uvrms", vn_ring * 1e6)
-bench.say("vn_total_uvrms", noise.power_sum(values["vn_gm_volts"], vn_ring) * 1e6)
+bench.say("vn_total_uvrms", noise.power_sum(vn_gm, vn_ring) * 1e6)

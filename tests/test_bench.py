@@ -102,3 +102,24 @@ def test_live_subcircuit_uncomments_the_subckt_and_drops_the_end(tmp_path):
 def test_live_subcircuit_refuses_a_netlist_without_one_subcircuit(tmp_path, name):
     with pytest.raises(ValueError):
         bench.live_subcircuit(CASES / name, tmp_path / "out.spice")
+
+
+def _netlist_setup(tmp_path, name):
+    return bench.Setup(tmp_path / "header.spice", CASES / name, tmp_path, 1.8, 27.0)
+
+
+def test_inner_net_of_a_schematic_keeps_the_hierarchy(tmp_path):
+    setup = _netlist_setup(tmp_path, "vco_schematic.spice")
+    assert bench.inner_net(setup, "xdut.xvco", "fdsm_vco", "x2.vbn") == "xdut.xvco.x2.vbn"
+    assert bench.inner_net(setup, "xdut.xvco", "fdsm_vco", "idac") == "xdut.xvco.idac"
+
+
+def test_inner_net_of_an_extraction_is_flattened(tmp_path):
+    setup = _netlist_setup(tmp_path, "vco_extracted.spice")
+    assert bench.inner_net(setup, "xdut.xvco", "fdsm_vco", "x2.vbn") == "xdut.xvco.x2_vbn"
+    assert bench.inner_net(setup, "xdut.xvco", "fdsm_vco", "idac") == "xdut.xvco.idac"
+
+
+def test_inner_net_of_a_missing_block_fails(tmp_path):
+    with pytest.raises(ValueError):
+        bench.inner_net(_netlist_setup(tmp_path, "vco_extracted.spice"), "xdut.xgm", "fdsm_gm", "x1.n")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from tools import noise
+from tools import bench, noise
 
 CASES = Path(__file__).parent / "cases"
 
@@ -51,12 +51,12 @@ def test_power_sum_rejects_bad_input(levels):
 
 
 def test_subcircuit_block_is_cut_whole_and_renamed():
-    block = noise.subcircuit((CASES / "two_subcircuits.spice").read_text(), "stage")
+    block = bench.subcircuit((CASES / "two_subcircuits.spice").read_text(), "stage")
     lines = block.splitlines()
     assert lines[0] == ".SUBCKT stage VDDA VSS A Y"
     assert lines[-1] == ".ENDS stage"
     assert len(lines) == 4
-    renamed = noise.rename(block, "lone_stage").splitlines()
+    renamed = bench.rename(block, "lone_stage").splitlines()
     assert renamed[0] == ".SUBCKT lone_stage VDDA VSS A Y"
     assert renamed[-1] == ".ends lone_stage"
     assert renamed[1:-1] == lines[1:-1]
@@ -68,13 +68,13 @@ def test_subcircuit_block_is_cut_whole_and_renamed():
 ])
 def test_subcircuit_missing_or_cut_off_fails(case, name):
     with pytest.raises(ValueError):
-        noise.subcircuit((CASES / case).read_text(), name)
+        bench.subcircuit((CASES / case).read_text(), name)
 
 
 def test_subcircuit_defined_twice_fails():
     text = (CASES / "two_subcircuits.spice").read_text()
     with pytest.raises(ValueError):
-        noise.subcircuit(text + text, "stage")
+        bench.subcircuit(text + text, "stage")
 
 
 def test_flicker_of_a_linear_device_follows_noia():
@@ -98,3 +98,25 @@ def test_flicker_scales_with_noia_current_and_area():
 def test_flicker_rejects_bad_input(arguments):
     with pytest.raises(ValueError):
         noise.flicker_linear(*arguments)
+
+
+def test_device_totals_sum_each_instance_in_power():
+    values = {
+        "inoise_total": 40e-6,
+        "inoise_total.m.xdut.xgm.xmt1.msky130_fd_pr__nfet_01v8": 3e-6,
+        "inoise_total.m.xdut.xgm.xmt1.msky130_fd_pr__nfet_01v8.1overf": 2.9e-6,
+        "inoise_total_r.xdut.xgm.xrs.rhead": 3e-6,
+        "inoise_total_r.xdut.xgm.xrs.rbody": 4e-6,
+        "inoise_total_r.xdut.xgm.xrs.rbody_thermal": 4e-6,
+        "inoise_total_r.xdut.xgm.xrs.rbody_1overf": 1e-9,
+        "onoise_total": 1e-3,
+    }
+    totals = noise.device_totals(values)
+    assert set(totals) == {"xdut.xgm.xmt1", "xdut.xgm.xrs"}
+    assert totals["xdut.xgm.xmt1"] == pytest.approx(3e-6)
+    assert totals["xdut.xgm.xrs"] == pytest.approx(5e-6)
+
+
+def test_device_totals_without_devices_fail():
+    with pytest.raises(ValueError):
+        noise.device_totals({"inoise_total": 40e-6, "onoise_total": 1e-3})

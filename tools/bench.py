@@ -102,6 +102,39 @@ xload clk y 0 0 vddd vddd y_sampled sky130_fd_sc_hd__dfxtp_1
 """
 
 
+def subcircuit(text, name):
+    """The .subckt block of one subcircuit, from its header line to its .ends line."""
+    lines = text.splitlines()
+    start = [index for index, line in enumerate(lines)
+             if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1].lower() == name.lower()]
+    if len(start) != 1:
+        raise ValueError(f"{len(start)} definitions of subcircuit {name}, need exactly 1")
+    for index in range(start[0] + 1, len(lines)):
+        words = lines[index].split()
+        if words and words[0].lower() == ".subckt":
+            raise ValueError(f"subcircuit {name} holds another .subckt before its .ends")
+        if words and words[0].lower() == ".ends":
+            return "\n".join(lines[start[0]:index + 1])
+    raise ValueError(f"subcircuit {name} has no .ends")
+
+
+def rename(block, name):
+    words = block.splitlines()
+    header = words[0].split()
+    header[1] = name
+    footer = ".ends " + name
+    return "\n".join([" ".join(header)] + words[1:-1] + [footer])
+
+
+def inner_net(setup, instance, cell, path):
+    """A net inside a block as ngspice names it: x2.vbn in the schematic, x2_vbn in a flat extracted netlist."""
+    block = subcircuit(setup.netlist.read_text(), cell)
+    flat = path.replace(".", "_")
+    if "." in path and flat.lower() in block.lower().split():
+        return f"{instance}.{flat}"
+    return f"{instance}.{path}"
+
+
 def live_subcircuit(source, target):
     """Copy an xschem netlist of a top-level schematic with its commented .subckt and .ends lines made live."""
     try:
@@ -165,6 +198,23 @@ def ring_frequency(setup, name, *, stop=7e-6, settle=1e-6, **conditions):
     vdd = conditions.get("vdd") or setup.vdd
     trace = transient(setup, name, stop, [f"v({BUFFER_NODE})"], **conditions)
     return wave.frequency(trace["time"], trace[f"v({BUFFER_NODE})"], vdd / 2, settle=settle)
+
+
+def input_noise(setup, name, code):
+    """.noise of the core from INP to Vbn minus Vbp, which move the ring current alike, 20 Hz to 19 kHz.
+
+    Returns the input-referred total in Vrms and every noise vector of the integrated plot by name.
+    """
+    vbn = inner_net(setup, "xdut.xvco", "fdsm_vco", "x2.vbn")
+    body = f""".control
+noise v({vbn}, xdut.xvco.idac) vinp dec 20 20 19k 1
+let vn_volts = inoise_total
+print vn_volts > {name}_total.txt
+print all > {name}_devices.txt
+.endc"""
+    run(setup, name, deck(setup, name, code=code, temp=setup.temp, ac=True, body=body))
+    total = wave.read_values(setup.folder / f"{name}_total.txt")["vn_volts"]
+    return total, wave.read_values(setup.folder / f"{name}_devices.txt")
 
 
 def centre_trim(setup, *, vdd=None, ibias=None):

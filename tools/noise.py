@@ -25,34 +25,30 @@ def starve_input_noise(pmos_amps, nmos_amps, stages, slope):
     return ring_amps / slope
 
 
+def device_totals(values):
+    """Input-referred noise of each instance from ngspice's integrated noise vectors, its parts summed in power.
+
+    A transistor's total is inoise_total.m.<path>.<model card>; a resistor's parts are inoise_total_r.<path>.<part>.
+    """
+    power = {}
+    for name, volts in values.items():
+        parts = name.lower().split(".")
+        if parts[:2] == ["inoise_total", "m"] and len(parts) > 3 and parts[-1].startswith("msky130"):
+            instance = ".".join(parts[2:-1])
+        elif parts[0] == "inoise_total_r" and len(parts) > 2 and not parts[-1].endswith(("_thermal", "_1overf")):
+            instance = ".".join(parts[1:-1])
+        else:
+            continue
+        power[instance] = power.get(instance, 0.0) + float(volts) ** 2
+    if not power:
+        raise ValueError("no device noise among the vectors")
+    return {instance: math.sqrt(total) for instance, total in power.items()}
+
+
 def power_sum(*volts):
     if not volts:
         raise ValueError("no noise levels to sum")
     return math.sqrt(sum(_positive(value, "noise level") ** 2 for value in volts))
-
-
-def subcircuit(text, name):
-    """The .subckt block of one subcircuit, from its header line to its .ends line."""
-    lines = text.splitlines()
-    start = [index for index, line in enumerate(lines)
-             if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1].lower() == name.lower()]
-    if len(start) != 1:
-        raise ValueError(f"{len(start)} definitions of subcircuit {name}, need exactly 1")
-    for index in range(start[0] + 1, len(lines)):
-        words = lines[index].split()
-        if words and words[0].lower() == ".subckt":
-            raise ValueError(f"subcircuit {name} holds another .subckt before its .ends")
-        if words and words[0].lower() == ".ends":
-            return "\n".join(lines[start[0]:index + 1])
-    raise ValueError(f"subcircuit {name} has no .ends")
-
-
-def rename(block, name):
-    words = block.splitlines()
-    header = words[0].split()
-    header[1] = name
-    footer = ".ends " + name
-    return "\n".join([" ".join(header)] + words[1:-1] + [footer])
 
 
 BOLTZMANN = 1.380649e-23
