@@ -8,7 +8,7 @@ CORNER ?= tt
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup netlists main test sim signoff trim-range clean
+.PHONY: all setup netlists main test sim signoff trim-range trim30 clean
 
 all: netlists
 
@@ -40,6 +40,11 @@ signoff: netlists
 trim-range: netlists
 	@mkdir -p runs
 	signoff sim $(CONFIG) trim --corner tt --samples 0 --at ibias=3.75e-6,6.25e-6 | tee runs/trim_range.txt
+
+# trim with 30 mismatch samples at each corner, too long for CI; JOBS=N limits the cores, and the result is kept in runs/
+trim30: netlists
+	@mkdir -p runs
+	signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples 30 $(if $(JOBS),-j $(JOBS)) | tee runs/trim30.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -54,15 +54,11 @@ print headroom_mv
 let headroom_mv = 1000 * (abs(@m.xdut.xgm.xmm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xgm.xmm2.msky130_fd_pr__nfet_01v8[vdsat]))
 echo Id2 mirror out:
 print headroom_mv
-let headroom_mv = 1000 * (abs(@m.xdut.xvco.x1.xmbase.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xvco.x1.xmbase.msky130_fd_pr__nfet_01v8[vdsat]))
-echo DAC base:
-print headroom_mv
-let headroom_mv = 1000 * (abs(@m.xdut.xvco.x1.xmcopy.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xvco.x1.xmcopy.msky130_fd_pr__nfet_01v8[vdsat]))
-echo DAC copy:
-print headroom_mv
-let headroom_mv = 1000 * (abs(@m.xdut.xvco.x1.xmg4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xvco.x1.xmg4.msky130_fd_pr__nfet_01v8[vdsat]))
-echo DAC 16-unit group:
-print headroom_mv
+* the DAC units have bracketed names, which a vector expression cannot reach, so show writes the first unit of each
+* group for the post script; the units of a group share their nets and, without mismatch, their operating point
+show m.xdut.xvco.x1.xmbase[0].msky130_fd_pr__nfet_01v8 : vds vdsat > dac_base_minus.txt
+show m.xdut.xvco.x1.xmcopy[0].msky130_fd_pr__nfet_01v8 : vds vdsat > dac_copy_minus.txt
+show m.xdut.xvco.x1.xmg4[0].msky130_fd_pr__nfet_01v8 : vds vdsat > dac_group_minus.txt
 let headroom_mv = 1000 * (abs(@m.xdut.xvco.x2.xmpq.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xvco.x2.xmpq.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo Vbn copy:
 print headroom_mv
@@ -94,15 +90,9 @@ print headroom_mv
 let headroom_mv = 1000 * (abs(@m.xdut.xgm.xmm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xgm.xmm2.msky130_fd_pr__nfet_01v8[vdsat]))
 echo Id2 mirror out:
 print headroom_mv
-let headroom_mv = 1000 * (abs(@m.xdut.xvco.x1.xmbase.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xvco.x1.xmbase.msky130_fd_pr__nfet_01v8[vdsat]))
-echo DAC base:
-print headroom_mv
-let headroom_mv = 1000 * (abs(@m.xdut.xvco.x1.xmcopy.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xvco.x1.xmcopy.msky130_fd_pr__nfet_01v8[vdsat]))
-echo DAC copy:
-print headroom_mv
-let headroom_mv = 1000 * (abs(@m.xdut.xvco.x1.xmg4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xvco.x1.xmg4.msky130_fd_pr__nfet_01v8[vdsat]))
-echo DAC 16-unit group:
-print headroom_mv
+show m.xdut.xvco.x1.xmbase[0].msky130_fd_pr__nfet_01v8 : vds vdsat > dac_base_plus.txt
+show m.xdut.xvco.x1.xmcopy[0].msky130_fd_pr__nfet_01v8 : vds vdsat > dac_copy_plus.txt
+show m.xdut.xvco.x1.xmg4[0].msky130_fd_pr__nfet_01v8 : vds vdsat > dac_group_plus.txt
 let headroom_mv = 1000 * (abs(@m.xdut.xvco.x2.xmpq.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xvco.x2.xmpq.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo Vbn copy:
 print headroom_mv

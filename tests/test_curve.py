@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tools.curve import largest, nonlinearity_pct, peak_deviation, transconductance_reff
+from tools.curve import code_steps_pct, largest, nonlinearity_pct, peak_deviation, transconductance_reff
 
 
 @pytest.mark.parametrize(
@@ -82,3 +82,66 @@ def test_largest(pairs):
 def test_largest_bad_input(pairs, count):
     with pytest.raises(ValueError):
         largest(pairs, count)
+
+
+def test_code_steps_pct_even_table():
+    codes = np.arange(4)
+    steps = code_steps_pct(codes, [100.0, 102.0, 104.04, 106.1208])
+
+    assert steps == pytest.approx([2.0, 2.0, 2.0], rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "freqs, largest_step, smallest_step",
+    [
+        ([100.0, 102.0, 106.08, 107.1408], 4.0, 1.0),
+        ([100.0, 101.0, 105.04, 107.1408], 4.0, 1.0),
+        ([100.0, 104.0, 105.04, 107.1408], 4.0, 1.0),
+        ([100.0, 101.0, 103.02, 107.1408], 4.0, 1.0),
+    ],
+)
+def test_code_steps_pct_finds_both_ends_in_either_order(freqs, largest_step, smallest_step):
+    steps = code_steps_pct([0, 1, 2, 3], freqs)
+
+    assert max(steps) == pytest.approx(largest_step, rel=1e-9)
+    assert min(steps) == pytest.approx(smallest_step, rel=1e-9)
+
+
+def test_code_steps_pct_is_relative_to_the_lower_code():
+    assert code_steps_pct([0, 1], [100.0, 200.0]) == pytest.approx([100.0])
+    assert code_steps_pct([0, 1], [200.0, 100.0]) == pytest.approx([-50.0])
+
+
+def test_code_steps_pct_sorts_codes():
+    steps = code_steps_pct([2, 0, 1], [121.0, 100.0, 110.0])
+
+    assert steps == pytest.approx([10.0, 10.0])
+
+
+def test_code_steps_pct_shows_a_non_monotonic_code():
+    steps = code_steps_pct([14, 15, 16, 17], [5.0e6, 5.1e6, 5.05e6, 5.15e6])
+
+    assert min(steps) == pytest.approx(-100 * 0.05 / 5.1, rel=1e-9)
+    assert np.argmin(steps) == 1
+
+
+@pytest.mark.parametrize(
+    "codes, freqs",
+    [
+        ([], []),
+        ([0], [1.0]),
+        ([0, 1], [1.0]),
+        ([0, 1, 2], [1.0, None, 3.0]),
+        ([0, 1, 2], [1.0, np.nan, 3.0]),
+        ([0, 1, 2], [1.0, np.inf, 3.0]),
+        ([0, 1, 2], [1.0, "x", 3.0]),
+        ([0, 1, 1], [1.0, 2.0, 3.0]),
+        ([0, 1, 3], [1.0, 2.0, 3.0]),
+        ([0, 0.5, 1], [1.0, 2.0, 3.0]),
+        ([0, 1, 2], [0.0, 2.0, 3.0]),
+        ([0, 1, 2], [-1.0, 2.0, 3.0]),
+    ],
+)
+def test_code_steps_pct_bad_input(codes, freqs):
+    with pytest.raises(ValueError):
+        code_steps_pct(codes, freqs)

@@ -65,3 +65,19 @@ def largest(pairs, count):
     for name, value in pairs:
         _finite(value, name)
     return sorted(pairs, key=lambda pair: pair[1], reverse=True)[:count]
+
+
+def code_steps_pct(codes, freqs):
+    """Step from each code to the next in percent of the lower code's frequency, codes in rising order."""
+    codes, freqs = _points(codes, freqs, 2)
+    if np.any(codes != np.round(codes)):
+        raise ValueError("codes must be whole numbers")
+    if len(np.unique(codes)) != len(codes):
+        raise ValueError("codes repeat")
+    order = np.argsort(codes)
+    codes, freqs = codes[order], freqs[order]
+    if np.any(np.diff(codes) != 1):
+        raise ValueError("codes must follow one another without a gap")
+    if np.any(freqs <= 0):
+        raise ValueError("frequencies must be positive")
+    return 100.0 * np.diff(freqs) / freqs[:-1]

@@ -14,7 +14,9 @@ C {ipin.sym} -300 -40 0 0 {name=p24 lab=TRIM[3]}
 C {ipin.sym} -300 0 0 0 {name=p25 lab=TRIM[2]}
 C {ipin.sym} -300 40 0 0 {name=p26 lab=TRIM[1]}
 C {ipin.sym} -300 80 0 0 {name=p27 lab=TRIM[0]}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MREF W=57 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {every current device is one unit of nfet_01v8 4/16, repeated as its own instance: W and L sit well inside one model bin each, away from the narrow-width bins, so every group carries the same current per unit} -300 140 0 0 0.15 0.15 {}
+T {L = 16 for flicker: the undegenerated group mirror runs near weak inversion, where only gate area lowers its noise} -300 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MREF[113:0] W=4 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -22,13 +24,13 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1d lab=IIN}
 C {lab_pin.sym} -20 0 0 0 {name=l1g lab=IIN}
 C {lab_pin.sym} 20 30 0 1 {name=l1s lab=SREF}
 C {lab_pin.sym} 20 0 0 1 {name=l1b lab=VSS}
-T {reference, 114 units of 0.5/20} 40 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 20 120 0 0 {name=RREF W=1 L=24 model=res_high_po spiceprefix=X mult=1}
+T {reference, 114 units} 40 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 20 120 0 0 {name=RREF L=16.25 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 90 0 1 {name=lRREFp lab=SREF}
 C {lab_pin.sym} 20 150 0 1 {name=lRREFm lab=VSS}
 C {lab_pin.sym} 0 120 0 0 {name=lRREFb lab=VSS}
-T {8k: 0.16 V at 20 uA cuts the mirror noise by 2.3 and leaves the base 0.1 V at ss_cold, code 31, +FS} 40 160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MBASE W=22.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {8.2k: 0.16 V at 20 uA cuts the mirror noise and leaves the base headroom at ss_cold, code 31, +FS} 40 160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MBASE[44:0] W=4 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -37,11 +39,11 @@ C {lab_pin.sym} 280 0 0 0 {name=l2g lab=IIN}
 C {lab_pin.sym} 320 30 0 1 {name=l2s lab=SBASE}
 C {lab_pin.sym} 320 0 0 1 {name=l2b lab=VSS}
 T {base, 45 units} 340 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 320 120 0 0 {name=RBASE W=1 L=63 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 320 120 0 0 {name=RBASE L=42.88 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 320 90 0 1 {name=lRBASEp lab=SBASE}
 C {lab_pin.sym} 320 150 0 1 {name=lRBASEm lab=VSS}
 C {lab_pin.sym} 300 120 0 0 {name=lRBASEb lab=VSS}
-T {20k, 114/45 of RREF} 340 160 0 0 0.15 0.15 {}
+T {20.7k, 114/45 of RREF with the heads counted} 340 160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -160 0 0 {name=MSB W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -51,7 +53,7 @@ C {lab_pin.sym} 280 -160 0 0 {name=l3g lab=VDDA}
 C {lab_pin.sym} 320 -130 0 1 {name=l3s lab=DB}
 C {lab_pin.sym} 320 -160 0 1 {name=l3b lab=VSS}
 T {always-on replica of the group switches} 340 -120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MCOPY W=8 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MCOPY[15:0] W=4 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -60,12 +62,12 @@ C {lab_pin.sym} 580 0 0 0 {name=l4g lab=IIN}
 C {lab_pin.sym} 620 30 0 1 {name=l4s lab=SCOPY}
 C {lab_pin.sym} 620 0 0 1 {name=l4b lab=VSS}
 T {16-unit copy, turned round by MPG and MPG2 into the group reference} 640 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 620 120 0 0 {name=RCOPY W=0.5 L=89 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 620 120 0 0 {name=RCOPY L=122.62 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 620 90 0 1 {name=lRCOPYp lab=SCOPY}
 C {lab_pin.sym} 620 150 0 1 {name=lRCOPYm lab=VSS}
 C {lab_pin.sym} 600 120 0 0 {name=lRCOPYb lab=VSS}
-T {57k, 114/16 of RREF} 640 160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=MREF2 W=8 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {58.3k, 114/16 of RREF with the heads counted} 640 160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=MREF2[15:0] W=4 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -73,8 +75,8 @@ C {lab_pin.sym} 620 -330 0 1 {name=l5d lab=NG}
 C {lab_pin.sym} 580 -300 0 0 {name=l5g lab=NG}
 C {lab_pin.sym} 620 -270 0 1 {name=l5s lab=VSS}
 C {lab_pin.sym} 620 -300 0 1 {name=l5b lab=VSS}
-T {group reference, 16 units: undegenerated because a 1-unit group at 0.18 uA cannot carry 0.2 V; its noise reaches only the code share of the output} 640 -260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MG0 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {group reference, 16 units: undegenerated because a 1-unit group cannot carry 0.16 V; its noise reaches only the code share of the output} 640 -260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MG0 W=4 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -90,7 +92,7 @@ C {lab_pin.sym} 920 -190 0 1 {name=l11d lab=IOUT}
 C {lab_pin.sym} 880 -160 0 0 {name=l11g lab=TRIM[0]}
 C {lab_pin.sym} 920 -130 0 1 {name=l11s lab=DG0}
 C {lab_pin.sym} 920 -160 0 1 {name=l11b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MG1 W=1 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MG1[1:0] W=4 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -106,7 +108,7 @@ C {lab_pin.sym} 1220 -190 0 1 {name=l13d lab=IOUT}
 C {lab_pin.sym} 1180 -160 0 0 {name=l13g lab=TRIM[1]}
 C {lab_pin.sym} 1220 -130 0 1 {name=l13s lab=DG1}
 C {lab_pin.sym} 1220 -160 0 1 {name=l13b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MG2 W=2 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MG2[3:0] W=4 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -122,7 +124,7 @@ C {lab_pin.sym} 1520 -190 0 1 {name=l15d lab=IOUT}
 C {lab_pin.sym} 1480 -160 0 0 {name=l15g lab=TRIM[2]}
 C {lab_pin.sym} 1520 -130 0 1 {name=l15s lab=DG2}
 C {lab_pin.sym} 1520 -160 0 1 {name=l15b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MG3 W=4 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MG3[7:0] W=4 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -138,7 +140,7 @@ C {lab_pin.sym} 1820 -190 0 1 {name=l17d lab=IOUT}
 C {lab_pin.sym} 1780 -160 0 0 {name=l17g lab=TRIM[3]}
 C {lab_pin.sym} 1820 -130 0 1 {name=l17s lab=DG3}
 C {lab_pin.sym} 1820 -160 0 1 {name=l17b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MG4 W=8 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MG4[15:0] W=4 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -154,22 +156,22 @@ C {lab_pin.sym} 2120 -190 0 1 {name=l19d lab=IOUT}
 C {lab_pin.sym} 2080 -160 0 0 {name=l19g lab=TRIM[4]}
 C {lab_pin.sym} 2120 -130 0 1 {name=l19s lab=DG4}
 C {lab_pin.sym} 2120 -160 0 1 {name=l19b lab=VSS}
-T {binary groups of 1, 2, 4, 8 and 16 units, each its own instance for its own mismatch draw} 900 40 0 0 0.15 0.15 {}
+T {binary groups of 1, 2, 4, 8 and 16 units, each unit its own instance for its own mismatch draw} 900 40 0 0 0.15 0.15 {}
 T {switches W/L 1/0.15: under 5 mV at 2.8 uA} 900 -120 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -600 0 0 {name=MPG W=4 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 600 -570 0 1 {name=l6d lab=PG}
-C {lab_pin.sym} 560 -600 0 0 {name=l6g lab=PG}
 C {lab_pin.sym} 600 -630 0 1 {name=l6s lab=VDDA}
+C {lab_pin.sym} 560 -600 0 0 {name=l6g lab=PG}
+C {lab_pin.sym} 600 -570 0 1 {name=l6d lab=PG}
 C {lab_pin.sym} 600 -600 0 1 {name=l6b lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -600 0 0 {name=MPG2 W=4 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 900 -570 0 1 {name=l7d lab=NG}
-C {lab_pin.sym} 860 -600 0 0 {name=l7g lab=PG}
 C {lab_pin.sym} 900 -630 0 1 {name=l7s lab=VDDA}
+C {lab_pin.sym} 860 -600 0 0 {name=l7g lab=PG}
+C {lab_pin.sym} 900 -570 0 1 {name=l7d lab=NG}
 C {lab_pin.sym} 900 -600 0 1 {name=l7b lab=VDDA}
 T {turnaround 4/8 lvt, undegenerated: Vov near 0.3 V at 2.8 uA, and its noise reaches only the code share} 620 -660 0 0 0.15 0.15 {}

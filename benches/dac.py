@@ -1,0 +1,19 @@
+import numpy as np
+
+from tools import bench, curve
+
+setup = bench.Setup.from_environment()
+
+# the ring starts within its first period, so a short settle and ten periods at the lowest code suffice
+codes = range(32)
+frequencies = []
+for code in codes:
+    frequency = bench.ring_frequency(setup, f"dac_code{code:02d}", code=code, temp=setup.temp, stop=4e-6, settle=0.3e-6)
+    frequencies.append(frequency)
+    print(f"point: code {code:2d} gives {frequency / 1e6:.4f} MHz", flush=True)
+
+steps = curve.code_steps_pct(list(codes), frequencies)
+largest, smallest = int(np.argmax(steps)), int(np.argmin(steps))
+print(f"largest step from code {largest} to {largest + 1}, smallest from code {smallest} to {smallest + 1}")
+bench.say("max_step_pct", float(steps[largest]))
+bench.say("min_step_pct", float(steps[smallest]))

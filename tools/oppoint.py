@@ -1,0 +1,47 @@
+import math
+
+
+def read_show(path):
+    """Parameters of one device from ngspice's 'show DEVICE : PARAM ...' written to a file."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle]
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+
+    lines = [tokens for tokens in lines if tokens]
+    if not lines:
+        raise ValueError(f"{path} is empty")
+
+    # the first line names the model family
+    devices = []
+    values = {}
+    for number, tokens in enumerate(lines[1:], start=2):
+        name = tokens[0].lower()
+        if name == "device":
+            devices.extend(tokens[1:])
+            continue
+        if name == "model":
+            continue
+        if len(tokens) != 2:
+            raise ValueError(f"{path} line {number}: {len(tokens) - 1} values, need one device's")
+        try:
+            value = float(tokens[1])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise ValueError(f"{path} line {number}: {tokens[1]!r} is not a finite number")
+        if name in values:
+            raise ValueError(f"{path} line {number} repeats {name}")
+        values[name] = value
+    if len(devices) != 1:
+        raise ValueError(f"{path} shows {len(devices)} devices, need 1")
+    return values
+
+
+def headroom_mv(values):
+    """Vds - Vdsat in mV, by magnitude, so that PMOS and NMOS read alike."""
+    missing = [name for name in ("vds", "vdsat") if name not in values]
+    if missing:
+        raise ValueError(f"no {', '.join(missing)} in the operating point")
+    return 1000.0 * (abs(values["vds"]) - abs(values["vdsat"]))
