@@ -14,7 +14,7 @@ C {ipin.sym} -300 -40 0 0 {name=p24 lab=TRIM[3]}
 C {ipin.sym} -300 0 0 0 {name=p25 lab=TRIM[2]}
 C {ipin.sym} -300 40 0 0 {name=p26 lab=TRIM[1]}
 C {ipin.sym} -300 80 0 0 {name=p27 lab=TRIM[0]}
-T {every current device is one unit of nfet_01v8 4/16, repeated as its own instance: W and L sit well inside one model bin each, away from the narrow-width bins, so every group carries the same current per unit} -300 140 0 0 0.15 0.15 {}
+T {every current device is one 4/16 nfet_01v8 unit, each its own instance: W and L sit well inside one model bin each, so every group carries the same current per unit} -300 140 0 0 0.15 0.15 {}
 T {L = 16 for flicker: the undegenerated group mirror runs near weak inversion, where only gate area lowers its noise} -300 180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MREF[113:0] W=4 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -43,7 +43,7 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 320 120 0 0 {name=RBASE L=42.88 model=res_
 C {lab_pin.sym} 320 90 0 1 {name=lRBASEp lab=SBASE}
 C {lab_pin.sym} 320 150 0 1 {name=lRBASEm lab=VSS}
 C {lab_pin.sym} 300 120 0 0 {name=lRBASEb lab=VSS}
-T {20.7k, 114/45 of RREF with the heads counted} 340 160 0 0 0.15 0.15 {}
+T {20.7k, 114/45 of RREF, end resistance included} 340 160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -160 0 0 {name=MSB W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -66,7 +66,7 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 620 120 0 0 {name=RCOPY L=122.62 model=res
 C {lab_pin.sym} 620 90 0 1 {name=lRCOPYp lab=SCOPY}
 C {lab_pin.sym} 620 150 0 1 {name=lRCOPYm lab=VSS}
 C {lab_pin.sym} 600 120 0 0 {name=lRCOPYb lab=VSS}
-T {58.3k, 114/16 of RREF with the heads counted} 640 160 0 0 0.15 0.15 {}
+T {58.3k, 114/16 of RREF, end resistance included} 640 160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=MREF2[15:0] W=4 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
