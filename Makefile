@@ -10,7 +10,7 @@ SHELL := bash
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup netlists main test sim signoff trim-range timestep clean layout layout-png
+.PHONY: all setup netlists main test sim signoff trim-range trim30 timestep clean layout layout-png
 
 all: netlists
 
@@ -42,6 +42,11 @@ signoff: netlists layout
 trim-range: netlists layout
 	@mkdir -p runs
 	signoff sim $(CONFIG) trim --corner tt --samples 0 --at ibias=3.75e-6,6.25e-6 | tee runs/trim_range.txt
+
+# trim with 30 mismatch samples at each corner, too long for CI; JOBS=N limits the cores, and the result is kept in runs/
+trim30: netlists layout
+	@mkdir -p runs
+	signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples 30 $(if $(JOBS),-j $(JOBS)) | tee runs/trim30.txt
 
 # the trimmed centre at tt with the largest time step of 1 ns and then halved; the result is kept in runs/
 timestep: netlists layout

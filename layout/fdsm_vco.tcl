@@ -1,10 +1,10 @@
 # sizes that follow the schematics
 set unit_w 4
-set unit_l 5
-set rref_l 15.47
-set rbase_l 39.87
+set unit_l 16
+set rref_l 16.25
+set rbase_l 41.76
 set rbase_segments 2
-set rcopy_l 115.08
+set rcopy_l 118.15
 set rcopy_segments 5
 set ring_r_l 23.6
 set load_cap_side 10
