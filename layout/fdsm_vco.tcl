@@ -7,6 +7,7 @@ set rbase_segments 2
 set rcopy_l 118.15
 set rcopy_segments 5
 set ring_r_l 23.6
+set ring_rn_l 15.9
 set load_cap_side 10
 set dac_rows 8
 set dac_columns 30
@@ -292,9 +293,9 @@ for {set k 0} {$k < 5} {incr k} {
         lappend devices [res RPD $ring_r_l VDDA rpd]
         lappend devices [res RPQ $ring_r_l VDDA rpq]
     }
-    lappend devices [res RN$s $ring_r_l rns$s VSS]
+    lappend devices [res RN$s $ring_rn_l rns$s VSS]
     if {$k == 2} {
-        lappend devices [res RND $ring_r_l rnd VSS]
+        lappend devices [res RND $ring_rn_l rnd VSS]
     }
 }
 row n $devices

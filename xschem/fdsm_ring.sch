@@ -13,7 +13,7 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 0 -200 0 0 {name=RP L=23.6 model=res_high_
 C {lab_pin.sym} 0 -230 0 1 {name=lRPp lab=VDDA}
 C {lab_pin.sym} 0 -170 0 1 {name=lRPm lab=RPD}
 C {lab_pin.sym} -20 -200 0 0 {name=lRPb lab=VSS}
-T {12k: 0.12 V at 10 uA, as in every stage; more would starve the Vbn copy at 24 uA} 20 -240 0 0 0.15 0.15 {}
+T {12k: 0.12 V at 10 uA, as in every stage} 20 -240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -80 0 0 {name=MPD W=48 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -45,10 +45,11 @@ C {lab_pin.sym} 260 80 0 0 {name=l3g lab=VBN}
 C {lab_pin.sym} 300 110 0 1 {name=l3s lab=RND}
 C {lab_pin.sym} 300 80 0 1 {name=l3b lab=VSS}
 T {Vbn diode 12/12: the starve ratio with area for flicker} 320 90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 300 200 0 0 {name=RN L=23.6 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 200 0 0 {name=RN L=15.9 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 170 0 1 {name=lRNp lab=RND}
 C {lab_pin.sym} 300 230 0 1 {name=lRNm lab=VSS}
 C {lab_pin.sym} 280 200 0 0 {name=lRNb lab=VSS}
+T {8k: lowers Vbn so that the Vbn copy keeps 0.1 V above saturation at ss_cold, code 31, +FS} 320 240 0 0 0.15 0.15 {}
 C {fdsm_stage.sym} 700 0 0 0 {name=X1}
 C {lab_pin.sym} 600 -40 0 0 {name=ls1a lab=VDDA}
 C {lab_pin.sym} 600 -20 0 0 {name=ls1b lab=VSS}

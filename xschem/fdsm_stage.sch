@@ -51,10 +51,11 @@ C {lab_pin.sym} -40 280 0 0 {name=l4g lab=VBN}
 C {lab_pin.sym} 0 310 0 1 {name=l4s lab=RNS}
 C {lab_pin.sym} 0 280 0 1 {name=l4b lab=VSS}
 T {starve 4/4: the Vbn diode ratio in a small drain} 20 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 400 0 0 {name=RN L=23.6 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 400 0 0 {name=RN L=15.9 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 370 0 1 {name=lRNp lab=RNS}
 C {lab_pin.sym} 0 430 0 1 {name=lRNm lab=VSS}
 C {lab_pin.sym} -20 400 0 0 {name=lRNb lab=VSS}
+T {8k, matched to the Vbn diode's} 20 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=CL model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 70 0 1 {name=lclp lab=Y}
 C {lab_pin.sym} 300 130 0 1 {name=lclm lab=VSS}
