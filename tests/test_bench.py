@@ -123,3 +123,21 @@ def test_inner_net_of_an_extraction_is_flattened(tmp_path):
 def test_inner_net_of_a_missing_block_fails(tmp_path):
     with pytest.raises(ValueError):
         bench.inner_net(_netlist_setup(tmp_path, "vco_extracted.spice"), "xdut.xgm", "fdsm_gm", "x1.n")
+
+
+def test_with_schematic_swaps_the_drawn_block_alone(tmp_path):
+    setup = bench.Setup(tmp_path / "header.spice", CASES / "quant_extracted.spice", tmp_path, 1.71, 0.0)
+    swapped = bench.with_schematic(setup, "fdsm_quant", tmp_path / "cells.spice", CASES / "xschem_top.spice")
+    text = swapped.netlist.read_text()
+    assert swapped.netlist == tmp_path / "cells.spice"
+    assert (swapped.vdd, swapped.temp, swapped.header) == (1.71, 0.0, setup.header)
+    assert "X0 x1_q VSS VSS VSS" not in text
+    assert "X3 Q1 Q2 VSS VSS VDDD VDDD Y sky130_fd_sc_hd__xor2_1" in text
+    assert "X0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15" in text
+    assert bench.subcircuit(text, "fdsm_quant").splitlines()[0] == ".subckt fdsm_quant VDDD VSS CLK D Y"
+
+
+def test_with_schematic_of_a_missing_block_fails(tmp_path):
+    setup = bench.Setup(tmp_path / "header.spice", CASES / "quant_extracted.spice", tmp_path, 1.71, 0.0)
+    with pytest.raises(ValueError):
+        bench.with_schematic(setup, "fdsm_vco", tmp_path / "cells.spice", CASES / "xschem_top.spice")

@@ -135,6 +135,16 @@ def inner_net(setup, instance, cell, path):
     return f"{instance}.{path}"
 
 
+def with_schematic(setup, cell, target, schematic=None):
+    """A copy of the setup whose netlist holds the schematic of a drawn cell in place of its extraction."""
+    text = setup.netlist.read_text()
+    block = subcircuit(text, cell)
+    schematic = schematic or ROOT / "build" / "netlist" / f"{cell}.spice"
+    schematic = live_subcircuit(schematic, Path(target).with_suffix(".part"))
+    Path(target).write_text(text.replace(block, schematic.read_text()))
+    return Setup(setup.header, Path(target), setup.folder, setup.vdd, setup.temp, setup.ibias, setup.tmax)
+
+
 def live_subcircuit(source, target):
     """Copy an xschem netlist of a top-level schematic with its commented .subckt and .ends lines made live."""
     try:

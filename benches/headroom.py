@@ -1,0 +1,42 @@
+from tools import bench, oppoint
+
+CODE = 31
+
+# device, its model card, and the group it is judged in
+DEVICES = [
+    ("gm tail 1", "xdut.xgm.xmt1", "nfet_01v8", "headroom_mv"),
+    ("gm tail 2", "xdut.xgm.xmt2", "nfet_01v8", "headroom_mv"),
+    ("gm pair 1", "xdut.xgm.xm1", "nfet_01v8", "headroom_mv"),
+    ("gm pair 2", "xdut.xgm.xm2", "nfet_01v8", "headroom_mv"),
+    ("IB unit", "xdut.xgm.xmb1", "pfet_01v8_lvt", "headroom_mv"),
+    ("Id1 copy", "xdut.xgm.xmc1", "pfet_01v8_lvt", "headroom_mv"),
+    ("Id2 copy", "xdut.xgm.xmc2", "pfet_01v8_lvt", "headroom_mv"),
+    ("Id2 mirror out", "xdut.xgm.xmm2", "nfet_01v8", "headroom_mv"),
+    ("Vbn copy", "xdut.xvco.x2.xmpq", "pfet_01v8_lvt", "headroom_mv"),
+    ("DAC base", "xdut.xvco.x1.xmbase[0]", "nfet_01v8", "dac_headroom_mv"),
+    ("DAC copy", "xdut.xvco.x1.xmcopy[0]", "nfet_01v8", "dac_headroom_mv"),
+    ("DAC 16-unit group", "xdut.xvco.x1.xmg4[0]", "nfet_01v8", "dac_headroom_mv"),
+]
+
+setup = bench.Setup.from_environment()
+
+# an operating point needs no wiring capacitance, and the drawn VCO's devices keep their names only in its schematic
+setup = bench.with_schematic(setup, "fdsm_vco", setup.folder / "headroom_cells.spice")
+
+worst = {}
+for side, vinp, vinn in (("minus", 0.85, 1.15), ("plus", 1.15, 0.85)):
+    shows = "\n".join(f"show m.{path}.msky130_fd_pr__{model} : vds vdsat > headroom_{side}_{index:02d}.txt"
+                      for index, (_, path, model, _) in enumerate(DEVICES))
+    body = f""".control
+op
+{shows}
+.endc"""
+    bench.run(setup, f"headroom_{side}", bench.deck(setup, f"headroom_{side}", code=CODE, temp=setup.temp, vinp=vinp,
+                                                    vinn=vinn, body=body))
+    for index, (label, _, _, figure) in enumerate(DEVICES):
+        margin = oppoint.headroom_mv(oppoint.read_show(setup.folder / f"headroom_{side}_{index:02d}.txt"))
+        print(f"point: {label} at {'-' if side == 'minus' else '+'}FS keeps {margin:.1f} mV")
+        worst[figure] = min(worst.get(figure, margin), margin)
+
+for figure, margin in worst.items():
+    bench.say(figure, margin)
