@@ -1,7 +1,11 @@
 # Design notes
 
-Failures met while the first transistor cut was designed, with cause and fix. Each was seen on the schematic netlists
-in ngspice, by the bench and corner named.
+Failures met while the converter was designed, with cause and fix. Each was seen in ngspice by the bench and corner
+named. The first group comes from the schematic netlists of the first transistor cut, the second from the work that
+closed the corners and drew fdsm_vco.
+
+
+# First transistor cut
 
 ## Transconductor compressed at -FS at ss_cold
 
@@ -70,3 +74,86 @@ Makefile now runs xschem from xschem/ and fails, deleting the file, on any missi
 
 The first noise summary keyed each resistor by its instance and overwrote the head's noise with the body's. It now sums
 the power of every part of an instance.
+
+# Corners closed and fdsm_vco drawn
+
+## Ring frequency read low by the time step
+
+The ring benches ran `tran 10n`, which also caps ngspice's internal step at 10 ns. A tuning point at tt, code 13, read
+4.9356 MHz against 4.9721 MHz with a 0.5 ns largest step, 0.74 % low, so the trim search chose its code on a biased
+figure. Every timing transient now has a 1 ns largest step (tools/bench.py). Halving it to 0.5 ns moved the trimmed
+centre at tt from 5.0055 to 5.0062 MHz, 0.014 % (runs/timestep.txt).
+
+## Command benches ran ngspice on two threads
+
+signoff's start-up file reaches only the decks that signoff runs itself, and a tuning deck called from a command bench
+took 20.6 s of CPU in 10.7 s. Every command bench now writes `set num_threads=1` into a .spiceinit in its run folder.
+The two trims of `make timestep` then took 100.3 s of CPU in 100.8 s.
+
+## Binned DAC groups made uneven steps
+
+The dac bench on the first DAC (groups of W = 0.5 to 8 um at L = 20 um) gave a 4.72 % step at code 15 to 16 at tt,
+because the groups fall in different width bins of nfet_01v8 and carry unequal current per unit width. Every device of
+the DAC is now one 4/16 unit, with W and L inside one bin each, repeated as separate instances. The largest step is
+2.38, 2.18 and 2.63 % at tt, ss_cold and ff_hot, always at code 0 to 1, which is the nominal LSB of 1/45.
+
+## A 4/5 DAC unit raised the input noise
+
+The first unit-built DAC, of 4/5 units, gave 42.1 uVrms at tt in the noise bench. The undegenerated group reference
+and groups run near weak inversion, where their flicker noise falls only with gate area. The unit became 4/16, which
+gave 36.2, 37.2 and 36.2 uVrms at tt, ss_cold and ff_hot on the schematic. The gate area is 14,208 um², and start-up
+at ss_cold rose from 1.66 to 2.81 us.
+
+## The DAC units had no name a vector could reach
+
+The headroom deck's `@m.xdut.xvco.x1.xmbase[0]...[vds]` was refused by ngspice, because a bracketed instance name
+breaks a vector expression. The operating point of each probed device is now written with `show DEVICE : vds vdsat`
+and read by tools/oppoint.py.
+
+## A post script's figure hid the deck's
+
+When both the headroom deck and its post script printed `headroom_mv`, signoff judged only the post script's values
+and dropped the deck's, which held a 44.5 mV failure. Each figure is now printed by one program only.
+
+## Vbn copy out of saturation at ss_cold
+
+With the unit-built DAC giving its full ratio at code 31, the headroom bench at ss_cold and +FS showed the ring's Vbn
+copy 44.5 mV above saturation against 50 mV. The Vbn diode's 12 kOhm degeneration raised Vbn by 0.22 V at 18 uA. The
+Vbn diode and the five NMOS starve devices now carry 8 kOhm, and the copy keeps 166 mV. The ring's starve-noise
+estimate at tt rose from 13.1 to 15.3 uVrms (ringnoise bench).
+
+## Estimated wire capacitors refused by LVS
+
+The first LVS of fdsm_vco failed on the schematic's estimated wire capacitors, which are ideal elements. They were
+removed from fdsm_vco and fdsm_stage, since the extraction now gives the wiring.
+
+## Metal and MIM spacing in the first layout
+
+KLayout and Magic found met2.2 notches where 0.40 um via1 and 0.44 um via2 pads sat on 0.32 um buses, capm.11,
+capm.2b_a and met3.3d errors where via stacks came within 0.5 um of the MIM bottom plates, and LU.3 errors where the
+24 um tall PMOS row lay more than 15 um from its only n-tap. Buses and pads became 0.44 um, the MIM row has 3 um of
+clearance, and the PMOS row has n-tap strips above and below.
+
+## Drawn ring ran slow at ss_cold
+
+The vco bench at ss_cold reached only 4.871 MHz at code 31, because the extracted ring nodes carry 38 to 56 fF of
+wiring against the 3 fF estimated. The MIM load became 10 by 10 um.
+
+## Buses of the two columns shorted
+
+With the DAC array beside the ring, metal2 buses of the two columns met in the gap at the same height and LVS found
+shorts. Each shared net now has its own trunk in each half of the gap, joined above the rows.
+
+## Resistor pieces of compensated length refused by LVS
+
+RBASE and RCOPY are drawn as two and five pieces in series to fit the resistor row, and each piece adds the 525.7 Ohm
+head resistance of a 0.69 um res_high_po. Shortening the pieces to keep the total resistance made LVS report 41.76
+against 42.88 um. The schematic now holds the same pieces in series (RBASE1 and RBASE2, RCOPY1 to RCOPY5), so that
+schematic, layout and simulation agree.
+
+## Noise bench read Vbp alone on the extracted VCO
+
+On the extracted fdsm_vco the noise deck's output `v(xdut.xvco.x2.vbn, xdut.xvco.idac)` named a net that the flat
+extraction calls x2_vbn. ngspice took the missing node as ground and printed 40.28 uVrms for Vbp alone, against 42.32
+uVrms for Vbn minus Vbp. The noise bench became a command bench that looks the net up in the netlist it is given
+(tools/bench.py, inner_net).
