@@ -87,7 +87,7 @@ C {lab_pin.sym} 1060 -280 0 0 {name=l40 lab=IBIAS}
 C {lab_pin.sym} 1100 -250 0 1 {name=l41 lab=NBT}
 C {lab_pin.sym} 1100 -280 0 1 {name=l42 lab=VDDA}
 T {5 uA into the tail reference} 1120 -240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 -100 0 0 {name=MT0 W=60 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1080 -100 0 0 {name=MT0 W=72 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 1100 -130 0 1 {name=l43 lab=NBT}
 C {lab_pin.sym} 1060 -100 0 0 {name=l44 lab=NBT}
 C {lab_pin.sym} 1100 -70 0 1 {name=l45 lab=ST0}
 C {lab_pin.sym} 1100 -100 0 1 {name=l46 lab=VSS}
-T {tail reference 60/12, five eighths of a tail} 1120 -60 0 0 0.15 0.15 {}
+T {tail reference 72/12, three quarters of a tail: IT = 6.7 uA, so IB + 2 IT holds the ring with the inputs at the rails near 8.8 MHz at ff_hot} 1120 -60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 200 0 0 {name=M1 W=80 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -113,11 +113,11 @@ C {lab_pin.sym} 700 170 0 1 {name=l51 lab=D2}
 C {lab_pin.sym} 660 200 0 0 {name=l52 lab=INN}
 C {lab_pin.sym} 700 230 0 1 {name=l53 lab=S2}
 C {lab_pin.sym} 700 200 0 1 {name=l54 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 500 300 0 0 {name=RS W=1 L=145 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 300 0 0 {name=RS W=1 L=124 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 270 0 1 {name=l55 lab=S1}
 C {lab_pin.sym} 500 330 0 1 {name=l56 lab=S2}
 C {lab_pin.sym} 480 300 0 0 {name=l57 lab=VSS}
-T {Rs 46k: Reff = 1.22 Rs + 2/gm near 71k, index 2 Vid/(Reff IB) = 0.42} 420 340 0 0 0.15 0.15 {}
+T {Rs 40.7k: Reff = 1.22 Rs + 2/gm of 67k at tt and 72k at ss_cold, index 2 Vid/(Reff IB) = 0.45, for 1.78 MHz of deviation at ss_cold} 420 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 440 0 0 {name=MT1 W=96 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -126,7 +126,7 @@ C {lab_pin.sym} 300 410 0 1 {name=l58 lab=S1}
 C {lab_pin.sym} 260 440 0 0 {name=l59 lab=NBT}
 C {lab_pin.sym} 300 470 0 1 {name=l60 lab=ST1}
 C {lab_pin.sym} 300 440 0 1 {name=l61 lab=VSS}
-T {tail 8 uA, W/L 96/12: Vdsat near 0.1 V for headroom, area for flicker; its noise reaches the output almost whole} 320 480 0 0 0.15 0.15 {}
+T {tail 6.7 uA, W/L 96/12: Vdsat near 0.1 V for headroom, area for flicker; its noise reaches the output almost whole} 320 480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 440 0 0 {name=MT2 W=96 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -139,7 +139,7 @@ C {sky130_fd_pr/res_high_po.sym} 1400 -400 0 0 {name=RL1 W=1 L=78 model=res_high
 C {lab_pin.sym} 1400 -430 0 1 {name=l66 lab=VDDA}
 C {lab_pin.sym} 1400 -370 0 1 {name=l67 lab=SL1}
 C {lab_pin.sym} 1380 -400 0 0 {name=l68 lab=VSS}
-T {25k: 0.2 V at 8 uA, what the load headroom at ss_cold allows} 1420 -440 0 0 0.15 0.15 {}
+T {25k: 0.17 V at 6.7 uA, 0.28 V at +FS, what the load headroom at ss_cold allows} 1420 -440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -280 0 0 {name=ML1 W=80 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -200,7 +200,7 @@ C {sky130_fd_pr/res_high_po.sym} 2000 220 0 0 {name=RM1 W=1 L=78 model=res_high_
 C {lab_pin.sym} 2000 190 0 1 {name=l98 lab=SM1}
 C {lab_pin.sym} 2000 250 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 1980 220 0 0 {name=l100 lab=VSS}
-T {25k: 0.2 V at 8 uA} 2020 250 0 0 0.15 0.15 {}
+T {25k: 0.17 V at 6.7 uA} 2020 250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 100 0 0 {name=MM2 W=16 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -229,12 +229,12 @@ C {lab_pin.sym} 1100 10 0 1 {name=l114 lab=ST0}
 C {lab_pin.sym} 1100 70 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 1080 40 0 0 {name=l116 lab=VSS}
 T {8k: 40 mV at 5 uA, as the tails} 1120 80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 300 560 0 0 {name=RT1 W=1 L=14.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 560 0 0 {name=RT1 W=1 L=17.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 530 0 1 {name=l117 lab=ST1}
 C {lab_pin.sym} 300 590 0 1 {name=l118 lab=VSS}
 C {lab_pin.sym} 280 560 0 0 {name=l119 lab=VSS}
-T {5k: 40 mV at 8 uA cuts the tail noise by 1.8 and leaves 100 mV above Vdsat at ss_cold} 320 600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 700 560 0 0 {name=RT2 W=1 L=14.6 model=res_high_po spiceprefix=X mult=1}
+T {6.1k, three quarters of RT0: 40 mV at 6.7 uA cuts the tail noise by 1.8 and leaves 100 mV above Vdsat at ss_cold} 320 600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 700 560 0 0 {name=RT2 W=1 L=17.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 530 0 1 {name=l120 lab=ST2}
 C {lab_pin.sym} 700 590 0 1 {name=l121 lab=VSS}
 C {lab_pin.sym} 680 560 0 0 {name=l122 lab=VSS}
