@@ -81,3 +81,18 @@ def test_setup_rejects_a_coarse_or_garbled_step(monkeypatch, tmp_path, tmax):
     _signoff_environment(monkeypatch, tmp_path, SIGNOFF_TMAX=tmax)
     with pytest.raises(ValueError):
         bench.Setup.from_environment()
+
+
+def test_transient_writes_time_at_full_precision(monkeypatch, tmp_path):
+    setup = bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
+    decks = []
+
+    def fake_run(setup, name, text):
+        decks.append(text)
+        (setup.folder / f"{name}.txt").write_text(" time v(xdut.d)\n 0 0\n 1e-9 1.8\n")
+
+    monkeypatch.setattr(bench, "run", fake_run)
+    trace = bench.transient(setup, "check", 1e-6, ["v(xdut.d)"], code=12, temp=27.0)
+    control = decks[0].split(".control")[1]
+    assert control.index("set numdgt=16") < control.index("wrdata")
+    assert list(trace["v(xdut.d)"]) == [0.0, 1.8]

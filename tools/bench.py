@@ -128,12 +128,14 @@ def transient(setup, name, stop, vectors, *, step="10n", options="", **condition
     data = setup.folder / f"{name}.txt"
     data.unlink(missing_ok=True)
     saves = " ".join(vectors)
+    # wrdata prints 8 digits by default, which merges time points less than 1e-13 s apart near 20 us
     body = f"""{options}
 .ic v({RING_NODE})=0
 .save {saves}
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=16
 tran {step} {stop} 0 {setup.tmax}
 wrdata {data.name} {saves}
 .endc"""
