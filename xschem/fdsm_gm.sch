@@ -113,11 +113,11 @@ C {lab_pin.sym} 700 170 0 1 {name=l51 lab=D2}
 C {lab_pin.sym} 660 200 0 0 {name=l52 lab=INN}
 C {lab_pin.sym} 700 230 0 1 {name=l53 lab=S2}
 C {lab_pin.sym} 700 200 0 1 {name=l54 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 500 300 0 0 {name=RS W=1 L=127 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 300 0 0 {name=RS W=1 L=131 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 270 0 1 {name=l55 lab=S1}
 C {lab_pin.sym} 500 330 0 1 {name=l56 lab=S2}
 C {lab_pin.sym} 480 300 0 0 {name=l57 lab=VSS}
-T {Rs 41.6k: Reff = 1.22 Rs + 2/gm of 68.5k at tt and 73.6k at ss_cold, index 2 Vid/(Reff IB) = 0.44; it balances the deviation against the nonlinearity at ss_cold} 420 340 0 0 0.15 0.15 {}
+T {Rs 42.9k: Reff = 1.22 Rs + 2/gm of 70k at tt and 75k at ss_cold, index 2 Vid/(Reff IB) = 0.43; it balances the deviation against the nonlinearity at ss_cold, where the ring compresses above 5 MHz} 420 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 440 0 0 {name=MT1 W=96 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
