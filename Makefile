@@ -8,7 +8,7 @@ CORNER ?= tt
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup netlists main test sim signoff trim-range clean
+.PHONY: all setup netlists main test sim signoff trim-range crossings clean
 
 all: netlists
 
@@ -40,6 +40,14 @@ signoff: netlists
 trim-range: netlists
 	@mkdir -p runs
 	signoff sim $(CONFIG) trim --corner tt --samples 0 --at ibias=3.75e-6,6.25e-6 | tee runs/trim_range.txt
+
+# each block's shortest bench at the crossings of signoff/crossings.toml, misses too; the result is kept in runs/
+CROSSING_BENCHES := gmsweep headroom noise startup trim overrange tuning
+CROSSING_CORNERS := ss_cold_hv_rhigh,ss_cold_hv_rlow,ff_hot_lv_rhigh,ff_hot_lv_rlow
+CROSSING_JOBS ?= 3
+crossings: netlists
+	@mkdir -p runs
+	bash -o pipefail -c 'signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) --out $(BUILD)/crossings | tee runs/crossings.txt'
 
 clean:
 	rm -rf $(BUILD)
