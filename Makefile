@@ -10,7 +10,7 @@ SHELL := bash
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup netlists main test sim signoff trim-range trim30 timestep clean layout layout-png
+.PHONY: all setup netlists main test sim signoff trim-range trim30 timestep crossings clean layout layout-png
 
 all: netlists
 
@@ -67,6 +67,14 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/fdsm_vco.gds doc/fdsm_vco_layout.png
+
+# each block's shortest bench at the crossings of signoff/crossings.toml, misses too; the result is kept in runs/
+CROSSING_BENCHES := gmsweep headroom noise startup trim overrange tuning
+CROSSING_CORNERS := ss_cold_hv_rhigh,ss_cold_hv_rlow,ff_hot_lv_rhigh,ff_hot_lv_rlow
+CROSSING_JOBS ?= 3
+crossings: netlists layout
+	@mkdir -p runs
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) --out $(BUILD)/crossings | tee runs/crossings.txt
 
 clean:
 	rm -rf $(BUILD)
