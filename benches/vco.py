@@ -7,8 +7,8 @@ IIN = 20e-6
 # the buffer and the quantizer that load the ring stay schematics, so the bench includes them itself
 LOADS = ["fdsm_buf", "fdsm_quant"]
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-STOP = 7e-6
-SETTLE = 1e-6
+STOP = 5e-6
+SETTLE = 0.5e-6
 
 
 def deck(setup, title, code, loads):
@@ -44,6 +44,7 @@ cd d 0 8f
 set wr_singlescale
 set wr_vecnames
 tran 10n {STOP} 0 {setup.tmax}
+set numdgt=16
 wrdata {title}.txt v(d)
 .endc
 .end

@@ -205,7 +205,7 @@ wrdata {data.name} {saves}
     return wave.read_wrdata(data)
 
 
-def ring_frequency(setup, name, *, stop=7e-6, settle=1e-6, **conditions):
+def ring_frequency(setup, name, *, stop=5e-6, settle=0.5e-6, **conditions):
     """Ring frequency timed at the buffer output, over at least ten periods after the settle time."""
     vdd = conditions.get("vdd") or setup.vdd
     trace = transient(setup, name, stop, [f"v({BUFFER_NODE})"], **conditions)
