@@ -22,8 +22,13 @@ threshold or supply.
             |<-------------------- fdsm_core (transistors) -------------------->|
 ```
 
-The decimator (sinc2 with N = 8, then sinc4 with N = 32, 78.125 kS/s), the real-number model, the production trim
-targets and the drawn fdsm_vco are not built yet. signoff/pending lists them with every row that they carry.
+The transconductor's tails carry 6.7 uA each, so the sum current cannot exceed 1.67 times IB and the ring stays
+below fs/2 with the inputs at the rails. The trim DAC is built from one 4/16 nfet_01v8 unit, repeated 222 times as
+separate devices. fdsm_vco is drawn in Magic, with the DAC's units in one common-centroid array beside the ring. The
+other blocks are schematics.
+
+The decimator (sinc2 with N = 8, then sinc4 with N = 32, 78.125 kS/s), the real-number model and the production trim
+targets are not built yet. signoff/pending lists them with every row that they carry.
 
 ## Ports of fdsm_core
 
@@ -40,36 +45,60 @@ targets and the drawn fdsm_vco are not built yet. signoff/pending lists them wit
 
 ## Results
 
-Every figure below comes from the schematic netlists (xschem leaves under spice/fdsm_core.spice) simulated in ngspice
-with the kit's models, and was printed by `signoff sim signoff/fdsm.toml BENCH --corner CORNER` on this design. None
-comes from an extracted layout or from the model, which do not exist yet.
+Every figure below was printed by `signoff run signoff/fdsm.toml` at commit dd706ea, on the extracted layout of fdsm_vco
+with the schematic transconductor, buffer and quantizer, in ngspice with the kit's models. signoff labels these rows
+"on the schematic" because three of the four blocks are schematics. None comes from the model, which does not exist
+yet. After that run the ring's timing window was shortened from 1 to 7 us to 0.5 to 5 us. In a one-off comparison at tt,
+code 16, a ring timed over 1 to 7 us read 5.03272 MHz and over 0.5 to 4.5 us 5.03252 MHz, 0.004 % apart. The trim, deviation and nonlinearity rows have 10 mismatch samples where the
+table says so, the others are nominal.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Centre frequency after trim, 27 C, 10 mismatch samples a corner | 4.9 to 5.1 MHz | 4.94 to 5.05 MHz over all 30 samples, codes 7 to 24 | | | trim |
-| Peak deviation at full scale | ≥ 1.6 MHz | 2.08 MHz | 1.63 MHz | 2.30 MHz | tuning |
-| Nonlinearity, 17 points | ≤ 3% of span | 0.45% | 2.58% | 1.96% | tuning |
-| Input-referred noise, 20 Hz to 19 kHz | ≤ 40 uVrms | 36.2 uVrms | 37.2 uVrms | 36.2 uVrms | noise |
-| Power, analog path and quantizer | ≤ 250 uW | 184 uW | | | power |
-| Whole circuit, deviation read from the bitstream | ≥ 1.6 MHz | 2.10 MHz | 1.63 MHz | 2.35 MHz | system |
-| Start-up at code 0 and -FS | ≤ 10 us | 1.55 us | 1.66 us | 1.48 us | startup |
-| Highest ring frequency, inputs at the rails | ≤ 9.5 MHz | 8.89 MHz | 7.48 MHz | 9.47 MHz | overrange |
-| Lowest ring frequency, inputs at the rails | ≥ 0.5 MHz | 0.99 MHz | 1.40 MHz | 0.84 MHz | overrange |
-| Smallest Vds - Vdsat, code 31, ±FS | ≥ 50 mV | | 81 mV | | headroom |
-| Effective degeneration Reff | printed | 72.4 kOhm | 78.7 kOhm | 67.7 kOhm | gmsweep |
-| Supply shift of the trimmed centre (stretch) | ≤ 1% | 3.7% (unmet) | | | supply |
+| Row | Limit | tt | ss_cold | ff_hot | Margin on the limit | Bench |
+|---|---|---|---|---|---|---|
+| Centre frequency after trim, 27 C, 10 samples | 4.9 to 5.1 MHz | 4.962 to 5.033 | 4.977 to 5.032 | 4.955 to 5.030 | 1.1 % of fc | trim |
+| Trim code found, 10 samples | 1 to 30 | 15 to 16 | 25 to 26 | 10 to 11 | 4 codes | trim |
+| Peak deviation at full scale | ≥ 1.6 MHz | 2.136 | 1.728 | 2.364 | 8.0 % | tuning |
+| Peak deviation, 10 samples | ≥ 1.6 MHz | | 1.712 to 1.759 | | 7.0 % | tuning |
+| Nonlinearity, 17 points | ≤ 3 % of span | 0.99 | 1.93 | 1.81 | 36 % | tuning |
+| Nonlinearity, 10 samples | ≤ 3 % of span | | 1.90 to 2.08 | | 31 % | tuning |
+| Input-referred noise, 20 Hz to 19 kHz | ≤ 40 uVrms | 34.4 | 35.3 | 34.7 | 12 % | noise |
+| Power, analog path and quantizer | ≤ 250 uW | 180.6 | | | 28 % | power |
+| Whole circuit, deviation from the bitstream | ≥ 1.6 MHz | 2.15 | 1.75 | 2.35 | 9.4 % | system |
+| Start-up at code 0 and -FS | ≤ 10 us | 2.74 | 2.93 | 2.54 | 71 % | startup |
+| Highest ring frequency, inputs at the rails | ≤ 9.5 MHz | 8.36 | 7.52 | 8.75 | 7.9 % | overrange |
+| Lowest ring frequency, inputs at the rails | ≥ 0.5 MHz | 1.64 | 1.79 | 1.46 | 192 % | overrange |
+| Largest step between adjacent trim codes | ≤ 3 % | 2.38 | 2.18 | 2.60 | 13 % | dac |
+| Smallest step between adjacent trim codes | ≥ 0 % | 1.35 | 1.25 | 1.53 | monotonic | dac |
+| Smallest Vds - Vdsat, code 31, ±FS | ≥ 50 mV | | 128 | | 156 % | headroom |
+| Smallest Vds - Vdsat of the DAC, code 31, ±FS | ≥ 50 mV | | 239 | | 378 % | headroom |
+| Effective degeneration Reff | printed | 69.7 kOhm | 74.8 kOhm | 66.1 kOhm | | gmsweep |
+| Starve-device noise of the ring, estimate | printed | 14.5 | 15.0 | 13.8 uVrms | | ringnoise |
+| Transconductor and ring noise in power | printed | 37.4 | 38.3 | 37.3 uVrms | | ringnoise |
+| Flicker of a lone nfet_01v8 over BSIM4 with the kit's NOIA | 0.9 to 1.1 | 1.012 | 1.020 | 1.005 | | devnoise |
+| Supply shift of the trimmed centre (stretch) | ≤ 1 % | 3.66 % (unmet) | | | | supply |
 
-The trim and system rows come from `signoff run signoff/fdsm.toml` (7 min 49 s on 8 cores), the others from `signoff
-sim` of their bench at the corners shown. Two margins are thin: the deviation at ss_cold and the ring ceiling at ff_hot.
+The deviation on the bitstream is quantized to 16.7 kHz by its 600 clocks, and at ss_cold it reads 1.75 MHz where the
+tuning bench reads 1.73 MHz. The margin of the centre frequency is the distance of the worst sample from the nearer
+limit. The supply stretch row is unmet: the ring's frequency at a fixed current falls as 1/VDD, and no regulator is
+planned.
 
-The report of `signoff run` (build/signoff/fdsm/report.json) holds every figure with its corner and sample. The supply
-stretch row is unmet: the ring's frequency at a fixed current falls as
-1/VDD, and no regulator is planned.
+The drawn fdsm_vco alone is signed off by `signoff run signoff/vco.toml`: zero DRC errors in KLayout and Magic, an LVS
+match, extraction, and its row, the ring trimmed to 4.9 to 5.1 MHz at 27 C with 20 uA fed to its input. The layout is
+shown in doc/fdsm_vco_layout.png.
+
+Runs too long for CI are kept in runs/. `make trim30` ran the trim bench with 30 mismatch samples a corner on the
+schematic DAC before the layout was merged (runs/trim30.txt, every sample inside 4.944 to 5.043 MHz). `make timestep`
+shows that halving the largest time step moves the trimmed centre at tt by 0.014 % (runs/timestep.txt). `make
+crossings` runs each block's shortest bench at ss, 1.89 V, 0 C and at ff, 1.71 V, 85 C, each with the passives high and
+low (runs/crossings.txt). Its first run, on the transconductor before the ring's Vbn diode got 8 kOhm, found one
+miss, the headroom of the ring's Vbn copy at ff, 1.71 V, 85 C with high resistors (2.8 mV). That case is kept as the
+row of signoff/crossings.toml and now reads 86 mV. The last run, on this design with the extracted VCO, met every row
+at every crossing. Its thinnest figure is the input noise at ff, 1.71 V, 85 C with high resistors, 39.4 uVrms against
+40 uVrms (1.5 % margin), because the hot high-res poly raises Reff to 81.7 kOhm.
 
 ## Tools
 
-The project needs the SKY130 kit (sky130A under $PDK_ROOT), ngspice, xschem, GNU make, Python 3 with numpy and pytest,
-and `signoff`, the project's sign-off command. `signoff run signoff/fdsm.toml` judges every row of the locked
+The project needs the SKY130 kit (sky130A under $PDK_ROOT), ngspice, xschem, Magic, netgen, KLayout, GNU make, Python
+3 with numpy and pytest, and `signoff`, the project's sign-off command. `signoff run signoff/fdsm.toml` judges every row of the locked
 specification at every corner. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list, signoff/pending.
 
@@ -82,9 +111,19 @@ make main     # trim, then the whole circuit at -FS, 0 and +FS through the quant
 make test     # unit tests of the measurement code
 ```
 
-Other targets: `make netlists` writes the leaf netlists from xschem into build/netlist, `make sim BENCH=tuning
-CORNER=ss_cold` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make trim-range` trims the
-typical corner with IBIAS 25% low and high and keeps the result in runs/trim_range.txt.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| netlists | writes the leaf netlists from xschem into build/netlist |
+| layout | draws fdsm_vco with layout/fdsm_vco.tcl in Magic into build/gds/fdsm_vco.gds |
+| layout-png | draws doc/fdsm_vco_layout.png from that GDS with the klayout module of $PYTHON_EXE |
+| sim | runs one bench at one corner (`make sim BENCH=tuning CORNER=ss_cold`) |
+| signoff | runs the whole sign-off of signoff/fdsm.toml |
+| trim-range | trims tt with IBIAS 25 % low and high, kept in runs/trim_range.txt |
+| trim30 | trims with 30 mismatch samples at each corner, kept in runs/trim30.txt |
+| timestep | trims tt with the 1 ns largest step and with half of it, kept in runs/timestep.txt |
+| crossings | runs each block's shortest bench at the four crossings, kept in runs/crossings.txt |
 
 ## Layout of the repository
 
@@ -92,9 +131,10 @@ typical corner with IBIAS 25% low and high and keeps the result in runs/trim_ran
 |---|---|
 | xschem/ | leaf schematics and symbols: fdsm_gm, fdsm_vco (fdsm_dac, fdsm_ring, fdsm_stage), fdsm_buf, fdsm_quant |
 | spice/ | fdsm_core, the hand-written top |
+| layout/ | the Magic script that draws fdsm_vco, and the script of its picture |
 | benches/ | ngspice decks and command benches |
-| tools/ | measurement code: waveforms, bitstream density, trim search, curve figures, bench plumbing |
+| tools/ | measurement code: waveforms, bitstream density, trim search, curve figures, noise, operating points, bench plumbing |
 | tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | fdsm.toml, the locked fdsm.limits.toml, pending |
-| doc/ | design review table and design notes |
+| signoff/ | fdsm.toml and vco.toml with their locked limits, crossings.toml, pending |
+| doc/ | design review table, design notes and the layout picture |
 | runs/ | recorded results of runs that are too long for CI |

@@ -157,3 +157,31 @@ On the extracted fdsm_vco the noise deck's output `v(xdut.xvco.x2.vbn, xdut.xvco
 extraction calls x2_vbn. ngspice took the missing node as ground and printed 40.28 uVrms for Vbp alone, against 42.32
 uVrms for Vbn minus Vbp. The noise bench became a command bench that looks the net up in the netlist it is given
 (tools/bench.py, inner_net).
+
+## Ring ceiling at ff_hot
+
+Once the 1 ns step was in place, the overrange bench read 9.54 MHz at ff_hot against 9.5 MHz. The ring is superlinear in
+current at ff_hot (36 uA gives 1.95 times the frequency of 20 uA at code 7, 85 C), on top of a sum current of up to
+1.8 IB. The tails became 6.7 uA (tail reference 72/12, tail degeneration 6.1 kOhm), so the sum current is at most
+1.67 IB. The ceiling is 8.75 MHz on the extracted VCO.
+
+## Thin deviation at ss_cold
+
+The tuning bench at ss_cold read 1.65 MHz against 1.6 MHz, with the + side the smaller one because the ring compresses
+above 5 MHz at 1.71 V. Rs fell from 47.5 to 42.9 kOhm, and Reff at ss_cold from 78.7 to 74.8 kOhm.
+
+## Nonlinearity at ss_cold in mismatch
+
+With Rs at 40.7 kOhm, one of 10 mismatch samples at ss_cold reached 3.05 % against 3 %, since the ring's compression and
+the pair's at i/IT near 0.62 add on the same side of the curve. Rs of 42.9 kOhm brought the worst sample to 2.81 % on
+the schematic VCO and 2.08 % on the extracted one.
+
+## Time points merged in the written waveform
+
+The system bench at ss_cold stopped with "time must increase strictly", because wrdata's default of 8 digits merged
+time points near 22.8 us. Every transient now sets `numdgt=16` before it writes.
+
+## Vbn copy out of saturation at a crossing
+
+The first `make crossings` found the ring's Vbn copy 2.8 mV above saturation at ff, 1.71 V, 85 C with high resistors,
+code 31 and +FS. The 8 kOhm Vbn degeneration above mended it (86 mV), and the case is a row of signoff/crossings.toml.
