@@ -70,7 +70,7 @@ table says so, the others are nominal.
 | Smallest step between adjacent trim codes | ≥ 0 % | 1.35 | 1.25 | 1.53 | monotonic | dac |
 | Smallest Vds - Vdsat, code 31, ±FS | ≥ 50 mV | | 128 | | 156 % | headroom |
 | Smallest Vds - Vdsat of the DAC, code 31, ±FS | ≥ 50 mV | | 239 | | 378 % | headroom |
-| Effective degeneration Reff | printed | 69.7 kOhm | 74.8 kOhm | 66.1 kOhm | | gmsweep |
+| Effective degeneration Reff | 60 to 85 kOhm | 69.7 | 74.8 | 66.1 | 12 % | gmsweep |
 | Starve-device noise of the ring, estimate | printed | 14.5 | 15.0 | 13.8 uVrms | | ringnoise |
 | Transconductor and ring noise in power | printed | 37.4 | 38.3 | 37.3 uVrms | | ringnoise |
 | Flicker of a lone nfet_01v8 over BSIM4 with the kit's NOIA | 0.9 to 1.1 | 1.012 | 1.020 | 1.005 | | devnoise |
