@@ -45,12 +45,11 @@ targets are not built yet. signoff/pending lists them with every row that they c
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/fdsm.toml` at commit dd706ea, on the extracted layout of fdsm_vco
-with the schematic transconductor, buffer and quantizer, in ngspice with the kit's models. signoff labels these rows
-"on the schematic" because three of the four blocks are schematics. None comes from the model, which does not exist
-yet. After that run the ring's timing window was shortened from 1 to 7 us to 0.5 to 5 us. In a one-off comparison at tt,
-code 16, a ring timed over 1 to 7 us read 5.03272 MHz and over 0.5 to 4.5 us 5.03252 MHz, 0.004 % apart. The trim, deviation and nonlinearity rows have 10 mismatch samples where the
-table says so, the others are nominal.
+Every figure below was printed by `signoff run signoff/fdsm.toml` in the CI run of commit 53fbabd on a clean clone, on
+the extracted layout of fdsm_vco with the schematic transconductor, buffer and quantizer, in ngspice with the kit's
+models. signoff labels these rows "on the schematic" because three of the four blocks are schematics. None comes from
+the model, which does not exist yet. The trim, deviation and nonlinearity rows have 10 mismatch samples where the table
+says so, the others are nominal. That CI run took 28 min 48 s on 8 cores (204 CPU minutes).
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin on the limit | Bench |
 |---|---|---|---|---|---|---|
@@ -82,7 +81,8 @@ limit. The supply stretch row is unmet: the ring's frequency at a fixed current 
 planned.
 
 The drawn fdsm_vco alone is signed off by `signoff run signoff/vco.toml`: zero DRC errors in KLayout and Magic, an LVS
-match, extraction, and its row, the ring trimmed to 4.9 to 5.1 MHz at 27 C with 20 uA fed to its input. The layout is
+match, extraction, and its row, the ring trimmed to 4.9 to 5.1 MHz at 27 C with 20 uA fed to its input. The same CI
+run trimmed it to 4.962 MHz at code 16 (tt), 4.997 MHz at code 26 (ss_cold) and 5.035 MHz at code 12 (ff_hot). The layout is
 shown in doc/fdsm_vco_layout.png.
 
 Runs too long for CI are kept in runs/. `make trim30` ran the trim bench with 30 mismatch samples a corner on the
