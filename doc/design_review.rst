@@ -120,13 +120,13 @@ named, on the schematic transconductor, buffer and quantizer with the extracted 
        on a biased figure.
      - high
      - Every timing transient has a 1 ns largest step (tools/bench.py).
-     - ``make timestep`` keeps runs/timestep.txt: the trimmed centre at tt moved from 5.0055 to 5.0062 MHz, 0.014 %,
-       when the step was halved (schematic VCO). Unit tests refuse a step above 5 ns or a garbled one.
+     - ``make timestep`` keeps runs/timestep.txt: the trimmed centre at tt moved from 5.0342 to 5.0350 MHz, 0.016 %,
+       when the step was halved (extracted VCO). Unit tests refuse a step above 5 ns or a garbled one.
    * - 10
      - Command benches ran ngspice on two threads.
      - medium
      - Every command bench writes ``set num_threads=1`` into its run folder.
-     - The two trims of ``make timestep`` took 100.3 s of CPU in 100.8 s of wall time.
+     - The two trims of the first ``make timestep``, on the schematic VCO, took 100.3 s of CPU in 100.8 s of wall time.
    * - 11
      - The trim DAC's groups were single binned devices of different widths, so some steps were 0.8 of an LSB and one
        was 4.6 % of fc.

@@ -14,7 +14,7 @@ FULL_SCALE = 0.3
 COMMON_MODE = 1.0
 IBIAS = 5e-6
 TRIM_TEMP = 27.0
-# largest time step of every timing transient: halving it from 1 ns moved a tuning point by 0.014 %
+# largest time step of every timing transient: halving it from 1 ns moved the trimmed centre by 0.016 %
 TMAX = 1e-9
 RING_NODE = "xdut.ring"
 BUFFER_NODE = "xdut.d"

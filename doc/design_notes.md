@@ -82,13 +82,13 @@ the power of every part of an instance.
 The ring benches ran `tran 10n`, which also caps ngspice's internal step at 10 ns. A tuning point at tt, code 13, read
 4.9356 MHz against 4.9721 MHz with a 0.5 ns largest step, 0.74 % low, so the trim search chose its code on a biased
 figure. Every timing transient now has a 1 ns largest step (tools/bench.py). Halving it to 0.5 ns moved the trimmed
-centre at tt from 5.0055 to 5.0062 MHz, 0.014 % (runs/timestep.txt).
+centre at tt from 5.0342 to 5.0350 MHz, 0.016 %, on the extracted VCO (runs/timestep.txt).
 
 ## Command benches ran ngspice on two threads
 
 signoff's start-up file reaches only the decks that signoff runs itself, and a tuning deck called from a command bench
 took 20.6 s of CPU in 10.7 s. Every command bench now writes `set num_threads=1` into a .spiceinit in its run folder.
-The two trims of `make timestep` then took 100.3 s of CPU in 100.8 s.
+The two trims of the first `make timestep`, on the schematic VCO, then took 100.3 s of CPU in 100.8 s.
 
 ## Binned DAC groups made uneven steps
 
