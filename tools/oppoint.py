@@ -1,17 +1,11 @@
 import math
 
+from tools import wave
+
 
 def read_show(path):
     """Parameters of one device from ngspice's 'show DEVICE : PARAM ...' written to a file."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle]
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error}") from error
-
-    lines = [tokens for tokens in lines if tokens]
-    if not lines:
-        raise ValueError(f"{path} is empty")
+    lines = wave.read_tokens(path)
 
     # the first line names the model family
     devices = []

@@ -3,7 +3,8 @@ import math
 import numpy as np
 
 
-def read_wrdata(path):
+def read_tokens(path):
+    """The words of each non-blank line of a text file, which must exist and hold at least one."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle]
@@ -13,6 +14,11 @@ def read_wrdata(path):
     lines = [tokens for tokens in lines if tokens]
     if not lines:
         raise ValueError(f"{path} is empty")
+    return lines
+
+
+def read_wrdata(path):
+    lines = read_tokens(path)
 
     names = [name.lower() for name in lines[0]]
     for name in names:
