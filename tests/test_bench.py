@@ -1,10 +1,9 @@
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tools import bench, wave
+from tools import bench
 
 CASES = Path(__file__).parent / "cases"
 
@@ -290,57 +289,9 @@ def test_clocked_transient_runs_the_clock_with_the_fine_charge_tolerance(monkeyp
 
     monkeypatch.setattr(bench, "run", fake_run)
     bench.clocked_transient(setup, "check", 1e-6, ["v(y)"], code=12, temp=27.0, vid=0.3)
-    bench.transient(setup, "check", 1e-6, ["v(y)"], step="5n", options=".option chgtol=1e-16", clock=True, code=12,
-                    temp=27.0, vid=0.3)
+    bench.transient(setup, "check", 1e-6, ["v(y)"], step="5n", options=".option chgtol=1e-16 method=gear", clock=True,
+                    code=12, temp=27.0, vid=0.3)
     assert decks[0] == decks[1]
-    assert f"vclk clk_drive 0 {bench.clock_wave(1.8)}" in decks[0]
-    assert ".option chgtol=1e-16" in decks[0]
+    assert "pulse(0 1.8 10n 1n 1n 24n 50n)" in decks[0]
+    assert ".option chgtol=1e-16 method=gear" in decks[0]
     assert "tran 5n 1e-06" in decks[0]
-
-
-def pulse(time, vdd, delay=10e-9, edge=1e-9, high=24e-9, period=50e-9):
-    """The clock as a SPICE pulse(0 vdd 10n 1n 1n 24n 50n) gives it, written out here on its own."""
-    phase = np.where(time < delay, -1.0, np.mod(time - delay, period))
-    return np.select([phase < 0, phase < edge, phase < edge + high, phase < 2 * edge + high],
-                     [0.0, vdd * phase / edge, vdd, vdd * (1 - (phase - edge - high) / edge)], 0.0)
-
-
-def test_clock_corners_draw_the_pulse_with_fine_edges():
-    corners = np.array(bench.clock_corners(1.8))
-    time, volts = corners[:, 0], corners[:, 1]
-    assert np.all(np.diff(time) > 0)
-    assert time[-1] - bench.CLOCK_REPEAT == pytest.approx(50e-9)
-    # the corners, repeated from CLOCK_REPEAT on, against the pulse over three periods
-    probe = np.linspace(0, 160e-9, 16001)
-    repeat = bench.CLOCK_REPEAT
-    folded = np.where(probe < repeat, probe, repeat + np.mod(probe - repeat, 50e-9))
-    assert np.interp(folded, time, volts) == pytest.approx(pulse(probe, 1.8), abs=1e-9)
-    # every step along an edge is at most 0.1 ns; the levels between are the only longer ones
-    steps = np.diff(time)
-    moving = np.diff(volts) != 0
-    assert steps[moving].max() == pytest.approx(0.1e-9)
-    assert np.sum(moving) == 20
-
-
-def test_clock_wave_repeats_in_ngspice_with_its_steps_held_on_the_edges(tmp_path):
-    (tmp_path / "clock.sp").write_text(f"""* clock alone
-vclk clk 0 {bench.clock_wave(1.8)}
-rload clk 0 1k
-.control
-set wr_singlescale
-set numdgt=16
-tran 5n 1000n
-wrdata clock.txt v(clk)
-.endc
-.end
-""")
-    done = subprocess.run(["ngspice", "-b", "clock.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    assert done.returncode == 0, done.stdout + done.stderr
-    data = np.loadtxt(tmp_path / "clock.txt")
-    time, volts = data[:, 0], data[:, 1]
-    rises = wave.crossings(time, volts, 0.9, "rise")
-    falls = wave.crossings(time, volts, 0.9, "fall")
-    assert rises == pytest.approx(10.5e-9 + 50e-9 * np.arange(20), abs=1e-12)
-    assert falls == pytest.approx(35.5e-9 + 50e-9 * np.arange(20), abs=1e-12)
-    on_edge = (np.mod(time[:-1] - 10e-9, 25e-9) < 1e-9 - 1e-15) & (time[:-1] >= 10e-9)
-    assert np.diff(time)[on_edge].max() <= 0.1e-9 + 1e-15

@@ -26,17 +26,6 @@ DEFAULT_RECORD = 4.5e-6
 GUESS_MARGIN = 0.9
 # a sample 30 % slow at the first trial code still holds ten periods
 FIRST_TRIAL_GUESS = 3.8e6
-# the clock: 20 MHz from 10 ns on, 1 ns edges; the first rising edge starts at CLOCK_DELAY and the high level lasts
-# CLOCK_HIGH between the edges
-CLOCK_DELAY = 10e-9
-CLOCK_EDGE = 1e-9
-CLOCK_HIGH = 24e-9
-# a corner every 0.1 ns along each edge holds ngspice's steps there to 0.1 ns; with the plain ramp it took steps of
-# 0.2 ns through a falling edge and a flip-flop of the quantizer took a state that its clock cannot give
-CLOCK_EDGE_CORNERS = 10
-# the PWL clock repeats from the middle of its low level: where the repeat began on a rising edge, ngspice stepped
-# over the corners of the first edge after the first wrap
-CLOCK_REPEAT = CLOCK_DELAY / 2
 RING_NODE = "xdut.ring"
 BUFFER_NODE = "xdut.d"
 
@@ -46,6 +35,9 @@ STARTUP = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 # KLU solves a transient of the core about a quarter faster than the default solver, with the same waveform; .noise
 # keeps the default solver, whose results KLU breaks
 TRANSIENT_SOLVER = ".option klu"
+
+# clocked transients: the fine charge tolerance and Gear integration keep the flip-flops' latches in their state
+CLOCKED_OPTIONS = "chgtol=1e-16 method=gear"
 
 # a log line that voids a run
 FAILURE = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*simulation interrupted.*"
@@ -85,26 +77,6 @@ def trim_levels(code, vdd):
     return [vdd * ((int(code) >> bit) & 1) for bit in (4, 3, 2, 1, 0)]
 
 
-def clock_corners(vdd):
-    """(time, volts) corners of the clock up to the end of its first period, which starts at CLOCK_REPEAT; the edges
-    are drawn in CLOCK_EDGE_CORNERS equal steps."""
-    period = 1 / CLOCK_HZ
-    rise, fall = CLOCK_DELAY, CLOCK_DELAY + CLOCK_EDGE + CLOCK_HIGH
-    step = CLOCK_EDGE / CLOCK_EDGE_CORNERS
-    corners = [(0.0, 0.0), (CLOCK_REPEAT, 0.0), (rise, 0.0)]
-    corners += [(rise + k * step, vdd * k / CLOCK_EDGE_CORNERS) for k in range(1, CLOCK_EDGE_CORNERS + 1)]
-    corners += [(fall, vdd)]
-    corners += [(fall + k * step, vdd * (1 - k / CLOCK_EDGE_CORNERS)) for k in range(1, CLOCK_EDGE_CORNERS + 1)]
-    corners += [(CLOCK_REPEAT + period, 0.0)]
-    return corners
-
-
-def clock_wave(vdd):
-    """The clock as a PWL source that repeats its period from CLOCK_REPEAT on."""
-    points = " ".join(f"{time * 1e9:.2f}n {volts:.6g}" for time, volts in clock_corners(vdd))
-    return f"pwl({points}) r={CLOCK_REPEAT * 1e9:g}n"
-
-
 def deck(setup, title, *, code, temp, vdd=None, vinp=None, vinn=None, vid=0.0, ibias=None, clock=False, ac=False, body=""):
     """A bench around fdsm_core: inputs through 1 kOhm and 1 pF a side, IBIAS sunk with 10 MOhm beside it, Y into a dfxtp_1."""
     vdd = setup.vdd if vdd is None else vdd
@@ -114,7 +86,7 @@ def deck(setup, title, *, code, temp, vdd=None, vinp=None, vinn=None, vid=0.0, i
     trims = "\n".join(f"vtrim{bit} trim{bit}_drive 0 dc {level}\nrtrim{bit} trim{bit}_drive trim{bit} 1k"
                       for bit, level in zip((4, 3, 2, 1, 0), trim_levels(code, vdd)))
     if clock:
-        clock_source = f"vclk clk_drive 0 {clock_wave(vdd)}"
+        clock_source = f"vclk clk_drive 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)"
     else:
         clock_source = "vclk clk_drive 0 dc 0"
     return f"""* {title}
@@ -270,9 +242,12 @@ wrdata {data.name} {saves}
 def clocked_transient(setup, name, stop, vectors, **conditions):
     """A transient of the core with CLK running, through the quantizer.
 
-    The flip-flop pair races by 0.3 ns, which the default charge tolerance blurs into a lost count.
+    The flip-flop pair races by 0.3 ns, which the default charge tolerance blurs into a lost count. With trapezoidal
+    integration a latch of the quantizer's flip-flops took the other state within one long step, 5 times in 43,656
+    clocks of the correction table, and a rerun of one of them with Gear integration kept the latch.
     """
-    return transient(setup, name, stop, vectors, step="5n", options=".option chgtol=1e-16", clock=True, **conditions)
+    return transient(setup, name, stop, vectors, step="5n", options=f".option {CLOCKED_OPTIONS}", clock=True,
+                     **conditions)
 
 
 def record_stop(settle, guess):
