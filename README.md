@@ -245,13 +245,14 @@ every case. No dither or detuning is applied, so the row stays unmet with 72.34 
 run on commit a7e6abc chose code 16 at 5.0342 MHz. `make table` builds the 17-point correction table at tt: the trim
 search, then 17 DC inputs from -0.3 to +0.3 V, each a transient of fdsm_core clocked through the quantizer, whose
 bitstream runs through fdsm_decim in Icarus, with the first 8 words dropped and words 9 and 10 averaged. A point costs
-about 16 minutes of one core, so the points run as parallel ngspice processes (TABLE_JOBS, 3 by default). Its run on
-commit a7e6abc (runs/table.txt) spans 2.862 MHz at -0.3 V to 7.171 MHz at +0.3 V at trim code 16. Four of its points
-read low by 2 to 16 kHz, because ngspice flipped the first flip-flop's state while taking steps of about 0.2 ns through
-a clock edge, and counts were lost (design notes, "Flip-flop state flipped in the long clocked transients"). The table
-must be run again once the clocked benches hold finer steps at the clock edges, and it stays on the pending list until
-then. Both recorded runs came before the command benches took the kit's start-up mode and KLU, which moved a tuning
-point by 0.005 % and nothing.
+about 25 minutes of one core, so the points run as parallel ngspice processes (TABLE_JOBS, 3 by default). Its run on
+commit dbc8e36 with nine at once (runs/table.txt) took 1 h on 8 cores and spans 2.858 MHz at -0.3 V to 7.166 MHz at
++0.3 V at trim code 16, with 5.0305 MHz at zero input and no late edge of Y. Clocked transients integrate by Gear,
+because with trapezoidal integration ngspice took a flip-flop latch to its other state within one long time step and
+counts were lost, in the first table run (a7e6abc) and again in a run with finely drawn clock edges
+(runs/table-fine-edges.txt, 970de4d) (design notes, "Flip-flop state flipped in the long clocked transients"). The
+trim record (runs/trim.txt) came before the command benches took the kit's start-up mode and KLU, which moved a tuning
+point by 0.005 %.
 
 The datasheet (doc/datasheet.md) describes the production procedure for the macro's user, with its plots and a table
 of every row generated from a sign-off's values by `make datasheet`.

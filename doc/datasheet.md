@@ -90,8 +90,8 @@ the input, the mean word and the ring frequency that the word stands for.
 schematics. It searches the trim code as above, then runs each input as one transient of fdsm_core clocked at 20 MHz
 through the quantizer, with the 2 us start-up left out. The bitstream is sampled on the falling clock edges and fed to
 fdsm_decim in Icarus Verilog, which gives 10 words, and the mean of words 9 and 10 is kept. In the recorded run a point
-took 870 to 1,114 s of one core in ngspice (971 s on average), so the inputs run as parallel ngspice processes, three
-by default (`make table TABLE_JOBS=3`), and the whole run took 1 h 40 min. The result is kept in runs/table.txt. The
+took 1,337 to 1,600 s of one core in ngspice (1,515 s on average), so the inputs run as parallel ngspice processes,
+three by default; with nine at once (`make table TABLE_JOBS=9`) the whole run took 1 h on 8 cores. The result is kept in runs/table.txt. The
 bench also prints each edge of Y that does not follow a rising clock edge, because such an edge can lose a count.
 
 ### Applying the table
@@ -188,11 +188,8 @@ at tt, ss_cold and ff_hot, and the smallest is 1.37, 1.25 and 1.52 %. The range 
 Figure 3 shows the mean word of each of the 17 inputs as a ring frequency, and its distance from the line through the
 end points. It comes from the run recorded in runs/table.txt (`make table`), on the extracted fdsm_vco with the other
 blocks as schematics, through the quantizer and the RTL of fdsm_decim. The trim code was 16, and the word at zero input
-stands for 5.0277 MHz.
-
-Note that four points of this run read low, by 16 kHz at -0.075 and +0.0375 V, 7 kHz at 0 V and 2 kHz at +0.15 V,
-because ngspice flipped the first flip-flop's state with large time steps at a clock edge and counts were lost. They
-make the dips in the right-hand plot. The table must be run again with a fix before it is used (design notes, section
+stands for 5.0305 MHz. The run showed no edge of Y away from a rising clock edge. The clocked transients integrate by
+Gear, since with trapezoidal integration ngspice lost counts in earlier runs of this table (design notes, section
 "Flip-flop state flipped in the long clocked transients").
 
 ### Layout of fdsm_vco
