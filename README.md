@@ -144,11 +144,14 @@ bit short (row decimator_failures), the degeneration resistor RS drawn 31 um lon
 signoff/vco.toml, a DAC group strap swapped in the layout (LVS). The degeneration fault reads 48.54 dB after the table
 at ss_cold.
 
-That CI run exited 0 in 35 min 21 s on 8 cores, over the 30 minutes that CI aims at. The sign-off of signoff/fdsm.toml
-took 28 min 23 s for its rows and 4 min 50 s for its planted faults, of which the degeneration fault, which reruns the
-model bench at every corner, takes the most. This run already has shorter ring records sized from frequency guesses,
-the kit's start-up mode, which reads the netlists in a quarter of the time, and KLU in the transients. Note that eight
-ngspice runs at once take about 1.8 times as long each as one alone on this machine.
+That CI run exited 0 in 35 min 21 s on 8 cores, over the 30 minutes that CI aims at. The CI run of commit 064cf6f,
+after the clocked benches moved to Gear integration and the system bench to its three inputs at once, exited 0 in
+30 min 5 s, still 5 s over the aim: 24 min 56 s for the rows of signoff/fdsm.toml and 3 min 36 s for its planted
+faults. Its verdicts were the same (crossings and vco SIGNOFF PASS, fdsm SIGNOFF OPEN with only ideal_sqnr failing,
+every fault caught), with power 180.3 uW, the bitstream deviation 2.13 MHz at tt and 1.75 MHz at its lowest, and the
+model's SNDR 67.48 dB at its lowest. The last jobs of its rows were the ten mismatch samples of the tuning bench, which
+start after every other row. The figures in the table above are still those of 57aae0b. Note that eight ngspice runs at
+once take about 1.8 times as long each as one alone on this machine.
 
 The drawn fdsm_vco alone is signed off by `signoff run signoff/vco.toml`: zero DRC errors in KLayout and Magic, an LVS
 match, extraction, and its row, the ring trimmed to 4.9 to 5.1 MHz at 27 C with 20 uA fed to its input. The same CI

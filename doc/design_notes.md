@@ -245,8 +245,8 @@ the CPU time. The table bench now prints every late edge of Y.
 
 That clock went into the clocked benches (commit 970de4d). Its PWL first repeated from the start of the rising edge,
 and ngspice then stepped over the corners of the first edge after the first wrap, 60.0 to 60.5 ns in one step; the
-repeat now starts in the middle of the low level, and a test runs the clock alone in ngspice and checks every step on
-its edges. The whole table run again with it (`make table TABLE_JOBS=9` on 970de4d, kept in
+repeat was moved to the middle of the low level, where a run of the clock alone held every step on its edges to
+0.1 ns. The whole table run again with it (`make table TABLE_JOBS=9` on 970de4d, kept in
 runs/table-fine-edges.txt) still showed 5 late edges in its 17 points, at -0.15, +0.0375, +0.1875, +0.2625 and +0.3 V,
 and two of them fell inside the averaged words: +0.1875 V read 6.393 MHz, one count low. A rerun of the -0.15 V point
 to 30.8 us with the flip-flops' inner nodes saved showed the cause. With CLK low, the buffer output began to fall and
@@ -255,7 +255,8 @@ master, went from 0 to 1.72 V, and Q1 fell. No physical path drives that node th
 latch to its other state within one long step. The same rerun with `method=gear`, and with `trtol=1`, kept the latch
 and gave no late edge; Gear took 1.21 times the time points of the trapezoidal run and trtol=1 1.50 times.
 
-The clocked benches now integrate by Gear with the plain pulse clock (commit dbc8e36), and the fine edges are gone.
+The clocked benches now integrate by Gear with the plain pulse clock (commit dbc8e36); the fine edges and their tests
+were taken out with it.
 The table run on that commit (runs/table.txt) showed no late edge in its 17 points. Against the run with fine edges,
 its points read 0.03 to 0.08 % lower at the 12 inputs that had no late edge and no idle pattern, and 0.15 % lower at
 -0.3 and +0.225 V, whose densities lie near 2/7 and 2/3.
