@@ -243,8 +243,9 @@ def clocked_transient(setup, name, stop, vectors, **conditions):
     """A transient of the core with CLK running, through the quantizer.
 
     The flip-flop pair races by 0.3 ns, which the default charge tolerance blurs into a lost count. With trapezoidal
-    integration a latch of the quantizer's flip-flops took the other state within one long step, 5 times in 43,656
-    clocks of the correction table, and a rerun of one of them with Gear integration kept the latch.
+    integration Y moved away from the clock edges 5 times in the 43,656 clocks of the correction table; in the one of
+    them rerun with the inner nodes saved, a latch of the first flip-flop had taken its other state within one long
+    step, and the same rerun with Gear integration kept the latch.
     """
     return transient(setup, name, stop, vectors, step="5n", options=f".option {CLOCKED_OPTIONS}", clock=True,
                      **conditions)
