@@ -69,19 +69,31 @@ dac: RUN = signoff sim $(CONFIG) dac --corner tt,ss_cold,ff_hot --samples 0 -j 3
 # the model at tt, whose sine before and after its correction table makes the datasheet's spectrum
 spectrum: RUN = signoff sim $(CONFIG) model --corner tt
 
-# the ideal bench with its record four times longer and with tones on the bins either side of 1 kHz, beside its own
-ideal-attempts: RUN = signoff sim $(CONFIG) ideal --corner tt --at words=4096,16384 --at tone_hz=900,1000,1125 -j 2
+# the ideal bench's three recorded attempts: the row's own record, the record four times longer, and the tones on the
+# coherent bins either side of 1 kHz at both lengths
+IDEAL_ATTEMPTS := runs/ideal-attempt-1.txt runs/ideal-attempt-2.txt runs/ideal-attempt-3.txt
+IDEAL := signoff sim $(CONFIG) ideal --corner tt
+runs/ideal-attempt-1.txt: RUN = $(IDEAL)
+runs/ideal-attempt-1.txt: RUNS = 1
+runs/ideal-attempt-2.txt: RUN = $(IDEAL) --at words=16384
+runs/ideal-attempt-2.txt: RUNS = 1
+runs/ideal-attempt-3.txt: RUN = $(IDEAL) --at words=4096,16384 --at tone_hz=900,1125 -j 4
+runs/ideal-attempt-3.txt: RUNS = 4
 
 trim table tuning dac spectrum: netlists layout
 	$(record)
 
-# the row misses in every attempt, which fails signoff sim, so the record is kept once all six runs gave their figure
-ideal-attempts: netlists layout
+# the row misses in every attempt, which fails signoff sim, so a record is kept once each of its runs gave its figure
+ideal-attempts: $(IDEAL_ATTEMPTS)
+
+.PHONY: $(IDEAL_ATTEMPTS)
+$(IDEAL_ATTEMPTS): netlists layout
 	@mkdir -p runs $(BUILD)/runs
-	{ echo "make $@: $(RUN) --out $(BUILD)/$@, commit $$(git describe --always --dirty --abbrev=12)"; \
-	  $(RUN) --out $(BUILD)/$@; tail -n +1 $$(find $(BUILD)/$@/spec -name command.log | sort); } | tee $(BUILD)/runs/$@.txt
-	test "$$(grep -c '^ideal tt .*sqnr_db=' $(BUILD)/runs/$@.txt)" = 6
-	mv $(BUILD)/runs/$@.txt runs/$@.txt
+	{ echo "make $@: $(RUN) --out $(BUILD)/$(basename $(@F)), commit $$(git describe --always --dirty --abbrev=12)"; \
+	  $(RUN) --out $(BUILD)/$(basename $(@F)); tail -n +1 $$(find $(BUILD)/$(basename $(@F))/spec -name command.log | sort); \
+	} | tee $(BUILD)/runs/$(@F)
+	test "$$(grep -c '^ideal tt .*sqnr_db=' $(BUILD)/runs/$(@F))" = $(RUNS)
+	mv $(BUILD)/runs/$(@F) $@
 
 # the datasheet's plots from runs/ and its table of rows from signoff values, by default those of the last sign-off;
 # VALUES can name other values.csv files
