@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from tools.trim import search
@@ -47,7 +48,7 @@ def test_search_finds_code(f, target, expected):
     assert trim.code == expected
     assert trim.frequency == f(expected)
     assert len(set(table.calls)) == len(table.calls)
-    assert len(table.calls) in (5, 6)
+    assert len(table.calls) <= 6
     assert trim.trials == [(code, f(code)) for code in table.calls]
 
 
@@ -56,7 +57,43 @@ def test_search_trials_in_order():
 
     trim = search(table, 115)
 
-    assert trim.trials == [(16, 160), (8, 80), (12, 120), (10, 100), (11, 110)]
+    assert trim.trials == [(16, 160), (0, 0), (11, 110), (12, 120)]
+
+
+def test_search_on_the_dac_law_takes_three_runs():
+    table = Table(lambda code: 5e6 * (45 + code) / 57)
+
+    trim = search(table, 5e6)
+
+    assert table.calls == [16, 12, 11]
+    assert trim.code == 12
+
+
+def test_search_halves_where_the_prediction_misses():
+    table = Table(lambda code: 0.0 if code < 29 else 10.0 * code)
+
+    trim = search(table, 295)
+
+    assert trim.code == 29
+    assert len(table.calls) <= 10
+
+
+@pytest.mark.parametrize("seed", range(20))
+def test_search_agrees_with_a_binary_search_on_rising_tables(seed):
+    rng = np.random.default_rng(seed)
+    values = np.cumsum(rng.exponential(1.0, 32))
+    target = rng.uniform(-1.0, values[-1] + 1.0)
+    table = Table(lambda code: float(values[code]))
+
+    code = 0
+    for bit in reversed(range(5)):
+        if values[code | (1 << bit)] < target:
+            code |= 1 << bit
+    if code < 31 and abs(values[code + 1] - target) < abs(values[code] - target):
+        code += 1
+
+    assert search(table, target).code == code
+    assert len(table.calls) <= 10
 
 
 @pytest.mark.parametrize("target, expected", [(115, 11), (125, 12), (116, 12), (114, 11)])
@@ -69,7 +106,7 @@ def test_search_rejects_exact_target():
 
     trim = search(table, 80)
 
-    assert table.calls == [16, 8, 4, 6, 7]
+    assert table.calls == [16, 0, 8, 7]
     assert trim.code == 8
 
 
@@ -78,7 +115,7 @@ def test_search_measures_code_zero_once_more():
 
     trim = search(table, 3)
 
-    assert table.calls == [16, 8, 4, 2, 1, 0]
+    assert table.calls == [16, 0, 1]
     assert trim.code == 0
     assert trim.frequency == 0
 
@@ -88,13 +125,13 @@ def test_search_top_code():
 
     trim = search(table, 1000)
 
-    assert table.calls == [16, 24, 28, 30, 31]
+    assert table.calls == [16, 31]
     assert (trim.code, trim.frequency) == (31, 310)
 
 
 @pytest.mark.parametrize(
     "broken",
-    [{16: None}, {8: math.nan}, {12: math.inf}, {10: "100"}, {11: True}],
+    [{16: None}, {0: math.nan}, {12: math.inf}, {11: "100"}, {11: True}],
 )
 def test_search_bad_measurement(broken):
     code = next(iter(broken))
