@@ -84,6 +84,20 @@ def test_setup_rejects_a_coarse_or_garbled_step(monkeypatch, tmp_path, tmax):
         bench.Setup.from_environment()
 
 
+def test_setup_takes_the_ring_periods(monkeypatch, tmp_path):
+    _signoff_environment(monkeypatch, tmp_path)
+    assert bench.Setup.from_environment().periods == 5
+    _signoff_environment(monkeypatch, tmp_path, SIGNOFF_PERIODS="10.0")
+    assert bench.Setup.from_environment().periods == 10
+
+
+@pytest.mark.parametrize("periods", ["5.5", "1", "0", "-5", "ten", "100"])
+def test_setup_refuses_bad_ring_periods(monkeypatch, tmp_path, periods):
+    _signoff_environment(monkeypatch, tmp_path, SIGNOFF_PERIODS=periods)
+    with pytest.raises(ValueError):
+        bench.Setup.from_environment()
+
+
 def test_deck_drives_ac_only_when_asked(tmp_path):
     setup = bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
     assert "vinp inp_drive 0 dc 1.0 ac 1\n" in bench.deck(setup, "check", code=12, temp=27.0, ac=True)
@@ -165,8 +179,9 @@ def test_transient_writes_time_at_full_precision(monkeypatch, tmp_path):
 
 
 def test_record_stop_holds_the_periods_of_its_guess():
-    assert bench.record_stop(0.5e-6, 5e6) == pytest.approx(0.5e-6 + 2.3e-6)
-    assert bench.record_stop(0.0, 2.5e6) == pytest.approx(4.6e-6)
+    assert bench.record_stop(0.5e-6, 5e6) == pytest.approx(0.5e-6 + 1.3e-6)
+    assert bench.record_stop(0.0, 2.5e6) == pytest.approx(2.6e-6)
+    assert bench.record_stop(0.5e-6, 5e6, periods=10) == pytest.approx(0.5e-6 + 2.3e-6)
 
 
 @pytest.mark.parametrize("guess", [0.0, -5e6, float("nan"), float("inf"), "fast", None])
@@ -193,14 +208,14 @@ def test_ring_frequency_runs_once_when_the_guess_holds(monkeypatch, tmp_path):
     stops = _fake_ring(monkeypatch, 5e6)
     setup = bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
     assert bench.ring_frequency(setup, "check", guess=4.5e6, code=12, temp=27.0) == pytest.approx(5e6, rel=1e-3)
-    assert stops == [pytest.approx(0.5e-6 + 11.5 / 4.5e6)]
+    assert stops == [pytest.approx(0.5e-6 + 6.5 / 4.5e6)]
 
 
 def test_ring_frequency_doubles_a_short_record(monkeypatch, tmp_path):
     stops = _fake_ring(monkeypatch, 3e6)
     setup = bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
     assert bench.ring_frequency(setup, "check", guess=6e6, code=12, temp=27.0) == pytest.approx(3e6, rel=1e-3)
-    first = 11.5 / 6e6
+    first = 6.5 / 6e6
     assert stops == [pytest.approx(0.5e-6 + first), pytest.approx(0.5e-6 + 2 * first)]
 
 

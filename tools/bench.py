@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import re
@@ -18,13 +19,14 @@ IBIAS = 5e-6
 TRIM_TEMP = 27.0
 # largest time step of every timing transient: halving it from 1 ns moved the trimmed centre by 0.016 %
 TMAX = 1e-9
-# a ring record holds 11.5 periods of its guess after the settle time, since the first rising edge can come up to
-# a period late; halving it from 5 us moved no tuning point by more than 0.006 %
-RECORD_PERIODS = 11.5
+# a ring frequency is timed over five whole periods after the settle time, and its record holds 1.5 periods of its
+# guess more, since the first rising edge can come up to a period late (runs/record-length.txt against ten periods)
+RING_PERIODS = 5
+RECORD_SLACK = 1.5
 RECORD_RETRIES = 2
 DEFAULT_RECORD = 4.5e-6
 GUESS_MARGIN = 0.9
-# a sample 30 % slow at the first trial code still holds ten periods
+# a sample 30 % slow at the first trial code still holds its periods
 FIRST_TRIAL_GUESS = 3.8e6
 RING_NODE = "xdut.ring"
 BUFFER_NODE = "xdut.d"
@@ -53,6 +55,7 @@ class Setup:
     temp: float
     ibias: float = IBIAS
     tmax: float = TMAX
+    periods: int = RING_PERIODS
 
     @classmethod
     def from_environment(cls):
@@ -62,9 +65,14 @@ class Setup:
             raise ValueError(f"not run by signoff: {', '.join(missing)} unset")
         setup = cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
                     float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
-                    float(os.environ.get("SIGNOFF_IBIAS", IBIAS)), float(os.environ.get("SIGNOFF_TMAX", TMAX)))
+                    float(os.environ.get("SIGNOFF_IBIAS", IBIAS)), float(os.environ.get("SIGNOFF_TMAX", TMAX)),
+                    float(os.environ.get("SIGNOFF_PERIODS", RING_PERIODS)))
         if not 0 < setup.tmax <= 5e-9:
             raise ValueError(f"largest time step {setup.tmax} s outside (0, 5 ns]")
+        # signoff passes every parameter as a real number
+        if setup.periods != int(setup.periods) or not 2 <= setup.periods <= 40:
+            raise ValueError(f"ring periods {setup.periods} not a whole number from 2 to 40")
+        setup.periods = int(setup.periods)
         for path in (setup.header, setup.netlist, setup.folder, CORE):
             if not path.exists():
                 raise ValueError(f"{path} does not exist")
@@ -162,7 +170,7 @@ def with_schematic(setup, cell, target, schematic=None):
     schematic = schematic or ROOT / "build" / "netlist" / f"{cell}.spice"
     schematic = live_subcircuit(schematic, Path(target).with_suffix(".part"))
     Path(target).write_text(text.replace(block, schematic.read_text()))
-    return Setup(setup.header, Path(target), setup.folder, setup.vdd, setup.temp, setup.ibias, setup.tmax)
+    return dataclasses.replace(setup, netlist=Path(target))
 
 
 def live_subcircuit(source, target):
@@ -251,8 +259,8 @@ def clocked_transient(setup, name, stop, vectors, **conditions):
                      **conditions)
 
 
-def record_stop(settle, guess):
-    """End of a ring record that holds RECORD_PERIODS periods of the guess after the settle time."""
+def record_stop(settle, guess, periods=RING_PERIODS):
+    """End of a ring record that holds the periods and RECORD_SLACK more of the guess after the settle time."""
     try:
         guess, settle = float(guess), float(settle)
     except (TypeError, ValueError):
@@ -261,23 +269,24 @@ def record_stop(settle, guess):
         raise ValueError(f"frequency guess {guess!r} must be positive and finite")
     if not (settle >= 0 and math.isfinite(settle)):
         raise ValueError(f"settle time {settle!r} must be finite and not negative")
-    return settle + RECORD_PERIODS / guess
+    return settle + (periods + RECORD_SLACK) / guess
 
 
 def ring_frequency(setup, name, *, stop=None, settle=0.5e-6, guess=None, **conditions):
-    """Ring frequency timed at the buffer output, over at least ten periods after the settle time.
+    """Ring frequency timed at the buffer output, over the setup's whole periods after the settle time.
 
     Without a stop, the record is sized from a guess at or below the frequency expected, and is run again twice as
-    long, at most twice, while it holds fewer than ten whole periods.
+    long, at most twice, while it holds fewer whole periods.
     """
     vdd = conditions.get("vdd") or setup.vdd
     retries = 0 if stop is not None else RECORD_RETRIES
     if stop is None:
-        stop = record_stop(settle, guess) if guess is not None else settle + DEFAULT_RECORD
+        stop = record_stop(settle, guess, setup.periods) if guess is not None else settle + DEFAULT_RECORD
     while True:
         trace = transient(setup, name, stop, [f"v({BUFFER_NODE})"], **conditions)
         try:
-            return wave.frequency(trace["time"], trace[f"v({BUFFER_NODE})"], vdd / 2, settle=settle)
+            return wave.frequency(trace["time"], trace[f"v({BUFFER_NODE})"], vdd / 2, settle=settle,
+                                  periods=setup.periods)
         except wave.ShortRecord:
             if retries == 0:
                 raise

@@ -1,4 +1,3 @@
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -14,8 +13,6 @@ SETTLE = 0.5e-6
 # a VCO point's record is sized from this share of its guess, which scales the centre with the feed current
 GUESS_SHARE = 0.8
 VCO_POINTS = 9
-# ngspice runs at once, one thread each
-PROCESSES = 3
 # the VCO's feed currents reach this share beyond the transconductor's, so that the pin currents cover them
 VCO_MARGIN = 0.02
 
@@ -101,7 +98,7 @@ def vco_point(setup, name, code, amps, guess):
     A current source from VDDA feeds the pin through a 0 V source. The VCO, buffer, quantizer and wire loads are
     those of fdsm_core, with the clock stopped as in the tuning bench.
     """
-    stop = bench.record_stop(SETTLE, GUESS_SHARE * guess)
+    stop = bench.record_stop(SETTLE, GUESS_SHARE * guess, setup.periods)
     data = setup.folder / f"{name}.txt"
     data.unlink(missing_ok=True)
     deck = f"""* VCO point fed from a current source
@@ -135,22 +132,20 @@ wrdata {data.name} v({bench.BUFFER_NODE}) i(vpin)
     bench.run(setup, name, deck)
     trace = wave.read_wrdata(data)
     time = trace["time"]
-    frequency = wave.frequency(time, trace[f"v({bench.BUFFER_NODE})"], setup.vdd / 2, settle=SETTLE)
+    frequency = wave.frequency(time, trace[f"v({bench.BUFFER_NODE})"], setup.vdd / 2, settle=SETTLE,
+                               periods=setup.periods)
     return wave.average(time, trace["i(vpin)"], start=SETTLE), frequency
 
 
-def vco_curve(setup, name, code, low, high, points, centre_amps, centre_hz, processes=PROCESSES):
+def vco_curve(setup, name, code, low, high, points, centre_amps, centre_hz):
     """The VCO's curve at evenly spaced feed currents from low to high, keyed to the measured pin current."""
     if not 0 < low < high or points < 2:
         raise ValueError(f"feed currents {low} to {high} A in {points} points")
     feeds = np.linspace(low, high, points)
 
-    # each point's record is sized from the centre scaled by its feed, so the points do not wait on each other
-    def point(index):
-        return vco_point(setup, f"{name}{index:02d}", code, feeds[index], centre_hz * feeds[index] / centre_amps)
-
-    with ThreadPoolExecutor(max_workers=processes) as pool:
-        measured = list(pool.map(point, range(points)))
+    # each point's record is sized from the centre scaled by its feed
+    measured = [vco_point(setup, f"{name}{index:02d}", code, feed, centre_hz * feed / centre_amps)
+                for index, feed in enumerate(feeds)]
     curve = []
     for amps, (pin, frequency) in zip(feeds, measured):
         curve.append(model.VcoPoint(amps, pin, frequency))
