@@ -1,5 +1,3 @@
-from concurrent.futures import ThreadPoolExecutor
-
 import numpy as np
 
 from tools import bench, blocks, curve, decim, model, table
@@ -15,18 +13,13 @@ inputs = np.linspace(-bench.FULL_SCALE, bench.FULL_SCALE, 17)
 program = model.build(setup.folder)
 jobs = [model.Job(f"agreement_model{index:02d}", model.Stimulus(dc=float(vid)), WORDS, gm_file, vco_file)
         for index, vid in enumerate(inputs)]
-words = model.run_all(program, setup.folder, jobs, blocks.PROCESSES)
+words = model.run_all(program, setup.folder, jobs)
 predicted = [decim.ring_frequency(table.point_mean(point), bench.CLOCK_HZ) for point in words]
 
-
 # the whole path on transistors, each point its own simulation, its record sized from the model
-def transistors(index):
-    return bench.ring_frequency(setup, f"agreement_point{index:02d}", guess=bench.GUESS_MARGIN * predicted[index],
-                                code=trim.code, temp=setup.temp, vid=float(inputs[index]))
-
-
-with ThreadPoolExecutor(max_workers=blocks.PROCESSES) as pool:
-    measured = list(pool.map(transistors, range(len(inputs))))
+measured = [bench.ring_frequency(setup, f"agreement_point{index:02d}", guess=bench.GUESS_MARGIN * guess, code=trim.code,
+                                 temp=setup.temp, vid=float(vid))
+            for index, (vid, guess) in enumerate(zip(inputs, predicted))]
 for vid, frequency, guess in zip(inputs, measured, predicted):
     print(f"point: vid {vid:+.4f} V, transistors {frequency / 1e6:.4f} MHz, model {guess / 1e6:.4f} MHz", flush=True)
 

@@ -12,7 +12,6 @@ LEVEL_DB = -1.0
 # the row's centre: the first-order FDSM formula at -1 dBFS, rounded
 FORMULA_DB = 67.0
 CURVE_SPAN = 0.4
-PROCESSES = 4
 
 folder = Path(os.environ.get("SIGNOFF_DIR", ""))
 if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
@@ -46,7 +45,7 @@ for centre in CENTRES_HZ:
                               WORDS + spectrum.DROPPED, gm_file, vco_file))
 
 results = []
-for job, words in zip(jobs, model.run_all(program, folder, jobs, PROCESSES)):
+for job, words in zip(jobs, model.run_all(program, folder, jobs)):
     results.append(spectrum.sndr(words, tone_bin, WORDS))
     print(f"point: {job.name}, SQNR {results[-1].sndr_db:.2f} dB, {results[-1].raw_db:.2f} dB before equalisation",
           flush=True)

@@ -22,7 +22,7 @@ bench.say("vn_uvrms", vn * 1e6)
 program = model.build(setup.folder)
 
 # correction table at 17 DC inputs, as the production trim builds it, and a -1 dBFS sine on a coherent bin near
-# 1 kHz, run side by side
+# 1 kHz
 inputs = table.inputs()
 jobs = [model.Job(f"model_table{index:02d}", model.Stimulus(dc=float(vid), noise_uvrms=vn * 1e6, seed=TABLE_SEED + index),
                   TABLE_WORDS, gm_file, vco_file) for index, vid in enumerate(inputs)]
@@ -31,7 +31,7 @@ amplitude = table.FULL_SCALE * 10 ** (LEVEL_DB / 20)
 sine = model.Stimulus(amplitude=amplitude, frequency=spectrum.bin_frequency(tone_bin, WORDS), noise_uvrms=vn * 1e6,
                       seed=SINE_SEED)
 jobs.insert(0, model.Job("model_sine", sine, WORDS + LATE_START, gm_file, vco_file))
-words, *points = model.run_all(program, setup.folder, jobs, blocks.PROCESSES)
+words, *points = model.run_all(program, setup.folder, jobs)
 
 means = [table.point_mean(point) for point in points]
 for vid, mean in zip(inputs, means):

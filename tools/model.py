@@ -1,6 +1,5 @@
 import math
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -115,10 +114,7 @@ def run(program, folder, job):
     return read_words(output, job.words)
 
 
-def run_all(program, folder, jobs, processes=1):
-    """Run model jobs, up to the given number at once, and return their words in the order of the jobs."""
-    if processes < 1:
-        raise ValueError(f"{processes} processes")
-    with ThreadPoolExecutor(max_workers=processes) as pool:
-        return list(pool.map(lambda job: run(program, folder, job), jobs))
+def run_all(program, folder, jobs):
+    """Run model jobs one after another and return their words in the order of the jobs."""
+    return [run(program, folder, job) for job in jobs]
 
