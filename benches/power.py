@@ -1,13 +1,21 @@
+import os
+
 from tools import bench, wave
 
-SETTLE = 2e-6
-STOP = 12e-6
+SETTLE = 1e-6
+# the supply current averaged over 4 us, against 10 us before (runs/record-length.txt)
+WINDOW = 4e-6
 
 setup = bench.Setup.from_environment()
+# signoff passes every parameter as a real number; the recorded comparison sets a longer window
+window = float(os.environ.get("SIGNOFF_WINDOW_US", WINDOW * 1e6)) * 1e-6
+if not 1e-6 <= window <= 40e-6:
+    raise ValueError(f"averaging window of {window} s outside 1 to 40 us")
+
 code = bench.centre_trim(setup).code
 bench.say("code", code)
 
-trace = bench.clocked_transient(setup, "power", STOP, ["i(vdda)", "i(vddd)"], code=code, temp=setup.temp)
+trace = bench.clocked_transient(setup, "power", SETTLE + window, ["i(vdda)", "i(vddd)"], code=code, temp=setup.temp)
 
 # a source's current flows into its positive node, so the drawn current is its negative
 drawn = {supply: -wave.average(trace["time"], trace[f"i({supply})"], SETTLE) for supply in ("vdda", "vddd")}

@@ -30,8 +30,8 @@ xload clk y 0 0 vddd vddd y_sampled sky130_fd_sc_hd__dfxtp_1
 
 * KLU solves this transient faster than the default solver, with the same waveform
 .option chgtol=1e-16 klu
-.tran 10n 15u 0 1n
-* the third full swing at the buffer output counts as running
+.tran 10n 11u 0 1n
+* the third full swing at the buffer output counts as running; the record ends 1 us past the 10 us limit
 .meas tran start_s when v(xdut.d)={vdd/2} rise=3
 .meas tran start_us param='start_s*1e6'
 .end

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tools.bitstream import bits, density, late_edges, ring_frequency
+from tools.bitstream import bits, count_slope, density, late_edges, ring_frequency
 
 CLOCK = 20e6
 TC = 1 / CLOCK
@@ -73,6 +73,40 @@ def test_density():
 def test_density_bad_stream(stream):
     with pytest.raises(ValueError):
         density(np.array(stream))
+
+
+@pytest.mark.parametrize("f", [2.913e6, 4.97e6, 5.03e6, 7.087e6])
+def test_count_slope_reads_a_steady_ring(f):
+    fit, plain = [], []
+    for start in np.linspace(0.0, 0.45, 10):
+        phase = start + np.arange(-1, 200) * f / CLOCK
+        level = np.floor(2 * phase).astype(int) % 2
+        stream = level[1:] ^ level[:-1]
+        fit.append(abs(ring_frequency(count_slope(stream), CLOCK) - f))
+        plain.append(abs(ring_frequency(density(stream), CLOCK) - f))
+
+    # 200 clocks of density resolve 50 kHz; the fit holds a fraction of that
+    assert max(fit) < 15e3
+    assert max(fit) < max(plain)
+
+
+def test_count_slope_of_known_patterns():
+    assert count_slope([1, 0] * 50) == pytest.approx(0.5, abs=1e-3)
+    assert count_slope([1, 0, 0, 0] * 50) == pytest.approx(0.25, abs=1e-3)
+    assert count_slope([1] * 100) == pytest.approx(1.0)
+    assert count_slope([0] * 100) == 0.0
+
+
+def test_count_slope_follows_the_ones():
+    stream = accumulator_bits(2.9e6, 200)
+    assert count_slope(stream) == pytest.approx(2 * 2.9e6 / CLOCK, abs=4e-3)
+    assert count_slope(1 - stream) == pytest.approx(1 - 2 * 2.9e6 / CLOCK, abs=4e-3)
+
+
+@pytest.mark.parametrize("stream", [[], [1], [0, 2, 1], [0.5, 1], [1, np.nan], [[0, 1], [1, 0]]])
+def test_count_slope_bad_stream(stream):
+    with pytest.raises(ValueError):
+        count_slope(np.array(stream))
 
 
 def test_ring_frequency():
