@@ -92,7 +92,7 @@ $(IDEAL_ATTEMPTS): netlists layout
 	{ echo "make $@: $(RUN) --out $(BUILD)/$(basename $(@F)), commit $$(git describe --always --dirty --abbrev=12)"; \
 	  $(RUN) --out $(BUILD)/$(basename $(@F)); tail -n +1 $$(find $(BUILD)/$(basename $(@F))/spec -name command.log | sort); \
 	} | tee $(BUILD)/runs/$(@F)
-	test "$$(grep -c '^ideal tt .*sqnr_db=' $(BUILD)/runs/$(@F))" = $(RUNS)
+	test "$$(grep -c '^ideal tt[ :].*sqnr_db=' $(BUILD)/runs/$(@F))" = $(RUNS)
 	mv $(BUILD)/runs/$(@F) $@
 
 # the datasheet's plots from runs/ and its table of rows from signoff values, by default those of the last sign-off;
