@@ -11,7 +11,7 @@ SHELL := bash
 .DELETE_ON_ERROR:
 
 .PHONY: all setup netlists main test sim signoff decimator flow trim table tuning dac spectrum ideal-attempts datasheet trim-range \
-	trim30 timestep crossings clean layout layout-png
+	trim30 timestep record-length crossings clean layout layout-png
 
 all: netlists
 
@@ -28,7 +28,7 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xsche
 
 # the whole circuit at the typical corner: trim, then -FS, 0 and +FS through the quantizer
 main: setup netlists layout
-	signoff sim $(CONFIG) system --corner tt
+	signoff sim $(CONFIG) system --corner tt --at jobs=3
 
 test: setup
 	python3 -m pytest -q
@@ -119,11 +119,27 @@ trim30: netlists layout
 	@mkdir -p runs
 	signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples 30 $(if $(JOBS),-j $(JOBS)) | tee runs/trim30.txt
 
-# the trimmed centre at tt with the largest time step of 1 ns and then halved; the result is kept in runs/
+# the trimmed centre at tt with the largest time step of 1.5 ns and then halved; the result is kept in runs/
 timestep: netlists layout
 	@mkdir -p runs
 	{ signoff sim $(CONFIG) trim --corner tt --samples 0 && \
-	  signoff sim $(CONFIG) trim --corner tt --samples 0 --at tmax=0.5e-9; } | tee runs/timestep.txt
+	  signoff sim $(CONFIG) trim --corner tt --samples 0 --at tmax=0.75e-9; } | tee runs/timestep.txt
+
+# the shortened records against twice their length or more at the three corners: ring frequencies over 5 and 10
+# periods after 0.3 and 0.5 us (tuning, with its trim), the system bench over 150 and 300 clocks, and power averaged
+# over 4 and 10 us
+RECORD_CORNERS := --corner tt,ss_cold,ff_hot --samples 0
+record-length: netlists layout
+	@mkdir -p runs $(BUILD)/runs
+	{ echo "make $@: commit $$(git describe --always --dirty --abbrev=12)" && \
+	  { signoff sim $(CONFIG) system $(RECORD_CORNERS) --at clocks=150,300 -j 6 --out $(BUILD)/$@/system > /dev/null & \
+	    signoff sim $(CONFIG) tuning $(RECORD_CORNERS) --at periods=5,10 --at settle_us=0.3,0.5 -j 2 \
+	      --out $(BUILD)/$@/tuning > /dev/null && \
+	    signoff sim $(CONFIG) power --corner tt --at window_us=4,10 -j 2 --out $(BUILD)/$@/power > /dev/null; \
+	    wait; } ; \
+	  for part in tuning system power; do cat $(BUILD)/$@/$$part/spec/table.md; done && \
+	  tail -n +1 $$(find $(BUILD)/$@ -name command.log | sort); } | tee $(BUILD)/runs/$@.txt
+	mv $(BUILD)/runs/$@.txt runs/$@.txt
 
 # drawn fdsm_vco, redrawn on every call because it takes a second and a copied GDS can look newer than its script;
 # a script error leaves no GDS

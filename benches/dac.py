@@ -6,14 +6,12 @@ FIRST_CODE_GUESS = 3e6
 
 setup = bench.Setup.from_environment()
 
-# the ring starts within its first period, so a short settle suffices; codes rise, so each record is sized from
-# the code below it
+# codes rise, so each record is sized from the code below it
 codes = range(32)
 frequencies = []
 guess = FIRST_CODE_GUESS
 for code in codes:
-    frequency = bench.ring_frequency(setup, f"dac_code{code:02d}", guess=guess, code=code, temp=setup.temp,
-                                     settle=0.3e-6)
+    frequency = bench.ring_frequency(setup, f"dac_code{code:02d}", guess=guess, code=code, temp=setup.temp)
     frequencies.append(frequency)
     guess = frequency
     print(f"point: code {code:2d} gives {frequency / 1e6:.4f} MHz", flush=True)

@@ -2,7 +2,7 @@ import os
 
 from tools import bench, wave
 
-SETTLE = 1e-6
+SETTLE = 0.5e-6
 # the supply current averaged over 4 us, against 10 us before (runs/record-length.txt)
 WINDOW = 4e-6
 

@@ -1,31 +1,48 @@
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 from tools import bench, bitstream, curve
 
-# 200 clocks read by the count slope, against 600 clocks read by density before (runs/record-length.txt)
-CLOCKS = 200
-SETTLE = 0.5e-6
+# 150 clocks read by the count slope, against 600 clocks read by density before (runs/record-length.txt)
+CLOCKS = 150
 INPUTS = (("minus", -bench.FULL_SCALE), ("zero", 0.0), ("plus", bench.FULL_SCALE))
 
+
+def parameter(name, default, low, high):
+    # signoff passes every parameter as a real number
+    value = float(os.environ.get(f"SIGNOFF_{name.upper()}", default))
+    if value != int(value) or not low <= value <= high:
+        raise ValueError(f"{name} {value} not a whole number from {low} to {high}")
+    return int(value)
+
+
 setup = bench.Setup.from_environment()
-# signoff passes every parameter as a real number; the recorded comparison sets a longer record
-clocks = float(os.environ.get("SIGNOFF_CLOCKS", CLOCKS))
-if clocks != int(clocks) or not 50 <= clocks <= 2000:
-    raise ValueError(f"record of {clocks} clocks outside 50 to 2000")
-clocks = int(clocks)
+# the recorded comparison sets a longer record; make main runs the three inputs at once, a sign-off one at a time
+clocks = parameter("clocks", CLOCKS, 50, 2000)
+jobs = parameter("jobs", 1, 1, len(INPUTS))
 
 code = bench.centre_trim(setup).code
 bench.say("code", code)
 
-frequencies = []
-for name, vid in INPUTS:
-    stop = SETTLE + clocks / bench.CLOCK_HZ
-    trace = bench.clocked_transient(setup, f"system_{name}", stop, ["v(clk)", "v(y)"], code=code, temp=setup.temp, vid=vid)
-    window = trace["time"] >= SETTLE
+
+def measure(point):
+    name, vid = point
+    stop = setup.settle + clocks / bench.CLOCK_HZ
+    trace = bench.clocked_transient(setup, f"system_{name}", stop, ["v(clk)", "v(y)"], code=code, temp=setup.temp,
+                                    vid=vid)
+    window = trace["time"] >= setup.settle
     bits = bitstream.bits(trace["time"][window], trace["v(y)"][window], trace["time"][window], trace["v(clk)"][window],
                           setup.vdd / 2)
     if len(bits) != clocks:
         raise ValueError(f"{name}: {len(bits)} clocks sampled in place of {clocks}")
+    return bits
+
+
+with ThreadPoolExecutor(max_workers=jobs) as pool:
+    streams = list(pool.map(measure, INPUTS))
+
+frequencies = []
+for (name, _), bits in zip(INPUTS, streams):
     frequencies.append(bitstream.ring_frequency(bitstream.count_slope(bits), bench.CLOCK_HZ))
     plain = bitstream.ring_frequency(bitstream.density(bits), bench.CLOCK_HZ)
     print(f"point: {name} full scale, density {bitstream.density(bits):.4f}, ring {frequencies[-1] / 1e6:.4f} MHz "

@@ -68,7 +68,8 @@ def _signoff_environment(monkeypatch, tmp_path, **extra):
 def test_setup_takes_a_fine_step_by_default(monkeypatch, tmp_path):
     _signoff_environment(monkeypatch, tmp_path)
     setup = bench.Setup.from_environment()
-    assert setup.tmax == 1e-9
+    assert setup.tmax == 1.5e-9
+    assert setup.settle == 0.3e-6
     assert (setup.vdd, setup.temp) == (1.71, 0.0)
 
 
@@ -208,7 +209,7 @@ def test_ring_frequency_runs_once_when_the_guess_holds(monkeypatch, tmp_path):
     stops = _fake_ring(monkeypatch, 5e6)
     setup = bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
     assert bench.ring_frequency(setup, "check", guess=4.5e6, code=12, temp=27.0) == pytest.approx(5e6, rel=1e-3)
-    assert stops == [pytest.approx(0.5e-6 + 6.5 / 4.5e6)]
+    assert stops == [pytest.approx(0.3e-6 + 6.5 / 4.5e6)]
 
 
 def test_ring_frequency_doubles_a_short_record(monkeypatch, tmp_path):
@@ -216,7 +217,7 @@ def test_ring_frequency_doubles_a_short_record(monkeypatch, tmp_path):
     setup = bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
     assert bench.ring_frequency(setup, "check", guess=6e6, code=12, temp=27.0) == pytest.approx(3e6, rel=1e-3)
     first = 6.5 / 6e6
-    assert stops == [pytest.approx(0.5e-6 + first), pytest.approx(0.5e-6 + 2 * first)]
+    assert stops == [pytest.approx(0.3e-6 + first), pytest.approx(0.3e-6 + 2 * first)]
 
 
 def test_ring_frequency_gives_up_after_two_retries(monkeypatch, tmp_path):
@@ -231,15 +232,15 @@ def test_ring_frequency_keeps_an_explicit_stop(monkeypatch, tmp_path):
     stops = _fake_ring(monkeypatch, 3e6)
     setup = bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
     with pytest.raises(ValueError):
-        bench.ring_frequency(setup, "check", stop=2e-6, code=12, temp=27.0)
-    assert stops == [2e-6]
+        bench.ring_frequency(setup, "check", stop=1.5e-6, code=12, temp=27.0)
+    assert stops == [1.5e-6]
 
 
 def test_ring_frequency_without_a_guess_keeps_the_long_record(monkeypatch, tmp_path):
     stops = _fake_ring(monkeypatch, 5e6)
     setup = bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
     bench.ring_frequency(setup, "check", code=12, temp=27.0)
-    assert stops == [pytest.approx(5e-6)]
+    assert stops == [pytest.approx(0.3e-6 + 4.5e-6)]
 
 
 def test_centre_trim_sizes_each_record_from_the_last(monkeypatch, tmp_path):
@@ -304,8 +305,8 @@ def test_clocked_transient_runs_the_clock_with_the_fine_charge_tolerance(monkeyp
 
     monkeypatch.setattr(bench, "run", fake_run)
     bench.clocked_transient(setup, "check", 1e-6, ["v(y)"], code=12, temp=27.0, vid=0.3)
-    bench.transient(setup, "check", 1e-6, ["v(y)"], step="5n", options=".option chgtol=1e-16 method=gear", clock=True,
-                    code=12, temp=27.0, vid=0.3)
+    bench.transient(setup, "check", 1e-6, ["v(y)"], step="5n", options=".option chgtol=1e-16 method=gear", tmax=1e-9,
+                    clock=True, code=12, temp=27.0, vid=0.3)
     assert decks[0] == decks[1]
     assert "pulse(0 1.8 10n 1n 1n 24n 50n)" in decks[0]
     assert ".option chgtol=1e-16 method=gear" in decks[0]

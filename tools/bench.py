@@ -17,12 +17,16 @@ FULL_SCALE = 0.3
 COMMON_MODE = 1.0
 IBIAS = 5e-6
 TRIM_TEMP = 27.0
-# largest time step of every timing transient: halving it from 1 ns moved the trimmed centre by 0.016 %
-TMAX = 1e-9
+# largest time step of every ring transient: halving it from 1.5 ns moved the trimmed centre by under 0.05 %
+# (runs/timestep.txt); clocked transients keep 1 ns, the step with which the correction table lost no count
+TMAX = 1.5e-9
+CLOCKED_TMAX = 1e-9
 # a ring frequency is timed over five whole periods after the settle time, and its record holds 1.5 periods of its
 # guess more, since the first rising edge can come up to a period late (runs/record-length.txt against ten periods)
 RING_PERIODS = 5
 RECORD_SLACK = 1.5
+# the ring starts from its initial condition within one period, and its second period is already steady
+RING_SETTLE = 0.3e-6
 RECORD_RETRIES = 2
 DEFAULT_RECORD = 4.5e-6
 GUESS_MARGIN = 0.9
@@ -56,6 +60,7 @@ class Setup:
     ibias: float = IBIAS
     tmax: float = TMAX
     periods: int = RING_PERIODS
+    settle: float = RING_SETTLE
 
     @classmethod
     def from_environment(cls):
@@ -66,13 +71,16 @@ class Setup:
         setup = cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
                     float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
                     float(os.environ.get("SIGNOFF_IBIAS", IBIAS)), float(os.environ.get("SIGNOFF_TMAX", TMAX)),
-                    float(os.environ.get("SIGNOFF_PERIODS", RING_PERIODS)))
+                    float(os.environ.get("SIGNOFF_PERIODS", RING_PERIODS)),
+                    float(os.environ.get("SIGNOFF_SETTLE_US", RING_SETTLE * 1e6)) * 1e-6)
         if not 0 < setup.tmax <= 5e-9:
             raise ValueError(f"largest time step {setup.tmax} s outside (0, 5 ns]")
         # signoff passes every parameter as a real number
         if setup.periods != int(setup.periods) or not 2 <= setup.periods <= 40:
             raise ValueError(f"ring periods {setup.periods} not a whole number from 2 to 40")
         setup.periods = int(setup.periods)
+        if not 0.1e-6 <= setup.settle <= 2e-6:
+            raise ValueError(f"ring settle time {setup.settle} s outside 0.1 to 2 us")
         for path in (setup.header, setup.netlist, setup.folder, CORE):
             if not path.exists():
                 raise ValueError(f"{path} does not exist")
@@ -226,7 +234,7 @@ def check_log(text, returncode, where="ngspice"):
         raise RuntimeError(f"ngspice failed in {where}: {reason}")
 
 
-def transient(setup, name, stop, vectors, *, step="10n", options="", timeout=1800, **conditions):
+def transient(setup, name, stop, vectors, *, step="10n", options="", tmax=None, timeout=1800, **conditions):
     """Run a transient of the core and return the saved vectors, such as v(y) or i(vdda), by name with time."""
     data = setup.folder / f"{name}.txt"
     data.unlink(missing_ok=True)
@@ -240,7 +248,7 @@ def transient(setup, name, stop, vectors, *, step="10n", options="", timeout=180
 set wr_singlescale
 set wr_vecnames
 set numdgt=16
-tran {step} {stop} 0 {setup.tmax}
+tran {step} {stop} 0 {setup.tmax if tmax is None else tmax}
 wrdata {data.name} {saves}
 .endc"""
     run(setup, name, deck(setup, name, **conditions, body=body), timeout=timeout)
@@ -255,8 +263,8 @@ def clocked_transient(setup, name, stop, vectors, **conditions):
     them rerun with the inner nodes saved, a latch of the first flip-flop had taken its other state within one long
     step, and the same rerun with Gear integration kept the latch.
     """
-    return transient(setup, name, stop, vectors, step="5n", options=f".option {CLOCKED_OPTIONS}", clock=True,
-                     **conditions)
+    return transient(setup, name, stop, vectors, step="5n", options=f".option {CLOCKED_OPTIONS}", tmax=CLOCKED_TMAX,
+                     clock=True, **conditions)
 
 
 def record_stop(settle, guess, periods=RING_PERIODS):
@@ -272,13 +280,14 @@ def record_stop(settle, guess, periods=RING_PERIODS):
     return settle + (periods + RECORD_SLACK) / guess
 
 
-def ring_frequency(setup, name, *, stop=None, settle=0.5e-6, guess=None, **conditions):
+def ring_frequency(setup, name, *, stop=None, guess=None, **conditions):
     """Ring frequency timed at the buffer output, over the setup's whole periods after the settle time.
 
     Without a stop, the record is sized from a guess at or below the frequency expected, and is run again twice as
     long, at most twice, while it holds fewer whole periods.
     """
     vdd = conditions.get("vdd") or setup.vdd
+    settle = setup.settle
     retries = 0 if stop is not None else RECORD_RETRIES
     if stop is None:
         stop = record_stop(settle, guess, setup.periods) if guess is not None else settle + DEFAULT_RECORD

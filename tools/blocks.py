@@ -9,7 +9,6 @@ GM_SPAN = 0.3375
 GM_STEP = 0.0125
 STAGES = 5
 STAGE_NETLIST = bench.ROOT / "build" / "netlist" / "fdsm_vco.spice"
-SETTLE = 0.5e-6
 # a VCO point's record is sized from this share of its guess, which scales the centre with the feed current
 GUESS_SHARE = 0.8
 VCO_POINTS = 9
@@ -98,7 +97,7 @@ def vco_point(setup, name, code, amps, guess):
     A current source from VDDA feeds the pin through a 0 V source. The VCO, buffer, quantizer and wire loads are
     those of fdsm_core, with the clock stopped as in the tuning bench.
     """
-    stop = bench.record_stop(SETTLE, GUESS_SHARE * guess, setup.periods)
+    stop = bench.record_stop(setup.settle, GUESS_SHARE * guess, setup.periods)
     data = setup.folder / f"{name}.txt"
     data.unlink(missing_ok=True)
     deck = f"""* VCO point fed from a current source
@@ -132,9 +131,9 @@ wrdata {data.name} v({bench.BUFFER_NODE}) i(vpin)
     bench.run(setup, name, deck)
     trace = wave.read_wrdata(data)
     time = trace["time"]
-    frequency = wave.frequency(time, trace[f"v({bench.BUFFER_NODE})"], setup.vdd / 2, settle=SETTLE,
+    frequency = wave.frequency(time, trace[f"v({bench.BUFFER_NODE})"], setup.vdd / 2, settle=setup.settle,
                                periods=setup.periods)
-    return wave.average(time, trace["i(vpin)"], start=SETTLE), frequency
+    return wave.average(time, trace["i(vpin)"], start=setup.settle), frequency
 
 
 def vco_curve(setup, name, code, low, high, points, centre_amps, centre_hz):
