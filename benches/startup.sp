@@ -28,8 +28,9 @@ rclk clk_drive clk 50
 xdut vdda vddd 0 inp inn ibias clk trim4 trim3 trim2 trim1 trim0 y fdsm_core
 xload clk y 0 0 vddd vddd y_sampled sky130_fd_sc_hd__dfxtp_1
 
-* KLU solves this transient faster than the default solver, with the same waveform
-.option chgtol=1e-16 klu
+* KLU solves this transient faster than the default solver, with the same waveform; the start does not hang on the
+* flip-flops, so the default charge tolerance gives the same start time (2.7405 against 2.7406 us at tt)
+.option klu
 .tran 10n 11u 0 1n
 * the third full swing at the buffer output counts as running; the record ends 1 us past the 10 us limit
 .meas tran start_s when v(xdut.d)={vdd/2} rise=3

@@ -27,8 +27,7 @@ def count_slope(bits):
     """Ring changes per clock: the slope of the running count of Y against the clock, fitted by least squares.
 
     A plain density loses up to one change at each end of the record. The fit also reads the fraction of a change
-    that the pattern of ones shows, so a record of 200 clocks reads a steady ring about as well as 300 clocks of
-    density near fs/4 and 600 clocks elsewhere.
+    that the pattern of ones shows, which is least near fs/4, where the ones alternate with the zeros.
     """
     bits = _stream(bits)
     if bits.size < 2:

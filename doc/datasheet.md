@@ -73,9 +73,13 @@ The results below are given at three corners of the kit.
 
 ### Centre trim
 
-The trim code is chosen at 27 C with zero differential input (INP and INN at 1.0 V). A successive-approximation search
-sets TRIM[4:0] from bit 4 down and keeps each bit while the ring is still below 5 MHz. The nearer of the code found and
-the next code up is then kept. The ring frequency can be read from the words as DATA/2^26 · fs/2.
+The trim code is chosen at 27 C with zero differential input (INP and INN at 1.0 V). The code wanted is the highest one
+whose ring frequency is below 5 MHz, or the next code up where that one is nearer to 5 MHz. The search measures code 16
+first and predicts the code of 5 MHz from the DAC law, the ring current being proportional to (45 + code). Each later
+trial is predicted by a straight line between two measured codes, until the highest code below 5 MHz and the code
+above it have both been measured; a search whose predictions do not close this bracket after four trials halves it
+instead. The result is the one that a binary search from bit 4 down gives on a rising table, in two to four
+measurements in place of six. The ring frequency can be read from the words as DATA/2^26 · fs/2.
 
 `make trim` runs this search at tt with the trim bench of the sign-off configuration, on the extracted fdsm_vco with
 the other blocks as schematics, and keeps its output in runs/trim.txt. It chose code 16, which gives 5.0342 MHz.
