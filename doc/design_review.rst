@@ -39,7 +39,7 @@ First review
      - ``tests/test_spectrum.py`` holds the spectrum code to a -1 dBFS sine with first-order shaped white noise of
        known power through the decimator (69.3 dB raw, 67.3 dB with the response divided out, ±0.5 dB). The ideal
        bench prints all twelve results and their minimum, median and maximum, 69.3, 72.3 and 75.2 dB at tt in the CI
-       run of 57aae0b. ``make ideal-attempts`` records three attempts (runs/ideal-attempts.txt): a record four times
+       run of 57aae0b. ``make ideal-attempts`` records three attempts (runs/ideal-attempt-1.txt to -3.txt): a record four times
        longer, and the tones either side of 1 kHz, gave 72.3 to 73.9 dB, with medians of 72.2 to 72.4 dB. The row
        misses its 70 dB bound and stays on the pending list with its best figure of 72.34 dB and the analysis (design
        notes, "Ideal SQNR above its bound").

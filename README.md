@@ -131,7 +131,9 @@ nonlinearity rows have 10 mismatch samples where the table says so, the others a
 | Transconductor and ring noise in power | printed | 37.4 | 38.3 | 37.3 uVrms | | ringnoise |
 | Flicker of a lone nfet_01v8 over BSIM4 with the kit's NOIA | 0.9 to 1.1 | 1.012 | 1.020 | 1.005 | | devnoise |
 
-The deviation on the bitstream is quantized to 16.7 kHz by its 600 clocks. The margin of the centre frequency is the
+The deviation on the bitstream is read from 150 clocks a point by the slope of the running count of Y, a least-squares
+line that also reads the fraction of a change that the pattern of ones shows (tools/bitstream.py). A density of the
+same clocks would be quantized to 67 kHz. The margin of the centre frequency is the
 distance of the worst sample from the nearer limit. The supply stretch row is unmet: the ring's frequency at a fixed
 current falls as 1/VDD, and no regulator is planned. The ideal SQNR row is unmet and on the pending list with its
 analysis and three recorded attempts, described under "Real-number model".
@@ -211,9 +213,10 @@ current source feeds fdsm_core without its transconductor (the VCO with fdsm_buf
 the ring frequency is timed at the buffer output as in the tuning bench. Each point is keyed to the current read by a
 0 V source in series with the VCO pin, because a shunt at the pin takes part of the source's current. Chained with 5
 of the 9 VCO points, the tt curves differ from the tuning bench by up to 0.079 % of span, and with 3 points by 0.20 %.
-Each timing transient holds 11.5 periods of a frequency guess after the 0.5 us settle time, as every ring bench in
-tools/bench.py does. A VCO point guesses 0.8 of the trimmed centre scaled by its feed current, and a whole-path point
-0.9 of the model's frequency there, run again twice as long if it holds fewer than ten whole periods.
+Each timing transient holds 6.5 periods of a frequency guess after the 0.3 us settle time and is timed over five
+whole periods, as every ring bench in tools/bench.py does. A VCO point guesses 0.8 of the trimmed centre scaled by its
+feed current, and a whole-path point 0.9 of the model's frequency there, run again twice as long if it holds fewer
+than five whole periods.
 
 tools/spectrum.py gives the SNDR in 19 kHz of 2^12 decimated words after the first 8, with a rectangular window and
 the tone on a coherent bin (bin 53, 1010.9 Hz). Each bin is divided by the decimator's |H(f)|² before the sums, and the
@@ -237,8 +240,10 @@ model's noise level there is 38.3, 42.0 and 37.1 uVrms at tt, ss_cold and ff_hot
 The twelve ideal results of that run span 69.26 to 75.24 dB with a median of 72.32 dB, against 67.3 dB from equation 2
 of "Low-power Sensor Interfacing and MEMS for Wireless Sensor Networks" (section 3). With fc near fs/4 the quantization
 error of the noiseless first-order FDSM forms a pattern above the band instead of white noise, and the model's words
-match a difference equation bit for bit (tests/test_model.py). Three attempts are recorded in runs/ideal-attempts.txt
-(`make ideal-attempts`): a record four times longer gave 72.80 dB, and the tones on the coherent bins either side of
+match a difference equation bit for bit (tests/test_model.py). Three attempts are recorded by `make ideal-attempts`,
+each in its own file with its command and commit: the row's own record (runs/ideal-attempt-1.txt), a record four
+times longer (runs/ideal-attempt-2.txt) and the tones on the coherent bins either side of 1 kHz at both lengths
+(runs/ideal-attempt-3.txt). A record four times longer gave 72.80 dB, and the tones on the coherent bins either side of
 1 kHz gave 72.34 and 72.52 dB with 2^12 words and 73.50 and 73.89 dB with 2^14. The medians lay at 72.2 to 72.4 dB in
 every case. No dither or detuning is applied, so the row stays unmet with 72.34 dB as its best figure.
 
@@ -273,7 +278,7 @@ that everything that failed is on the pending list, signoff/pending.
 On a fresh machine with the kit and the tools above, two commands do all the set-up:
 
 ```
-make main     # trim, then the whole circuit at -FS, 0 and +FS through the quantizer, at tt
+make main     # trim, then the whole circuit at -FS, 0 and +FS through the quantizer, at tt, the three at once
 make test     # unit tests of the measurement code
 ```
 
@@ -290,14 +295,15 @@ Other targets:
 | signoff | runs the whole sign-off of signoff/fdsm.toml |
 | trim-range | trims tt with IBIAS 25 % low and high, kept in runs/trim_range.txt |
 | trim30 | trims with 30 mismatch samples at each corner, kept in runs/trim30.txt |
-| timestep | trims tt with the 1 ns largest step and with half of it, kept in runs/timestep.txt |
+| timestep | trims tt with the 1.5 ns largest step and with half of it, kept in runs/timestep.txt |
+| record-length | runs tuning, system and power with their shortened records and with records twice as long or more, kept in runs/record-length.txt |
 | crossings | runs each block's shortest bench at the four crossings, kept in runs/crossings.txt |
 | trim | production centre trim at tt, kept in runs/trim.txt |
 | table | production correction table at tt, 17 inputs through the quantizer and fdsm_decim, kept in runs/table.txt; TABLE_JOBS=N sets the parallel ngspice runs (3) |
 | tuning | tuning curves at tt, ss_cold and ff_hot, kept in runs/tuning.txt |
 | dac | trim DAC codes at tt, ss_cold and ff_hot, kept in runs/dac.txt |
 | spectrum | runs the model bench at tt for the datasheet's output spectrum, kept in runs/spectrum.txt |
-| ideal-attempts | runs the ideal bench with a record four times longer and with the tones either side of 1 kHz, kept in runs/ideal-attempts.txt |
+| ideal-attempts | runs the ideal bench's three recorded attempts, kept in runs/ideal-attempt-1.txt to -3.txt |
 | datasheet | draws the datasheet's plots from runs/ and the model bench's run (SPECTRUM_RUN) and writes its table of rows from a signoff values.csv (VALUES=FILES) |
 
 ## Layout of the repository

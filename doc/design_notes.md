@@ -209,7 +209,7 @@ result depends on the start phase: 0 and 1/4 of a period give 69.26 dB, and 1/8 
 detuning would move the figure into the window of 64 to 70 dB, and the review excludes both, so the row stays on the
 pending list with its measured figure.
 
-Three attempts are recorded in runs/ideal-attempts.txt (`make ideal-attempts`, model only). The row's own record of
+Three attempts are recorded in runs/ideal-attempt-1.txt to -3.txt (`make ideal-attempts`, model only). The row's own record of
 2^12 words with the tone at 1010 Hz gave 75.24 dB. A record four times longer at the same tone gave 72.80 dB, and the
 tones on the coherent bins either side of 1 kHz (896 and 1124 Hz) gave 72.34 and 72.52 dB with 2^12 words and 73.50
 and 73.89 dB with 2^14. The medians of the twelve runs lay between 72.2 and 72.4 dB in all six cases, and no result
@@ -268,3 +268,44 @@ compatibility mode, and the mode check stopped the bench. The block curves run t
 folder, and each call rewrote .spiceinit, so a point could start while another thread had just emptied it. The file is
 now written once under another name and moved into place, and it is left alone when it already holds the settings.
 Thirty runs in six threads then all reported the mode. A whole CI run after this fix was not made.
+
+# Sign-off within its budget
+
+## Sign-off over its budget on a clean clone
+
+`.ci/run` on a clean clone of 943df8f, with an empty HOME and nothing else running, was stopped after 57 minutes, when
+nine of the thirteen tuning jobs had started. Under signoff's eight jobs each tuning job took 17 to 19 minutes, power
+18 minutes and the start-up deck 11 to 12 minutes a corner, and the system bench had not finished a corner after 15
+to 17 minutes, because the system, model, agreement and ideal benches started up to four simulators inside one job, every
+ring record held ten periods after 0.5 us at a 1 ns largest step, every trim search cost six ring runs, and the clocked
+records were long (32 us for the system bench, 12 us for power and 15 us for start-up).
+
+A bench now runs one simulator at a time, and signoff's jobs are the parallelism. The trim search predicts its trials
+from the DAC law and then by straight lines between measured codes, and finds the binary search's code in two to four
+runs (tests/test_trim.py holds it to a binary search on random rising tables). A ring frequency is timed over five
+periods after a 0.3 us settle, ring transients take a 1.5 ns largest step and clocked ones keep 1 ns. The system bench
+reads 150 clocks a point by the slope of the running count of Y, power averages 4 us after 0.5 us, and the start-up
+record ends at 11 us, 1 us past its limit. `make record-length` and `make timestep` record each cut against the
+longer record or the smaller step.
+
+## Gear integration with the default charge tolerance lost counts
+
+Gear integration alone might have let the clocked benches keep the default charge tolerance, which took 2.6 times fewer
+time points than chgtol=1e-16 in a 2 us run of the power deck at tt. The system deck at tt run to 32 us that way showed
+3, 7 and 13 edges of Y 25 ns after a rising clock edge at -FS, 0 and +FS, on the falling edge that samples Y, and the
+zero point read 4.918 MHz by its count slope against 5.031 MHz with chgtol=1e-16, which showed no late edge in the same
+600 clocks. The clocked benches keep chgtol=1e-16. The start-up deck does not count bits, and with the default
+tolerance it gave the same start time at tt (2.7405 against 2.7406 us), so it takes the default.
+
+## Device bypass moved the ring
+
+ngspice's device bypass (`.option bypass=1`) cut the matrix load time of a ring run by 28 %, and moved the ring at tt,
+code 16, from 4.9791 to 5.0207 MHz (+0.84 %). It is not used. A clock drawn as a smooth function (a hyperbolic tangent
+of a sine, with no breakpoints) took 20 % fewer time points than the pulse source in 2 us, and was not taken either.
+
+## The system bench at 200 clocks passed its time-out
+
+With 200 clocks a point, one transient at a time and chgtol=1e-16, the system bench at tt passed its 20 minutes while
+six other simulations ran on the machine: each 10.5 us transient took 6.5 minutes. A clocked transient of the core
+costs about 37 s of CPU per microsecond even on a quiet machine, set by the steps at the flip-flops' clock edges. The
+record is now 150 clocks after 0.3 us, and `make main` runs the three inputs at once.
