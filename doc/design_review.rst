@@ -169,3 +169,52 @@ named, on the schematic transconductor, buffer and quantizer with the extracted 
      - None needed.
      - The devnoise bench holds a 10/6 nfet_01v8 at 20 mV of Vds within 10 % of BSIM4's linear-region expression
        for NOIA = 2.5e42 (row flicker_magnitude).
+
+Review of the closed corners, the model and the logic
+-----------------------------------------------------
+
+Read from the netlists, the layout script, the recorded runs and a CI run of main on a clean clone. Findings 16 to 19
+are not repaired yet and stay open; each row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 15
+     - The sign-off ran far over its time and CPU budget on a clean clone, and the system bench passed its time-out,
+       because benches ran several simulators inside one job and the ring and clocked records were longer than their
+       figures need.
+     - high
+     - One simulator at a time inside a bench. The trim search predicts its trials (two to four runs in place of six),
+       ring frequencies are timed over five periods after 0.3 us with a 1.5 ns largest step, the system bench reads
+       150 clocks a point by the slope of the running count of Y, power averages 4 us, and the start-up record ends
+       at 11 us with the default charge tolerance (design notes, "Sign-off over its budget on a clean clone").
+     - ``make record-length`` (runs/record-length.txt) and ``make timestep`` (runs/timestep.txt) compare each cut with
+       the longer record or the smaller step. runs/ci-profile.txt holds the per-job profile of the CI run, written by
+       tools/profile.py.
+   * - 16
+     - Input noise keeps 1.5 % of margin at ff, 1.71 V, 85 C with high resistors (39.4 uVrms against 40).
+     - medium
+     - Not repaired yet.
+     - runs/crossings.txt holds the figure.
+   * - 17
+     - The trim range is nearly used up at the slow corners (codes 24 to 27 at ss_cold, 27 to 30 at ss, 1.89 V, 0 C
+       with high resistors).
+     - medium
+     - Not repaired yet.
+     - The trim row with 10 samples at each corner; runs/trim_range.txt and runs/trim30.txt, both on the schematic VCO.
+   * - 18
+     - The DAC array has no dummy rows above and below, and its groups are not spread evenly over the rows.
+     - medium
+     - Not repaired yet.
+     - None yet.
+   * - 19
+     - Every res_high_po of fdsm_gm is drawn at W = 1 um, a width that the kit's generator does not offer.
+     - medium
+     - Not repaired yet.
+     - None yet.
