@@ -3,7 +3,7 @@ import os
 from tools import bench, wave
 
 SETTLE = 0.5e-6
-# the supply current averaged over 4 us, against 10 us before (runs/record-length.txt)
+# the supply current averaged over 4 us, against 10 us in runs/record-power.txt
 WINDOW = 4e-6
 
 setup = bench.Setup.from_environment()

@@ -3,7 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from tools import bench, bitstream, curve
 
-# 150 clocks read by the count slope, against 600 clocks read by density before (runs/record-length.txt)
+# 150 clocks read by the count slope, against 300 clocks in runs/record-system.txt
 CLOCKS = 150
 INPUTS = (("minus", -bench.FULL_SCALE), ("zero", 0.0), ("plus", bench.FULL_SCALE))
 

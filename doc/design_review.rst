@@ -194,7 +194,7 @@ are not repaired yet and stay open; each row says so.
        ring frequencies are timed over five periods after 0.3 us with a 1.5 ns largest step, the system bench reads
        150 clocks a point by the slope of the running count of Y, power averages 4 us, and the start-up record ends
        at 11 us with the default charge tolerance (design notes, "Sign-off over its budget on a clean clone").
-     - ``make record-length`` (runs/record-length.txt) and ``make timestep`` (runs/timestep.txt) compare each cut with
+     - ``make record-length`` (runs/record-tuning.txt, record-system.txt and record-power.txt) and ``make timestep`` (runs/timestep.txt) compare each cut with
        the longer record or the smaller step. runs/ci-profile.txt holds the per-job profile of the CI run, written by
        tools/profile.py.
    * - 16

@@ -296,7 +296,7 @@ Other targets:
 | trim-range | trims tt with IBIAS 25 % low and high, kept in runs/trim_range.txt |
 | trim30 | trims with 30 mismatch samples at each corner, kept in runs/trim30.txt |
 | timestep | trims tt with the 1.5 ns largest step and with half of it, kept in runs/timestep.txt |
-| record-length | runs tuning, system and power with their shortened records and with records twice as long or more, kept in runs/record-length.txt |
+| record-length | runs tuning, system and power with their shortened records and with records twice as long or more, kept in runs/record-tuning.txt, runs/record-system.txt and runs/record-power.txt |
 | crossings | runs each block's shortest bench at the four crossings, kept in runs/crossings.txt |
 | trim | production centre trim at tt, kept in runs/trim.txt |
 | table | production correction table at tt, 17 inputs through the quantizer and fdsm_decim, kept in runs/table.txt; TABLE_JOBS=N sets the parallel ngspice runs (3) |
