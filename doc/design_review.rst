@@ -134,9 +134,10 @@ named, on the schematic transconductor, buffer and quantizer with the extracted 
      - ``tran 10n`` capped the time step, so the ring benches read 0.7 to 0.9 % low and the trim search chose its code
        on a biased figure.
      - high
-     - Every timing transient has a 1 ns largest step (tools/bench.py).
-     - ``make timestep`` keeps runs/timestep.txt: the trimmed centre at tt moved from 5.0342 to 5.0350 MHz, 0.016 %,
-       when the step was halved (extracted VCO). Unit tests refuse a step above 5 ns or a garbled one.
+     - Every ring transient has a 1.5 ns largest step and every clocked one 1 ns (tools/bench.py).
+     - ``make timestep`` keeps runs/timestep.txt: the trimmed centre at tt moved from 5.0331 to 5.0337 MHz, 0.012 %,
+       when the ring's step was halved to 0.75 ns (extracted VCO, commit 32e725c). Unit tests refuse a step above
+       5 ns or a garbled one.
    * - 10
      - Command benches ran ngspice on two threads.
      - medium

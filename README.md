@@ -162,7 +162,8 @@ shown in doc/fdsm_vco_layout.png.
 
 Runs too long for CI are kept in runs/. `make trim30` ran the trim bench with 30 mismatch samples a corner on the
 schematic DAC before the layout was merged (runs/trim30.txt, every sample inside 4.944 to 5.043 MHz). `make timestep`
-shows that halving the largest time step moves the trimmed centre at tt by 0.016 % (runs/timestep.txt). `make
+shows that halving the largest time step of a ring run from 1.5 to 0.75 ns moves the trimmed centre at tt from 5.0331 to
+5.0337 MHz, 0.012 % (runs/timestep.txt, extracted VCO). `make
 crossings` runs each block's shortest bench at ss, 1.89 V, 0 C and at ff, 1.71 V, 85 C, each with the passives high and
 low (runs/crossings.txt). Its first run, on the transconductor before the ring's Vbn diode got 8 kOhm, found one
 miss, the headroom of the ring's Vbn copy at ff, 1.71 V, 85 C with high resistors (2.8 mV). That case is kept as the
@@ -250,7 +251,7 @@ every case. No dither or detuning is applied, so the row stays unmet with 72.34 
 ## Production trim
 
 `make trim` runs the centre trim at tt and 27 C on the transistor circuit and keeps its output in runs/trim.txt. Its
-run on commit a7e6abc chose code 16 at 5.0342 MHz. `make table` builds the 17-point correction table at tt: the trim
+run on commit 32e725c chose code 16 at 5.0331 MHz in two ring runs, with the 1.5 ns largest step and five timed periods. `make table` builds the 17-point correction table at tt: the trim
 search, then 17 DC inputs from -0.3 to +0.3 V, each a transient of fdsm_core clocked through the quantizer, whose
 bitstream runs through fdsm_decim in Icarus, with the first 8 words dropped and words 9 and 10 averaged. A point costs
 about 25 minutes of one core, so the points run as parallel ngspice processes (TABLE_JOBS, 3 by default). Its run on
@@ -258,9 +259,7 @@ commit dbc8e36 with nine at once (runs/table.txt) took 1 h on 8 cores and spans 
 +0.3 V at trim code 16, with 5.0305 MHz at zero input and no late edge of Y. Clocked transients integrate by Gear,
 because with trapezoidal integration ngspice took a flip-flop latch to its other state within one long time step and
 counts were lost, in the first table run (a7e6abc) and again in a run with finely drawn clock edges
-(runs/table-fine-edges.txt, 970de4d) (design notes, "Flip-flop state flipped in the long clocked transients"). The
-trim record (runs/trim.txt) came before the command benches took the kit's start-up mode and KLU, which moved a tuning
-point by 0.005 %.
+(runs/table-fine-edges.txt, 970de4d) (design notes, "Flip-flop state flipped in the long clocked transients").
 
 The datasheet (doc/datasheet.md) describes the production procedure for the macro's user, with its plots and a table
 of every row generated from a sign-off's values by `make datasheet`.

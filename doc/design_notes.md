@@ -81,8 +81,10 @@ the power of every part of an instance.
 
 The ring benches ran `tran 10n`, which also caps ngspice's internal step at 10 ns. A tuning point at tt, code 13, read
 4.9356 MHz against 4.9721 MHz with a 0.5 ns largest step, 0.74 % low, so the trim search chose its code on a biased
-figure. Every timing transient now has a 1 ns largest step (tools/bench.py). Halving it to 0.5 ns moved the trimmed
-centre at tt from 5.0342 to 5.0350 MHz, 0.016 %, on the extracted VCO (runs/timestep.txt).
+figure. Every timing transient then took a 1 ns largest step, and halving it to 0.5 ns moved the trimmed centre at tt
+from 5.0342 to 5.0350 MHz, 0.016 %, on the extracted VCO. Ring transients now take 1.5 ns (tools/bench.py), and
+halving that to 0.75 ns moved the trimmed centre from 5.0331 to 5.0337 MHz, 0.012 % (runs/timestep.txt, commit
+32e725c).
 
 ## Command benches ran ngspice on two threads
 
