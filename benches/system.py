@@ -3,8 +3,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 from tools import bench, bitstream, curve
 
-# 150 clocks read by the count slope, against 300 clocks in runs/record-system.txt
-CLOCKS = 150
+# 100 clocks read by the count slope, against 300 clocks in runs/record-system.txt
+CLOCKS = 100
 INPUTS = (("minus", -bench.FULL_SCALE), ("zero", 0.0), ("plus", bench.FULL_SCALE))
 
 

@@ -21,9 +21,9 @@ TRIM_TEMP = 27.0
 # (runs/timestep.txt); clocked transients keep 1 ns, the step with which the correction table lost no count
 TMAX = 1.5e-9
 CLOCKED_TMAX = 1e-9
-# a ring frequency is timed over five whole periods after the settle time, and its record holds 1.5 periods of its
+# a ring frequency is timed over three whole periods after the settle time, and its record holds 1.5 periods of its
 # guess more, since the first rising edge can come up to a period late (runs/record-tuning.txt against ten)
-RING_PERIODS = 5
+RING_PERIODS = 3
 RECORD_SLACK = 1.5
 # the ring starts from its initial condition within one period, and its second period is already steady
 RING_SETTLE = 0.3e-6
