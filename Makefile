@@ -11,7 +11,7 @@ SHELL := bash
 .DELETE_ON_ERROR:
 
 .PHONY: all setup netlists main test sim signoff decimator flow trim table tuning dac spectrum ideal-attempts datasheet trim-range \
-	trim30 timestep record-length record-tuning record-system record-power crossings clean layout layout-png
+	trim30 timestep record-length record-tuning record-system record-power record-curves crossings clean layout layout-png
 
 all: netlists
 
@@ -80,7 +80,7 @@ runs/ideal-attempt-2.txt: RUNS = 1
 runs/ideal-attempt-3.txt: RUN = $(IDEAL) --at words=4096,16384 --at tone_hz=900,1125 -j 4
 runs/ideal-attempt-3.txt: RUNS = 4
 
-trim table tuning dac spectrum record-tuning record-system record-power: netlists layout
+trim table tuning dac spectrum record-tuning record-system record-power record-curves: netlists layout
 	$(record)
 
 # the row misses in every attempt, which fails signoff sim, so a record is kept once each of its runs gave its figure
@@ -126,13 +126,14 @@ timestep: netlists layout
 	  signoff sim $(CONFIG) trim --corner tt --samples 0 --at tmax=0.75e-9; } | tee runs/timestep.txt
 
 # the shortened records against twice their length or more at the three corners: ring frequencies over 3 and 10
-# periods after 0.3 and 0.5 us (tuning, with its trim), the system bench over 100 and 300 clocks, and power averaged
-# over 4 and 10 us at tt
+# periods after 0.3 and 0.5 us (tuning, with its trim), the system bench over 100 and 300 clocks, power averaged
+# over 4 and 10 us at tt, and the model's and the agreement's VCO curves of 5 and 9 points
 RECORD_CORNERS := --corner tt,ss_cold,ff_hot --samples 0
 record-tuning: RUN = signoff sim $(CONFIG) tuning $(RECORD_CORNERS) --at periods=3,10 --at settle_us=0.3,0.5 -j 4
 record-system: RUN = signoff sim $(CONFIG) system $(RECORD_CORNERS) --at clocks=100,300 -j 6
 record-power: RUN = signoff sim $(CONFIG) power --corner tt --at window_us=4,10 -j 2
-record-length: record-tuning record-system record-power
+record-curves: RUN = signoff sim $(CONFIG) model agreement $(RECORD_CORNERS) --at vco_points=5,9 -j 3
+record-length: record-tuning record-system record-power record-curves
 
 # drawn fdsm_vco, redrawn on every call because it takes a second and a copied GDS can look newer than its script;
 # a script error leaves no GDS

@@ -194,3 +194,17 @@ def test_dac_ratio_follows_the_code():
     assert blocks.dac_ratio(16) == pytest.approx(61 / 114)
     with pytest.raises(ValueError):
         blocks.dac_ratio(32)
+
+
+def test_vco_points_default_and_recorded_setting(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VCO_POINTS", raising=False)
+    assert blocks.vco_points() == 5
+    monkeypatch.setenv("SIGNOFF_VCO_POINTS", "9.0")
+    assert blocks.vco_points() == 9
+
+
+@pytest.mark.parametrize("points", ["4.5", "2", "0", "-5", "nine", "", "100"])
+def test_vco_points_refuses_a_bad_setting(monkeypatch, points):
+    monkeypatch.setenv("SIGNOFF_VCO_POINTS", points)
+    with pytest.raises(ValueError):
+        blocks.vco_points()

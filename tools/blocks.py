@@ -1,3 +1,4 @@
+import os
 from dataclasses import dataclass
 
 import numpy as np
@@ -11,7 +12,8 @@ STAGES = 5
 STAGE_NETLIST = bench.ROOT / "build" / "netlist" / "fdsm_vco.spice"
 # a VCO point's record is sized from this share of its guess, which scales the centre with the feed current
 GUESS_SHARE = 0.8
-VCO_POINTS = 9
+# five VCO points, against nine in runs/record-curves.txt; the recorded comparison sets SIGNOFF_VCO_POINTS
+VCO_POINTS = 5
 # the VCO's feed currents reach this share beyond the transconductor's, so that the pin currents cover them
 VCO_MARGIN = 0.02
 
@@ -258,14 +260,28 @@ def curves(setup, name, trim, vco_points=VCO_POINTS):
     return Curves(trim.code, inputs, amps, vco)
 
 
+def vco_points():
+    """The VCO curve's number of points: VCO_POINTS, or SIGNOFF_VCO_POINTS, a whole number from 3 to 33."""
+    text = os.environ.get("SIGNOFF_VCO_POINTS", str(VCO_POINTS))
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"VCO points {text!r} not a number") from None
+    # signoff passes every parameter as a real number
+    if value != int(value) or not 3 <= value <= 33:
+        raise ValueError(f"VCO points {text} not a whole number from 3 to 33")
+    return int(value)
+
+
 def trimmed_curves(setup, name, cells):
     """List the bench's cells, trim at 27 C, and write the model's two curves at that code; returns the trim and the
     transconductor's and the VCO's curve files."""
+    points = vco_points()
     for cell in cells:
         print(f"cell: {cell}", flush=True)
     trim = bench.centre_trim(setup)
     bench.say("code", trim.code)
-    gm_file, vco_file = curves(setup, name, trim).write(setup.folder)
+    gm_file, vco_file = curves(setup, name, trim, points).write(setup.folder)
     return trim, gm_file, vco_file
 
 
