@@ -127,7 +127,7 @@ timestep: netlists layout
 
 # the shortened records against twice their length or more at the three corners: ring frequencies over 3 and 10
 # periods after 0.3 and 0.5 us (tuning, with its trim), the system bench over 100 and 300 clocks, power averaged
-# over 4 and 10 us at tt, and the model's and the agreement's VCO curves of 5 and 9 points
+# over 4 and 10 us at tt, and the model's and the agreement's VCO curves of 5 and 9 points (9 kept)
 RECORD_CORNERS := --corner tt,ss_cold,ff_hot --samples 0
 record-tuning: RUN = signoff sim $(CONFIG) tuning $(RECORD_CORNERS) --at periods=3,10 --at settle_us=0.3,0.5 -j 4
 record-system: RUN = signoff sim $(CONFIG) system $(RECORD_CORNERS) --at clocks=100,300 -j 6

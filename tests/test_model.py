@@ -198,9 +198,9 @@ def test_dac_ratio_follows_the_code():
 
 def test_vco_points_default_and_recorded_setting(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VCO_POINTS", raising=False)
-    assert blocks.vco_points() == 5
-    monkeypatch.setenv("SIGNOFF_VCO_POINTS", "9.0")
     assert blocks.vco_points() == 9
+    monkeypatch.setenv("SIGNOFF_VCO_POINTS", "5.0")
+    assert blocks.vco_points() == 5
 
 
 @pytest.mark.parametrize("points", ["4.5", "2", "0", "-5", "nine", "", "100"])
