@@ -135,8 +135,8 @@ named, on the schematic transconductor, buffer and quantizer with the extracted 
        on a biased figure.
      - high
      - Every ring transient has a 1.5 ns largest step and every clocked one 1 ns (tools/bench.py).
-     - ``make timestep`` keeps runs/timestep.txt: the trimmed centre at tt moved from 5.0331 to 5.0337 MHz, 0.012 %,
-       when the ring's step was halved to 0.75 ns (extracted VCO, commit 32e725c). Unit tests refuse a step above
+     - ``make timestep`` keeps runs/timestep.txt: the trimmed centre at tt moved from 5.0341 to 5.0334 MHz, 0.014 %,
+       when the ring's step was halved to 0.75 ns (extracted VCO, commit d2b9342). Unit tests refuse a step above
        5 ns or a garbled one.
    * - 10
      - Command benches ran ngspice on two threads.
@@ -192,11 +192,11 @@ are not repaired yet and stay open; each row says so.
        figures need.
      - high
      - One simulator at a time inside a bench. The trim search predicts its trials (two to four runs in place of six),
-       ring frequencies are timed over five periods after 0.3 us with a 1.5 ns largest step, the system bench reads
-       150 clocks a point by the slope of the running count of Y, power averages 4 us, and the start-up record ends
+       ring frequencies are timed over three periods after 0.3 us with a 1.5 ns largest step, the system bench reads
+       100 clocks a point by the slope of the running count of Y, power averages 4 us, and the start-up record ends
        at 11 us with the default charge tolerance (design notes, "Sign-off over its budget on a clean clone").
-     - ``make record-length`` (runs/record-tuning.txt, record-system.txt and record-power.txt) and ``make timestep`` (runs/timestep.txt) compare each cut with
-       the longer record or the smaller step. runs/ci-profile.txt holds the per-job profile of the CI run, written by
+     - ``make record-length`` (runs/record-tuning.txt, record-system.txt, record-power.txt and record-curves.txt) and
+       ``make timestep`` (runs/timestep.txt) compare each cut with the longer record or the smaller step. runs/ci-profile.txt holds the per-job profile of the CI run, written by
        tools/profile.py.
    * - 16
      - Input noise keeps 1.5 % of margin at ff, 1.71 V, 85 C with high resistors (39.4 uVrms against 40).

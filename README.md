@@ -131,9 +131,10 @@ nonlinearity rows have 10 mismatch samples where the table says so, the others a
 | Transconductor and ring noise in power | printed | 37.4 | 38.3 | 37.3 uVrms | | ringnoise |
 | Flicker of a lone nfet_01v8 over BSIM4 with the kit's NOIA | 0.9 to 1.1 | 1.012 | 1.020 | 1.005 | | devnoise |
 
-The deviation on the bitstream is read from 150 clocks a point by the slope of the running count of Y, a least-squares
+The deviation on the bitstream is read from 100 clocks a point by the slope of the running count of Y, a least-squares
 line that also reads the fraction of a change that the pattern of ones shows (tools/bitstream.py). A density of the
-same clocks would be quantized to 67 kHz. The margin of the centre frequency is the
+same clocks would be quantized to 100 kHz. Against 300 clocks the deviation moved by 0.027 MHz at tt and by 0.0002 MHz
+at ss_cold (`make record-system`, runs/record-system.txt, commit d2b9342). The margin of the centre frequency is the
 distance of the worst sample from the nearer limit. The supply stretch row is unmet: the ring's frequency at a fixed
 current falls as 1/VDD, and no regulator is planned. The ideal SQNR row is unmet and on the pending list with its
 analysis and three recorded attempts, described under "Real-number model".
@@ -162,8 +163,8 @@ shown in doc/fdsm_vco_layout.png.
 
 Runs too long for CI are kept in runs/. `make trim30` ran the trim bench with 30 mismatch samples a corner on the
 schematic DAC before the layout was merged (runs/trim30.txt, every sample inside 4.944 to 5.043 MHz). `make timestep`
-shows that halving the largest time step of a ring run from 1.5 to 0.75 ns moves the trimmed centre at tt from 5.0331 to
-5.0337 MHz, 0.012 % (runs/timestep.txt, extracted VCO). `make
+shows that halving the largest time step of a ring run from 1.5 to 0.75 ns moves the trimmed centre at tt from 5.0341 to
+5.0334 MHz, 0.014 % (runs/timestep.txt, extracted VCO, commit d2b9342). `make
 crossings` runs each block's shortest bench at ss, 1.89 V, 0 C and at ff, 1.71 V, 85 C, each with the passives high and
 low (runs/crossings.txt). Its first run, on the transconductor before the ring's Vbn diode got 8 kOhm, found one
 miss, the headroom of the ring's Vbn copy at ff, 1.71 V, 85 C with high resistors (2.8 mV). That case is kept as the
@@ -212,12 +213,13 @@ fdsm_gm loaded by fdsm_vco from -0.3375 to +0.3375 V in 12.5 mV steps, read thro
 VCO input. The VCO's curve has 9 points from 2 % below to 2 % above the transconductor's current range. At each point a
 current source feeds fdsm_core without its transconductor (the VCO with fdsm_buf, fdsm_quant and the wire loads), and
 the ring frequency is timed at the buffer output as in the tuning bench. Each point is keyed to the current read by a
-0 V source in series with the VCO pin, because a shunt at the pin takes part of the source's current. Chained with 5
-of the 9 VCO points, the tt curves differ from the tuning bench by up to 0.079 % of span, and with 3 points by 0.20 %.
-Each timing transient holds 6.5 periods of a frequency guess after the 0.3 us settle time and is timed over five
-whole periods, as every ring bench in tools/bench.py does. A VCO point guesses 0.8 of the trimmed centre scaled by its
-feed current, and a whole-path point 0.9 of the model's frequency there, run again twice as long if it holds fewer
-than five whole periods.
+0 V source in series with the VCO pin, because a shunt at the pin takes part of the source's current. `make
+record-curves` ran the model and agreement benches with 5 and with 9 VCO points at the three corners
+(runs/record-curves.txt, commit 38e2580): with 5 points the agreement at ss_cold read 0.31 % of span against 0.084 %,
+a move of more than a quarter of its margin, so the curve keeps 9 points. Each timing transient holds 4.5 periods of a
+frequency guess after the 0.3 us settle time and is timed over three whole periods, as every ring bench in
+tools/bench.py does. A VCO point guesses 0.8 of the trimmed centre scaled by its feed current, and a whole-path point
+0.9 of the model's frequency there, run again twice as long if it holds fewer than three whole periods.
 
 tools/spectrum.py gives the SNDR in 19 kHz of 2^12 decimated words after the first 8, with a rectangular window and
 the tone on a coherent bin (bin 53, 1010.9 Hz). Each bin is divided by the decimator's |H(f)|² before the sums, and the
@@ -251,7 +253,8 @@ every case. No dither or detuning is applied, so the row stays unmet with 72.34 
 ## Production trim
 
 `make trim` runs the centre trim at tt and 27 C on the transistor circuit and keeps its output in runs/trim.txt. Its
-run on commit 32e725c chose code 16 at 5.0331 MHz in two ring runs, with the 1.5 ns largest step and five timed periods. `make table` builds the 17-point correction table at tt: the trim
+run on commit d2b9342 chose code 16 at 5.0341 MHz in two ring runs, with the 1.5 ns largest step and three timed
+periods. `make table` builds the 17-point correction table at tt: the trim
 search, then 17 DC inputs from -0.3 to +0.3 V, each a transient of fdsm_core clocked through the quantizer, whose
 bitstream runs through fdsm_decim in Icarus, with the first 8 words dropped and words 9 and 10 averaged. A point costs
 about 25 minutes of one core, so the points run as parallel ngspice processes (TABLE_JOBS, 3 by default). Its run on

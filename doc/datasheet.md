@@ -82,7 +82,7 @@ instead. The result is the one that a binary search from bit 4 down gives on a r
 measurements in place of six. The ring frequency can be read from the words as DATA/2^26 · fs/2.
 
 `make trim` runs this search at tt with the trim bench of the sign-off configuration, on the extracted fdsm_vco with
-the other blocks as schematics, and keeps its output in runs/trim.txt. On commit 32e725c it chose code 16, which gives 5.0331 MHz, after two
+the other blocks as schematics, and keeps its output in runs/trim.txt. On commit d2b9342 it chose code 16, which gives 5.0341 MHz, after two
 measurements.
 
 ### Correction table

@@ -83,8 +83,8 @@ The ring benches ran `tran 10n`, which also caps ngspice's internal step at 10 n
 4.9356 MHz against 4.9721 MHz with a 0.5 ns largest step, 0.74 % low, so the trim search chose its code on a biased
 figure. Every timing transient then took a 1 ns largest step, and halving it to 0.5 ns moved the trimmed centre at tt
 from 5.0342 to 5.0350 MHz, 0.016 %, on the extracted VCO. Ring transients now take 1.5 ns (tools/bench.py), and
-halving that to 0.75 ns moved the trimmed centre from 5.0331 to 5.0337 MHz, 0.012 % (runs/timestep.txt, commit
-32e725c).
+halving that to 0.75 ns moved the trimmed centre from 5.0341 to 5.0334 MHz, 0.014 % (runs/timestep.txt, commit
+d2b9342).
 
 ## Command benches ran ngspice on two threads
 
@@ -284,11 +284,18 @@ records were long (32 us for the system bench, 12 us for power and 15 us for sta
 
 A bench now runs one simulator at a time, and signoff's jobs are the parallelism. The trim search predicts its trials
 from the DAC law and then by straight lines between measured codes, and finds the binary search's code in two to four
-runs (tests/test_trim.py holds it to a binary search on random rising tables). A ring frequency is timed over five
+runs (tests/test_trim.py holds it to a binary search on random rising tables). A ring frequency is timed over three
 periods after a 0.3 us settle, ring transients take a 1.5 ns largest step and clocked ones keep 1 ns. The system bench
-reads 150 clocks a point by the slope of the running count of Y, power averages 4 us after 0.5 us, and the start-up
+reads 100 clocks a point by the slope of the running count of Y, power averages 4 us after 0.5 us, and the start-up
 record ends at 11 us, 1 us past its limit. `make record-length` and `make timestep` record each cut against the
-longer record or the smaller step.
+longer record or the smaller step: against ten periods and a 0.5 us settle, three periods moved the deviation by at
+most 0.008 MHz and the nonlinearity at tt from 1.00 to 1.20 % of span, and at ss_cold by 0.04 (runs/record-tuning.txt);
+against 300 clocks, 100 moved the bitstream's deviation by 0.027 MHz at tt and 0.0002 MHz at ss_cold
+(runs/record-system.txt); power moved by 0.05 % between 4 and 10 us (runs/record-power.txt).
+
+A VCO curve of five points in place of nine was tried for the model and agreement benches, and moved the agreement at
+ss_cold from 0.084 to 0.31 % of span, more than a quarter of its margin (runs/record-curves.txt). The curve keeps nine
+points.
 
 ## Gear integration with the default charge tolerance lost counts
 
@@ -310,4 +317,4 @@ of a sine, with no breakpoints) took 20 % fewer time points than the pulse sourc
 With 200 clocks a point, one transient at a time and chgtol=1e-16, the system bench at tt passed its 20 minutes while
 six other simulations ran on the machine: each 10.5 us transient took 6.5 minutes. A clocked transient of the core
 costs about 37 s of CPU per microsecond even on a quiet machine, set by the steps at the flip-flops' clock edges. The
-record is now 150 clocks after 0.3 us, and `make main` runs the three inputs at once.
+record is now 100 clocks after 0.3 us, and `make main` runs the three inputs at once.
