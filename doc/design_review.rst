@@ -39,7 +39,7 @@ First review
      - ``tests/test_spectrum.py`` holds the spectrum code to a -1 dBFS sine with first-order shaped white noise of
        known power through the decimator (69.3 dB raw, 67.3 dB with the response divided out, ±0.5 dB). The ideal
        bench prints all twelve results and their minimum, median and maximum, 69.3, 72.3 and 75.2 dB at tt in the CI
-       run of 57aae0b. ``make ideal-attempts`` records three attempts (runs/ideal-attempt-1.txt to -3.txt): a record four times
+       run of b9ad7a0. ``make ideal-attempts`` records three attempts (runs/ideal-attempt-1.txt to -3.txt): a record four times
        longer, and the tones either side of 1 kHz, gave 72.3 to 73.9 dB, with medians of 72.2 to 72.4 dB. The row
        misses its 70 dB bound and stays on the pending list with its best figure of 72.34 dB and the analysis (design
        notes, "Ideal SQNR above its bound").
@@ -72,17 +72,17 @@ First review
        and asserts it again in the middle of every later stream. It counts any unknown or high-impedance DATA or VALID
        after the first release as a failure, and compares the words after each release with the reference restarted
        there (row decimator_failures).
-       The model bench prints the SNDR of the captures from word 8 and from word 16: 70.28 and 70.29 dB at tt, 67.93
-       and 67.93 dB at ss_cold, 67.48 and 67.49 dB at ff_hot (CI run of 57aae0b). ``tests/test_spectrum.py`` shows that the first 8 words
-       are left out.
+       The model bench prints the SNDR of the captures from word 8 and from word 16: 70.21 and 70.22 dB at tt, 67.66
+       and 67.66 dB at ss_cold, 67.72 and 67.72 dB at ff_hot (CI run of b9ad7a0). ``tests/test_spectrum.py`` shows
+       that the first 8 words are left out.
    * - 7
      - A VCO block curve keyed to a source's setting misses the model agreement by the shunt current.
      - medium
      - Key the VCO curve to the current measured in series with its pin. The gmsweep bench and the model's
        transconductor curve read the transconductor current through a 0 V source in series with the VCO input.
      - ``tests/test_model.py`` chains the curves in the model past a shunt that takes a tenth of the fed current. The
-       agreement bench prints the error at each of the 17 points: at most 0.025 % of span at tt, 0.084 % at ss_cold
-       and 0.050 % at ff_hot (CI run of 57aae0b).
+       agreement bench prints the error at each of the 17 points: at most 0.107 % of span at tt, 0.084 % at ss_cold
+       and 0.163 % at ff_hot (CI run of b9ad7a0, ring frequencies timed over three periods).
    * - 8
      - Large bias devices slow the start-up beyond 10 us.
      - medium
@@ -196,8 +196,10 @@ are not repaired yet and stay open; each row says so.
        100 clocks a point by the slope of the running count of Y, power averages 4 us, and the start-up record ends
        at 11 us with the default charge tolerance (design notes, "Sign-off over its budget on a clean clone").
      - ``make record-length`` (runs/record-tuning.txt, record-system.txt, record-power.txt and record-curves.txt) and
-       ``make timestep`` (runs/timestep.txt) compare each cut with the longer record or the smaller step. runs/ci-profile.txt holds the per-job profile of the CI run, written by
-       tools/profile.py.
+       ``make timestep`` (runs/timestep.txt) compare each cut with the longer record or the smaller step.
+       runs/ci-profile.txt holds the per-job profile of the CI run of b9ad7a0, written by tools/profile.py: 28 min
+       59 s of wall time, within the 30 minutes, and 186.8 min of CPU, still over the 160 minutes of the budget, so
+       this finding is repaired for the wall time only.
    * - 16
      - Input noise keeps 1.5 % of margin at ff, 1.71 V, 85 C with high resistors (39.4 uVrms against 40).
      - medium

@@ -91,7 +91,7 @@ check_antennas finds. A missing report or an unread number fails the bench.
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/fdsm.toml` in the CI run of commit 57aae0b on a clean clone. The
+Every figure below was printed by `signoff run signoff/fdsm.toml` in the CI run of commit b9ad7a0 on a clean clone. The
 transistor rows were simulated in ngspice with the kit's models, on the extracted layout of fdsm_vco with the schematic
 transconductor, buffer and quantizer. signoff labels these rows "on the schematic" because three of the four blocks
 are schematics. The model rows come from the real-number model on block curves taken from the same circuit at each
@@ -100,29 +100,29 @@ nonlinearity rows have 10 mismatch samples where the table says so, the others a
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin on the limit | Bench |
 |---|---|---|---|---|---|---|
-| Centre frequency after trim, 27 C, 10 samples | 4.9 to 5.1 MHz | 4.966 to 5.039 | 4.969 to 5.032 | 4.960 to 5.045 | 1.1 % of fc | trim |
+| Centre frequency after trim, 27 C, 10 samples | 4.9 to 5.1 MHz | 4.961 to 5.038 | 4.968 to 5.031 | 4.962 to 5.044 | 1.1 % of fc | trim |
 | Trim code found, 10 samples | 1 to 30 | 15 to 17 | 24 to 27 | 10 to 12 | 3 codes | trim |
-| Peak deviation at full scale | ≥ 1.6 MHz | 2.135 | 1.738 | 2.362 | 8.6 % | tuning |
-| Peak deviation, 10 samples | ≥ 1.6 MHz | | 1.704 to 1.755 | | 6.5 % | tuning |
-| Nonlinearity, 17 points | ≤ 3 % of span | 0.99 | 2.02 | 1.82 | 33 % | tuning |
-| Nonlinearity, 10 samples | ≤ 3 % of span | | 1.83 to 2.09 | | 30 % | tuning |
+| Peak deviation at full scale | ≥ 1.6 MHz | 2.125 | 1.735 | 2.360 | 8.4 % | tuning |
+| Peak deviation, 10 samples | ≥ 1.6 MHz | | 1.703 to 1.748 | | 6.4 % | tuning |
+| Nonlinearity, 17 points | ≤ 3 % of span | 1.20 | 2.10 | 1.84 | 30 % | tuning |
+| Nonlinearity, 10 samples | ≤ 3 % of span | | 1.82 to 2.21 | | 26 % | tuning |
 | Input-referred noise, 20 Hz to 19 kHz | ≤ 40 uVrms | 34.4 | 35.3 | 34.7 | 12 % | noise |
-| SNDR after the correction table (model) | ≥ 52 dB | 70.28 | 67.93 | 67.48 | 15.5 dB | model |
-| SNDR before the correction table (model, stretch) | printed | 42.28 | 35.96 | 37.20 | | model |
-| Power, analog path and quantizer | ≤ 250 uW | 180.5 | | | 28 % | power |
-| Model against the transistor curve, worst of 17 | ≤ 1 % of span | 0.025 | 0.084 | 0.050 | 92 % | agreement |
+| SNDR after the correction table (model) | ≥ 52 dB | 70.21 | 67.66 | 67.72 | 15.7 dB | model |
+| SNDR before the correction table (model, stretch) | printed | 42.28 | 36.12 | 37.02 | | model |
+| Power, analog path and quantizer | ≤ 250 uW | 180.3 | | | 28 % | power |
+| Model against the transistor curve, worst of 17 | ≤ 1 % of span | 0.107 | 0.084 | 0.163 | 84 % | agreement |
 | Ideal SQNR, farthest of twelve from 67 dB (model) | 64 to 70 dB | 75.24 (unmet) | | | | ideal |
-| Supply shift of the trimmed centre (stretch) | ≤ 1 % | 3.67 (unmet) | | | | supply |
-| Whole circuit, deviation from the bitstream | ≥ 1.6 MHz | 2.13 | 1.73 | 2.35 | 8.3 % | system |
+| Supply shift of the trimmed centre (stretch) | ≤ 1 % | 3.62 (unmet) | | | | supply |
+| Whole circuit, deviation from the bitstream | ≥ 1.6 MHz | 2.11 | 1.74 | 2.35 | 8.7 % | system |
 | Start-up at code 0 and -FS | ≤ 10 us | 2.74 | 2.93 | 2.54 | 71 % | startup |
 | Decimator: mismatched words and unknown outputs | 0 | 0 | | | | decimator |
 | Decimator: words compared | ≥ 1000 | 1096 | | | 9.6 % | decimator |
 | Flow: worst setup slack, slow and fast, 5 % derate | ≥ 0 ns | 15.04 | | | | flow |
 | Flow: worst hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.152 | | | | flow |
 | Flow: routing and antenna violations | 0 | 0 | | | | flow |
-| Largest step between adjacent trim codes | ≤ 3 % | 2.37 | 2.18 | 2.61 | 13 % | dac |
-| Smallest step between adjacent trim codes | ≥ 0 % | 1.37 | 1.25 | 1.52 | monotonic | dac |
-| Highest ring frequency, inputs at the rails | ≤ 9.5 MHz | 8.36 | 7.58 | 8.74 | 8.0 % | overrange |
+| Largest step between adjacent trim codes | ≤ 3 % | 2.35 | 2.17 | 2.59 | 14 % | dac |
+| Smallest step between adjacent trim codes | ≥ 0 % | 1.28 | 1.20 | 1.35 | monotonic | dac |
+| Highest ring frequency, inputs at the rails | ≤ 9.5 MHz | 8.35 | 7.58 | 8.74 | 8.0 % | overrange |
 | Lowest ring frequency, inputs at the rails | ≥ 0.5 MHz | 1.64 | 1.82 | 1.46 | 191 % | overrange |
 | Smallest Vds - Vdsat, code 31, ±FS | ≥ 50 mV | | 128 | | 156 % | headroom |
 | Smallest Vds - Vdsat of the DAC, code 31, ±FS | ≥ 50 mV | | 239 | | 378 % | headroom |
@@ -144,22 +144,24 @@ sinc4 register against the release of the synchronised reset, at the fast corner
 
 The same CI run caught every planted fault: the Id2 mirror fed from the wrong branch (row reff), the sinc2 section one
 bit short (row decimator_failures), the degeneration resistor RS drawn 31 um long in place of 131 um (row sndr) and, in
-signoff/vco.toml, a DAC group strap swapped in the layout (LVS). The degeneration fault reads 48.54 dB after the table
+signoff/vco.toml, a DAC group strap swapped in the layout (LVS). The degeneration fault reads 48.50 dB after the table
 at ss_cold.
 
-That CI run exited 0 in 35 min 21 s on 8 cores, over the 30 minutes that CI aims at. The CI run of commit 064cf6f,
-after the clocked benches moved to Gear integration and the system bench to its three inputs at once, exited 0 in
-30 min 5 s, still 5 s over the aim: 24 min 56 s for the rows of signoff/fdsm.toml and 3 min 36 s for its planted
-faults. Its verdicts were the same (crossings and vco SIGNOFF PASS, fdsm SIGNOFF OPEN with only ideal_sqnr failing,
-every fault caught), with power 180.3 uW, the bitstream deviation 2.13 MHz at tt and 1.75 MHz at its lowest, and the
-model's SNDR 67.48 dB at its lowest. The last jobs of its rows were the ten mismatch samples of the tuning bench, which
-start after every other row. The figures in the table above are still those of 57aae0b. Note that eight ngspice runs at
-once take about 1.8 times as long each as one alone on this machine.
+That CI run, on 8 cores with nothing else running and an empty HOME, exited 0 in 28 min 59 s with 186.8 min of CPU
+(183 min 19 s user, 3 min 25 s system), within the 30 minutes of wall time that CI aims at and over the 160 CPU
+minutes of its budget. runs/ci-profile.txt holds its profile, written by tools/profile.py from signoff's run folders:
+each job's wall time and simulator runs. The rows of signoff/fdsm.toml took 22 min 44 s and its planted faults 5 min
+50 s after them, because signoff runs each of the three faults on 2 of the 8 cores and the degeneration fault runs
+the model bench at three corners two at a time. signoff/vco.toml and signoff/crossings.toml ran beside it. Its longest
+jobs were the system bench (12 min 30 s at ss_cold) and the flow (8 min 32 s); every bench's time-out, 30 minutes by
+default and 60 for the system bench, is more than twice its longest job. Of 11,505 s of job time, the tuning bench
+took 2832 s, the system bench 2183 s, the trim searches 1267 s, the dac bench 1136 s and the model bench 1095 s with
+its fault runs. `make main` on a fresh clone of the same commit took 3 min 49 s on the same quiet machine.
 
 The drawn fdsm_vco alone is signed off by `signoff run signoff/vco.toml`: zero DRC errors in KLayout and Magic, an LVS
 match, extraction, and its row, the ring trimmed to 4.9 to 5.1 MHz at 27 C with 20 uA fed to its input. The same CI
-run trimmed it to 4.962 MHz at code 16 (tt), 4.989 MHz at code 26 (ss_cold) and 5.031 MHz at code 12 (ff_hot). The layout is
-shown in doc/fdsm_vco_layout.png.
+run trimmed it to 4.959 MHz at code 16 (tt), 4.989 MHz at code 26 (ss_cold) and 5.031 MHz at code 12 (ff_hot). The
+layout is shown in doc/fdsm_vco_layout.png.
 
 Runs too long for CI are kept in runs/. `make trim30` ran the trim bench with 30 mismatch samples a corner on the
 schematic DAC before the layout was merged (runs/trim30.txt, every sample inside 4.944 to 5.043 MHz). `make timestep`
@@ -170,7 +172,9 @@ low (runs/crossings.txt). Its first run, on the transconductor before the ring's
 miss, the headroom of the ring's Vbn copy at ff, 1.71 V, 85 C with high resistors (2.8 mV). That case is kept as the
 row of signoff/crossings.toml and now reads 86 mV. The last run, on this design with the extracted VCO, met every row
 at every crossing. Its thinnest figure is the input noise at ff, 1.71 V, 85 C with high resistors, 39.4 uVrms against
-40 uVrms (1.5 % margin), because the hot high-res poly raises Reff to 81.7 kOhm.
+40 uVrms (1.5 % margin), because the hot high-res poly raises Reff to 81.7 kOhm. That run (commit ca36bd7) timed ring
+frequencies over ten periods after 0.5 us with a 1 ns largest step; it has not been made again on the shorter
+records.
 
 ## Real-number model
 
@@ -237,7 +241,7 @@ The ideal bench reports as sqnr_db the one of its twelve results farthest from 6
 lower one. The start phases cover half a period because Y depends on the phase modulo half a period.
 
 The model's rows are in the Results table above. The model bench prints the SNDR of the captures from word 8 and
-from word 16 (design-review finding 6), and in the CI run of 57aae0b they agree within 0.02 dB at every corner. The
+from word 16 (design-review finding 6), and in the CI run of b9ad7a0 they agree within 0.01 dB at every corner. The
 model's noise level there is 38.3, 42.0 and 37.1 uVrms at tt, ss_cold and ff_hot.
 
 The twelve ideal results of that run span 69.26 to 75.24 dB with a median of 72.32 dB, against 67.3 dB from equation 2
@@ -298,7 +302,8 @@ Other targets:
 | trim-range | trims tt with IBIAS 25 % low and high, kept in runs/trim_range.txt |
 | trim30 | trims with 30 mismatch samples at each corner, kept in runs/trim30.txt |
 | timestep | trims tt with the 1.5 ns largest step and with half of it, kept in runs/timestep.txt |
-| record-length | runs tuning, system and power with their shortened records and with records twice as long or more, kept in runs/record-tuning.txt, runs/record-system.txt and runs/record-power.txt |
+| record-length | runs tuning, system and power with their shortened records and with records twice as long or more, kept in runs/record-tuning.txt, runs/record-system.txt and runs/record-power.txt, and record-curves |
+| record-curves | runs the model and agreement benches with VCO curves of 5 and 9 points, kept in runs/record-curves.txt |
 | crossings | runs each block's shortest bench at the four crossings, kept in runs/crossings.txt |
 | trim | production centre trim at tt, kept in runs/trim.txt |
 | table | production correction table at tt, 17 inputs through the quantizer and fdsm_decim, kept in runs/table.txt; TABLE_JOBS=N sets the parallel ngspice runs (3) |

@@ -297,6 +297,22 @@ A VCO curve of five points in place of nine was tried for the model and agreemen
 ss_cold from 0.084 to 0.31 % of span, more than a quarter of its margin (runs/record-curves.txt). The curve keeps nine
 points.
 
+## Still over the wall time after the first cuts
+
+`.ci/run` of 1db99dc on a clean clone, with five ring periods, 150 clocks a system point and the three
+configurations at once, exited 0 in 37 min 53 s with 239 min of CPU (user plus system), with the verdicts of the run
+before. Its rows took 30.6 minutes and its planted faults 6.5 minutes more: signoff gives each of the three faults a
+third of the cores, so the degeneration fault ran the model bench at its three corners two at a time after every row
+had ended. Of 14,657 s of job time, the tuning bench took 3826 s, the system bench 3138 s (about 17.5 minutes a
+corner), the trim searches 1718 s and the model bench 1389 s with its fault runs (runs/ci-profile.txt of that run was
+not kept; its figures are from build/ci-profile.txt of the clone). Ring records then went to three periods and the
+system bench to 100 clocks, each recorded as above, and the trim DAC's rows start before the mismatch samples.
+The CI run of b9ad7a0 then exited 0 in 28 min 59 s with 186.8 min of CPU (runs/ci-profile.txt): within the wall time,
+and still over the 160 CPU minutes, which stay on the pending list.
+
+The profile of that run printed zero CPU for the script's children, because `times` ran inside a command
+substitution and reported the subshell's own children. `.ci/run` now runs `times` in its own shell and reads the file.
+
 ## Gear integration with the default charge tolerance lost counts
 
 Gear integration alone might have let the clocked benches keep the default charge tolerance, which took 2.6 times fewer
