@@ -315,7 +315,7 @@ substitution and reported the subshell's own children. `.ci/run` now runs `times
 
 ## A 3 ns ring step moved the nonlinearity
 
-A ring step of 3 ns in place of 1.5 ns was tried on the tuning bench at the three corners on d2b9342's parent, five
+A ring step of 3 ns in place of 1.5 ns was tried on the tuning bench at the three corners on 1db99dc, with five
 periods, with `signoff sim ... tuning --at tmax=3e-9,1.5e-9`: the jobs ran only 23 % faster, because a ring run's
 time points follow the ring's edges more than the step, and the nonlinearity at ss_cold moved from 2.07 to 2.29 % of
 span, about a quarter of its margin. The step stays 1.5 ns. That run was not kept in runs/.
