@@ -1,4 +1,3 @@
-import os
 from concurrent.futures import ThreadPoolExecutor
 
 from tools import bench, bitstream, curve
@@ -8,18 +7,10 @@ CLOCKS = 100
 INPUTS = (("minus", -bench.FULL_SCALE), ("zero", 0.0), ("plus", bench.FULL_SCALE))
 
 
-def parameter(name, default, low, high):
-    # signoff passes every parameter as a real number
-    value = float(os.environ.get(f"SIGNOFF_{name.upper()}", default))
-    if value != int(value) or not low <= value <= high:
-        raise ValueError(f"{name} {value} not a whole number from {low} to {high}")
-    return int(value)
-
-
 setup = bench.Setup.from_environment()
 # the recorded comparison sets a longer record; make main runs the three inputs at once, a sign-off one at a time
-clocks = parameter("clocks", CLOCKS, 50, 2000)
-jobs = parameter("jobs", 1, 1, len(INPUTS))
+clocks = bench.whole_setting("clocks", CLOCKS, 50, 2000)
+jobs = bench.whole_setting("jobs", 1, 1, len(INPUTS))
 
 code = bench.centre_trim(setup).code
 bench.say("code", code)

@@ -1,5 +1,4 @@
 import multiprocessing
-import os
 import resource
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
@@ -30,16 +29,6 @@ class Point:
     ring_hz: float
     cpu_s: float
     late: list
-
-
-def setting(name, default, least):
-    text = os.environ.get(f"SIGNOFF_{name.upper()}")
-    if text is None:
-        return default
-    value = float(text)
-    if value != int(value) or value < least:
-        raise ValueError(f"{name} = {text}, need a whole number of at least {least}")
-    return int(value)
 
 
 def children_cpu():
@@ -76,10 +65,10 @@ def measure(setup, index, vid, code, words, dropped):
 
 def main():
     setup = bench.Setup.from_environment()
-    jobs = setting("jobs", 1, 1)
-    points = setting("points", POINTS, 2)
-    words = setting("words", WORDS, 2)
-    dropped = setting("dropped", DROPPED, 0)
+    jobs = bench.whole_setting("jobs", 1, 1)
+    points = bench.whole_setting("points", POINTS, 2)
+    words = bench.whole_setting("words", WORDS, 2)
+    dropped = bench.whole_setting("dropped", DROPPED, 0)
     if words <= dropped:
         raise ValueError(f"{words} words leave none after the {dropped} dropped")
 

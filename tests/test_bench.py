@@ -311,3 +311,21 @@ def test_clocked_transient_runs_the_clock_with_the_fine_charge_tolerance(monkeyp
     assert "pulse(0 1.8 10n 1n 1n 24n 50n)" in decks[0]
     assert ".option chgtol=1e-16 method=gear" in decks[0]
     assert "tran 5n 1e-06" in decks[0]
+
+
+def test_whole_setting_reads_signoffs_real_numbers(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CLOCKS", raising=False)
+    assert bench.whole_setting("clocks", 100, 50, 2000) == 100
+    monkeypatch.setenv("SIGNOFF_CLOCKS", "300.0")
+    assert bench.whole_setting("clocks", 100, 50, 2000) == 300
+    monkeypatch.setenv("SIGNOFF_CLOCKS", "50")
+    assert bench.whole_setting("clocks", 100, 50, 2000) == 50
+    monkeypatch.setenv("SIGNOFF_CLOCKS", "5000")
+    assert bench.whole_setting("clocks", 100, 50) == 5000
+
+
+@pytest.mark.parametrize("text", ["49", "2001", "150.5", "clocks", "", "nan", "inf", "-inf"])
+def test_whole_setting_refuses_a_bad_setting(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_CLOCKS", text)
+    with pytest.raises(ValueError):
+        bench.whole_setting("clocks", 100, 50, 2000)

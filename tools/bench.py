@@ -50,6 +50,24 @@ FAILURE = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(
                      r"|.*could not find a valid modelname.*|.*unknown subckt.*|.*singular matrix.*|.*ic on non-existent node.*)$")
 
 
+def whole_setting(name, default, low, high=None):
+    """A whole-number setting SIGNOFF_NAME, as signoff's --at passes it, from low to high; the default without one.
+
+    signoff passes every parameter as a real number, so 10.0 reads as 10.
+    """
+    text = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if text is None:
+        return default
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{name} = {text!r} is not a number") from None
+    if not math.isfinite(value) or value != int(value) or value < low or (high is not None and value > high):
+        bound = f"from {low} to {high}" if high is not None else f"of at least {low}"
+        raise ValueError(f"{name} = {text}, need a whole number {bound}")
+    return int(value)
+
+
 @dataclass
 class Setup:
     header: Path
@@ -71,14 +89,10 @@ class Setup:
         setup = cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
                     float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
                     float(os.environ.get("SIGNOFF_IBIAS", IBIAS)), float(os.environ.get("SIGNOFF_TMAX", TMAX)),
-                    float(os.environ.get("SIGNOFF_PERIODS", RING_PERIODS)),
+                    whole_setting("periods", RING_PERIODS, 2, 40),
                     float(os.environ.get("SIGNOFF_SETTLE_US", RING_SETTLE * 1e6)) * 1e-6)
         if not 0 < setup.tmax <= 5e-9:
             raise ValueError(f"largest time step {setup.tmax} s outside (0, 5 ns]")
-        # signoff passes every parameter as a real number
-        if setup.periods != int(setup.periods) or not 2 <= setup.periods <= 40:
-            raise ValueError(f"ring periods {setup.periods} not a whole number from 2 to 40")
-        setup.periods = int(setup.periods)
         if not 0.1e-6 <= setup.settle <= 2e-6:
             raise ValueError(f"ring settle time {setup.settle} s outside 0.1 to 2 us")
         for path in (setup.header, setup.netlist, setup.folder, CORE):

@@ -1,4 +1,3 @@
-import os
 from dataclasses import dataclass
 
 import numpy as np
@@ -263,15 +262,7 @@ def curves(setup, name, trim, vco_points=VCO_POINTS):
 
 def vco_points():
     """The VCO curve's number of points: VCO_POINTS, or SIGNOFF_VCO_POINTS, a whole number from 3 to 33."""
-    text = os.environ.get("SIGNOFF_VCO_POINTS", str(VCO_POINTS))
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"VCO points {text!r} not a number") from None
-    # signoff passes every parameter as a real number
-    if value != int(value) or not 3 <= value <= 33:
-        raise ValueError(f"VCO points {text} not a whole number from 3 to 33")
-    return int(value)
+    return bench.whole_setting("vco_points", VCO_POINTS, 3, 33)
 
 
 def trimmed_curves(setup, name, cells):
