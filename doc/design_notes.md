@@ -313,6 +313,13 @@ and still over the 160 CPU minutes, which stay on the pending list.
 The profile of that run printed zero CPU for the script's children, because `times` ran inside a command
 substitution and reported the subshell's own children. `.ci/run` now runs `times` in its own shell and reads the file.
 
+## Mismatch rows moved to the top did not start first
+
+The tuning bench's mismatch rows were moved to the top of signoff/fdsm.toml so that their long jobs would start
+first, and its comment said so. In the CI run of 1db99dc they still started last among the tuning jobs, because
+signoff runs the rows of the included locked file before a configuration's own rows. The comment now says that, and
+the trim DAC's sweeps, the longest of the own rows with the mismatch samples, come first among them.
+
 ## A 3 ns ring step moved the nonlinearity
 
 A ring step of 3 ns in place of 1.5 ns was tried on the tuning bench at the three corners on 1db99dc, with five
