@@ -197,9 +197,9 @@ are not repaired yet and stay open; each row says so.
        at 11 us with the default charge tolerance (design notes, "Sign-off over its budget on a clean clone").
      - ``make record-length`` (runs/record-tuning.txt, record-system.txt, record-power.txt and record-curves.txt) and
        ``make timestep`` (runs/timestep.txt) compare each cut with the longer record or the smaller step.
-       runs/ci-profile.txt holds the per-job profile of the CI run of b9ad7a0, written by tools/profile.py: 28 min
-       59 s of wall time, within the 30 minutes, and 186.8 min of CPU, still over the 160 minutes of the budget, so
-       this finding is repaired for the wall time only.
+       The CI run of b9ad7a0 took 28 min 59 s of wall time and 186.8 min of CPU; that of 5a00c14, whose per-job
+       profile runs/ci-profile.txt holds (tools/profile.py), took 30 min 23 s and 197.9 min. The wall time sits at
+       the 30 minutes and the CPU time over the 160 minutes of the budget, so this finding is not repaired.
    * - 16
      - Input noise keeps 1.5 % of margin at ff, 1.71 V, 85 C with high resistors (39.4 uVrms against 40).
      - medium

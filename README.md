@@ -148,15 +148,18 @@ signoff/vco.toml, a DAC group strap swapped in the layout (LVS). The degeneratio
 at ss_cold.
 
 That CI run, on 8 cores with nothing else running and an empty HOME, exited 0 in 28 min 59 s with 186.8 min of CPU
-(183 min 19 s user, 3 min 25 s system), within the 30 minutes of wall time that CI aims at and over the 160 CPU
-minutes of its budget. runs/ci-profile.txt holds its profile, written by tools/profile.py from signoff's run folders:
-each job's wall time and simulator runs. The rows of signoff/fdsm.toml took 22 min 44 s and its planted faults 5 min
-50 s after them, because signoff runs each of the three faults on 2 of the 8 cores and the degeneration fault runs
-the model bench at three corners two at a time. signoff/vco.toml and signoff/crossings.toml ran beside it. Its longest
-jobs were the system bench (12 min 30 s at ss_cold) and the flow (8 min 32 s); every bench's time-out, 30 minutes by
-default and 60 for the system bench, is more than twice its longest job. Of 11,505 s of job time, the tuning bench
-took 2832 s, the system bench 2183 s, the trim searches 1267 s, the dac bench 1136 s and the model bench 1095 s with
-its fault runs. `make main` on a fresh clone of the same commit took 3 min 49 s on the same quiet machine.
+(183 min 19 s user, 3 min 25 s system): within the 30 minutes of wall time that CI aims at, and over the 160 CPU
+minutes of its budget. The CI run of 5a00c14, which changed only how benches read their settings, printed the same
+figures and verdicts and exited 0 in 30 min 23 s with 197.9 min of CPU (194 min 17 s user, 3 min 39 s system), 23 s
+over the 30 minutes, so the wall time is not held with any margin. runs/ci-profile.txt holds the profile of that later
+run, written by tools/profile.py from signoff's run folders: each job's wall time and simulator runs. Its rows of
+signoff/fdsm.toml took 24 min 3 s and its planted faults 5 min 54 s after them, because signoff runs each of the three
+faults on 2 of the 8 cores and the degeneration fault runs the model bench at three corners two at a time.
+signoff/vco.toml and signoff/crossings.toml ran beside it. Its longest jobs were the system bench (12 min 21 s) and
+the flow (8 min 13 s); every bench's time-out, 30 minutes by default, 30 for the flow and 60 for the system bench, is
+more than twice its longest job in either run. Of 12,244 s of job time, the tuning bench took 2799 s, the system bench
+2215 s, the trim searches 1592 s, the model bench 1263 s with its fault runs and the dac bench 1071 s. `make main` on
+a fresh clone of b9ad7a0 took 3 min 49 s on the same quiet machine.
 
 The drawn fdsm_vco alone is signed off by `signoff run signoff/vco.toml`: zero DRC errors in KLayout and Magic, an LVS
 match, extraction, and its row, the ring trimmed to 4.9 to 5.1 MHz at 27 C with 20 uA fed to its input. The same CI
