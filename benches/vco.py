@@ -1,14 +1,12 @@
 import os
 from pathlib import Path
 
-from tools import bench, trim, wave
+from tools import bench
 
 IIN = 20e-6
 # the buffer and the quantizer that load the ring stay schematics, so the bench includes them itself
 LOADS = ["fdsm_buf", "fdsm_quant"]
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-STOP = 5e-6
-SETTLE = 0.5e-6
 
 
 def deck(setup, title, code, loads):
@@ -40,25 +38,16 @@ cd d 0 8f
 
 {bench.TRANSIENT_SOLVER}
 .ic v(ring)=0
-.save v(d)
-.control
-set wr_singlescale
-set wr_vecnames
-tran 10n {STOP} 0 {setup.tmax}
-set numdgt=16
-wrdata {title}.txt v(d)
-.endc
+.save v(ring)
 .end
 """
 
 
-def ring_frequency(setup, code, loads):
+def ring_frequency(setup, code, loads, guess):
+    """Ring frequency at the ring node, timed as the core's benches time it, with its record sized from the guess."""
     name = f"vco_code{code:02d}"
-    data = setup.folder / f"{name}.txt"
-    data.unlink(missing_ok=True)
-    bench.run(setup, name, deck(setup, name, code, loads))
-    trace = wave.read_wrdata(data)
-    return wave.frequency(trace["time"], trace["v(d)"], setup.vdd / 2, settle=SETTLE)
+    stop = bench.record_stop(setup.settle, guess, setup.periods)
+    return bench.timed_ring(setup, name, deck(setup, name, code, loads), setup.vdd, stop, node="ring")
 
 
 def main():
@@ -67,7 +56,7 @@ def main():
         raise ValueError(f"{CELLS} does not exist")
     loads = [bench.live_subcircuit(bench.ROOT / "build" / "netlist" / f"{cell}.spice", setup.folder / f"{cell}.spice")
              for cell in LOADS]
-    result = trim.search(lambda code: ring_frequency(setup, code, loads + [CELLS]), bench.CENTRE_HZ)
+    result = bench.guided_trim(lambda code, guess: ring_frequency(setup, code, loads + [CELLS], guess))
     for code, frequency in result.trials:
         print(f"trial: code {code:2d} gives {frequency / 1e6:.4f} MHz")
     bench.say("code", result.code)

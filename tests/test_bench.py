@@ -69,7 +69,7 @@ def test_setup_takes_a_fine_step_by_default(monkeypatch, tmp_path):
     _signoff_environment(monkeypatch, tmp_path)
     setup = bench.Setup.from_environment()
     assert setup.tmax == 1.5e-9
-    assert setup.settle == 0.3e-6
+    assert setup.settle == pytest.approx(0.15e-6)
     assert (setup.vdd, setup.temp) == (1.71, 0.0)
 
 
@@ -180,9 +180,9 @@ def test_transient_writes_time_at_full_precision(monkeypatch, tmp_path):
 
 
 def test_record_stop_holds_the_periods_of_its_guess():
-    assert bench.record_stop(0.5e-6, 5e6) == pytest.approx(0.5e-6 + 0.9e-6)
-    assert bench.record_stop(0.0, 2.5e6) == pytest.approx(1.8e-6)
-    assert bench.record_stop(0.5e-6, 5e6, periods=10) == pytest.approx(0.5e-6 + 2.3e-6)
+    assert bench.record_stop(0.5e-6, 5e6) == pytest.approx(0.5e-6 + 0.82e-6 + 6e-9)
+    assert bench.record_stop(0.0, 2.5e6) == pytest.approx(1.64e-6 + 6e-9)
+    assert bench.record_stop(0.5e-6, 5e6, periods=10) == pytest.approx(0.5e-6 + 2.22e-6 + 6e-9)
 
 
 @pytest.mark.parametrize("guess", [0.0, -5e6, float("nan"), float("inf"), "fast", None])
@@ -195,13 +195,13 @@ def _fake_ring(monkeypatch, frequency):
     """A transient that returns a square wave of the given frequency up to each requested stop."""
     stops = []
 
-    def fake_transient(setup, name, stop, vectors, **conditions):
+    def fake_record(setup, name, stop, vectors, deck_text):
         stops.append(stop)
-        time = np.arange(0.0, stop, 1e-9)
+        time = np.arange(0.0, stop - bench.END_GUARD, 1e-9)
         volts = np.where(np.sin(2 * np.pi * frequency * time + 0.3) > 0, 1.8, 0.0)
         return {"time": time, vectors[0]: volts}
 
-    monkeypatch.setattr(bench, "transient", fake_transient)
+    monkeypatch.setattr(bench, "ring_record", fake_record)
     return stops
 
 
@@ -209,15 +209,15 @@ def test_ring_frequency_runs_once_when_the_guess_holds(monkeypatch, tmp_path):
     stops = _fake_ring(monkeypatch, 5e6)
     setup = bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
     assert bench.ring_frequency(setup, "check", guess=4.5e6, code=12, temp=27.0) == pytest.approx(5e6, rel=1e-3)
-    assert stops == [pytest.approx(0.3e-6 + 4.5 / 4.5e6)]
+    assert stops == [pytest.approx(bench.RING_SETTLE + 4.1 / 4.5e6 + 6e-9)]
 
 
 def test_ring_frequency_doubles_a_short_record(monkeypatch, tmp_path):
     stops = _fake_ring(monkeypatch, 3e6)
     setup = bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
     assert bench.ring_frequency(setup, "check", guess=6e6, code=12, temp=27.0) == pytest.approx(3e6, rel=1e-3)
-    first = 4.5 / 6e6
-    assert stops == [pytest.approx(0.3e-6 + first), pytest.approx(0.3e-6 + 2 * first)]
+    first = 4.1 / 6e6 + 6e-9
+    assert stops == [pytest.approx(bench.RING_SETTLE + first), pytest.approx(bench.RING_SETTLE + 2 * first)]
 
 
 def test_ring_frequency_gives_up_after_two_retries(monkeypatch, tmp_path):
@@ -240,7 +240,7 @@ def test_ring_frequency_without_a_guess_keeps_the_long_record(monkeypatch, tmp_p
     stops = _fake_ring(monkeypatch, 5e6)
     setup = bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
     bench.ring_frequency(setup, "check", code=12, temp=27.0)
-    assert stops == [pytest.approx(0.3e-6 + 4.5e-6)]
+    assert stops == [pytest.approx(bench.RING_SETTLE + 4.5e-6)]
 
 
 def test_centre_trim_sizes_each_record_from_the_last(monkeypatch, tmp_path):

@@ -156,3 +156,56 @@ def test_average_keeps_the_window():
 def test_average_needs_a_window():
     with pytest.raises(ValueError):
         wave.average([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], start=5.0)
+
+
+def test_whole_periods_counts_exactly_from_the_first_rise():
+    rng = np.random.default_rng(7)
+    time = irregular_time(3e-6, rng)
+    volts = 0.9 + 0.9 * np.sin(2 * np.pi * 5e6 * time - 0.3)
+
+    first, last = wave.whole_periods(time, volts, 0.9, 0.3e-6, 3)
+    assert (last - first) == pytest.approx(3 * PERIOD, rel=1e-4)
+    assert 0.3e-6 <= first < 0.3e-6 + PERIOD
+    # a longer record leaves the window as it was
+    cut = time <= last + 0.2 * PERIOD
+    assert wave.whole_periods(time[cut], volts[cut], 0.9, 0.3e-6, 3) == (first, last)
+
+
+def test_whole_periods_needs_the_last_rise():
+    time = np.linspace(0, 4.5 * PERIOD, 3001)
+    volts = np.sin(2 * np.pi * 5e6 * time + 0.4)
+
+    first, last = wave.whole_periods(time, volts, 0.0, 0.0, 3)
+    assert last - first == pytest.approx(3 * PERIOD, rel=1e-4)
+    with pytest.raises(wave.ShortRecord):
+        wave.whole_periods(time, volts, 0.0, 0.0, 4)
+    with pytest.raises(wave.ShortRecord):
+        wave.whole_periods(time, volts, 0.0, 2 * PERIOD, 3)
+    with pytest.raises(ValueError):
+        wave.whole_periods(time, volts, 0.0, 0.0, 0)
+    with pytest.raises(ValueError):
+        wave.whole_periods(time, volts, 0.0, 0.0, 2.5)
+
+
+def test_whole_periods_of_a_changed_frequency():
+    time = np.linspace(0, 2e-6, 20001)
+    cycles = np.where(time < 1e-6, 4e6 * time, 4.0 + 8e6 * (time - 1e-6))
+    volts = np.sin(2 * np.pi * cycles + 0.1)
+
+    first, last = wave.whole_periods(time, volts, 0.0, 1.05e-6, 4)
+    assert 4 / (last - first) == pytest.approx(8e6, rel=1e-4)
+    first, last = wave.whole_periods(time, volts, 0.0, 0.0, 2)
+    assert 2 / (last - first) == pytest.approx(4e6, rel=1e-4)
+
+
+def test_average_over_a_window_interpolates_its_edges():
+    time = np.array([0.0, 1.0, 3.0, 4.0])
+    values = 2.0 * time
+
+    # the mean of 2 t from 0.5 to 3.5 is 4, where the points alone would give another value
+    assert wave.average(time, values, start=0.5, end=3.5) == pytest.approx(4.0)
+    assert wave.average(time, np.where(time < 2.0, 10.0, -10.0), start=0.0, end=1.0) == pytest.approx(10.0)
+    with pytest.raises(ValueError):
+        wave.average(time, values, start=3.0, end=2.0)
+    with pytest.raises(ValueError):
+        wave.average(time, values, start=0.5, end=4.5)

@@ -7,7 +7,7 @@ import threading
 from dataclasses import dataclass
 from pathlib import Path
 
-from tools import trim, wave
+from tools import spice, trim, wave
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "spice" / "fdsm_core.spice"
@@ -21,19 +21,25 @@ TRIM_TEMP = 27.0
 # (runs/timestep.txt); clocked transients keep 1 ns, the step with which the correction table lost no count
 TMAX = 1.5e-9
 CLOCKED_TMAX = 1e-9
-# a ring frequency is timed over three whole periods after the settle time, and its record holds 1.5 periods of its
-# guess more, since the first rising edge can come up to a period late (runs/record-tuning.txt against ten)
+# a ring frequency is timed over exactly three whole periods from the first rising edge after the settle time
+# (runs/record-tuning.txt against ten); its record holds 1.1 periods of its guess more, since that edge can come up
+# to a period late, and ends END_GUARD after them, where the last steps are cut short to meet the end
 RING_PERIODS = 3
-RECORD_SLACK = 1.5
-# the ring starts from its initial condition within one period, and its second period is already steady
-RING_SETTLE = 0.3e-6
+RECORD_SLACK = 1.1
+END_GUARD = 6e-9
+# the ring's first rising edge after its initial condition comes within a tenth of a period (35 ns at 2.9 MHz) and ends
+# a period about 0.5 % short; from the second edge on the periods are steady, so timing starts at the first edge
+# after 150 ns (runs/record-tuning.txt against 300 ns)
+RING_SETTLE = 0.15e-6
 RECORD_RETRIES = 2
 DEFAULT_RECORD = 4.5e-6
 GUESS_MARGIN = 0.9
 # a sample 30 % slow at the first trial code still holds its periods
 FIRST_TRIAL_GUESS = 3.8e6
+# the ring node is timed rather than the buffer output: its edges span several 1.5 ns steps, which place its
+# crossings well, while a sharp buffer edge falls between two steps; over 18 periods at tt the period varied by
+# 0.019 ns (standard deviation) at the ring node and by 0.335 ns at the buffer
 RING_NODE = "xdut.ring"
-BUFFER_NODE = "xdut.d"
 
 # SKY130's ngspice start-up: HSPICE compatibility for its models, and no model check, which also speeds the reading
 STARTUP = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
@@ -282,7 +288,8 @@ def clocked_transient(setup, name, stop, vectors, **conditions):
 
 
 def record_stop(settle, guess, periods=RING_PERIODS):
-    """End of a ring record that holds the periods and RECORD_SLACK more of the guess after the settle time."""
+    """End of a ring record that holds the periods and RECORD_SLACK more of the guess after the settle time, and the
+    guard at its end."""
     try:
         guess, settle = float(guess), float(settle)
     except (TypeError, ValueError):
@@ -291,30 +298,68 @@ def record_stop(settle, guess, periods=RING_PERIODS):
         raise ValueError(f"frequency guess {guess!r} must be positive and finite")
     if not (settle >= 0 and math.isfinite(settle)):
         raise ValueError(f"settle time {settle!r} must be finite and not negative")
-    return settle + (periods + RECORD_SLACK) / guess
+    return settle + (periods + RECORD_SLACK) / guess + END_GUARD
+
+
+def held_run(setup, name, deck_text, commands):
+    """Run a deck without .control in the process's one ngspice, which keeps the circuit between runs.
+
+    A run gives the same waveform as the deck alone in `ngspice -b`, without reading the kit's models again: at tt a
+    ring run spent 1.0 of its 6.6 s reading and expanding them.
+    """
+    def check(text, reread):
+        check_log(text, 0, setup.folder / f"{name}.log")
+        if reread:
+            check_mode(text, setup.folder / f"{name}.log")
+
+    return spice.session(STARTUP).run(setup.folder, name, deck_text, commands, check)
+
+
+def ring_record(setup, name, stop, vectors, deck_text):
+    """The saved vectors of a ring transient to the stop, from the held ngspice, cut END_GUARD before the stop."""
+    data = setup.folder / f"{name}.txt"
+    data.unlink(missing_ok=True)
+    commands = ["set wr_singlescale", "set wr_vecnames", "set numdgt=16",
+                f"tran 10n {stop:.9e} 0 {setup.tmax}", f"wrdata {data} {' '.join(vectors)}"]
+    held_run(setup, name, deck_text, commands)
+    trace = wave.read_wrdata(data)
+    kept = trace["time"] <= stop - END_GUARD
+    return {key: values[kept] for key, values in trace.items()}
+
+
+def ring_window(setup, trace, vdd, node=RING_NODE):
+    """First and last rising edge at the node of the setup's whole periods after the settle time."""
+    return wave.whole_periods(trace["time"], trace[f"v({node})"], vdd / 2, setup.settle, setup.periods)
+
+
+def timed_ring(setup, name, text, vdd, stop, retries=RECORD_RETRIES, node=RING_NODE):
+    """Ring frequency at the node of a deck without .control, over exactly the setup's whole periods after the settle
+    time; a record that holds fewer is run again twice as long, at most the given number of times."""
+    while True:
+        trace = ring_record(setup, name, stop, [f"v({node})"], text)
+        try:
+            first, last = ring_window(setup, trace, vdd, node)
+            return setup.periods / (last - first)
+        except wave.ShortRecord:
+            if retries == 0:
+                raise
+        retries -= 1
+        stop = setup.settle + 2 * (stop - setup.settle)
 
 
 def ring_frequency(setup, name, *, stop=None, guess=None, **conditions):
-    """Ring frequency timed at the buffer output, over the setup's whole periods after the settle time.
+    """Ring frequency of fdsm_core timed at the ring node, over exactly the setup's whole periods after the settle
+    time.
 
     Without a stop, the record is sized from a guess at or below the frequency expected, and is run again twice as
     long, at most twice, while it holds fewer whole periods.
     """
     vdd = conditions.get("vdd") or setup.vdd
-    settle = setup.settle
     retries = 0 if stop is not None else RECORD_RETRIES
     if stop is None:
-        stop = record_stop(settle, guess, setup.periods) if guess is not None else settle + DEFAULT_RECORD
-    while True:
-        trace = transient(setup, name, stop, [f"v({BUFFER_NODE})"], **conditions)
-        try:
-            return wave.frequency(trace["time"], trace[f"v({BUFFER_NODE})"], vdd / 2, settle=settle,
-                                  periods=setup.periods)
-        except wave.ShortRecord:
-            if retries == 0:
-                raise
-        retries -= 1
-        stop = settle + 2 * (stop - settle)
+        stop = record_stop(setup.settle, guess, setup.periods) if guess is not None else setup.settle + DEFAULT_RECORD
+    body = f"{TRANSIENT_SOLVER}\n.ic v({RING_NODE})=0\n.save v({RING_NODE})"
+    return timed_ring(setup, name, deck(setup, name, **conditions, body=body), vdd, stop, retries)
 
 
 def input_noise(setup, name, code):
@@ -334,8 +379,9 @@ print all > {name}_devices.txt
     return total, wave.read_values(setup.folder / f"{name}_devices.txt")
 
 
-def centre_trim(setup, *, vdd=None, ibias=None):
-    """Successive approximation of the trim code for 5 MHz at zero input and 27 C."""
+def guided_trim(frequency_of):
+    """Successive approximation of the trim code for 5 MHz, where frequency_of(code, guess) times the ring at a code
+    with a record sized from the guess."""
 
     measured = []
 
@@ -346,12 +392,17 @@ def centre_trim(setup, *, vdd=None, ibias=None):
             guess = GUESS_MARGIN * last_frequency * (45 + code) / (45 + last_code)
         else:
             guess = FIRST_TRIAL_GUESS
-        frequency = ring_frequency(setup, f"trim_code{code:02d}", guess=guess, code=code, temp=TRIM_TEMP, vdd=vdd,
-                                   ibias=ibias)
+        frequency = frequency_of(code, guess)
         measured.append((code, frequency))
         return frequency
 
     return trim.search(measure, CENTRE_HZ)
+
+
+def centre_trim(setup, *, vdd=None, ibias=None):
+    """Trim code of fdsm_core for 5 MHz at zero input and 27 C."""
+    return guided_trim(lambda code, guess: ring_frequency(setup, f"trim_code{code:02d}", guess=guess, code=code,
+                                                          temp=TRIM_TEMP, vdd=vdd, ibias=ibias))
 
 
 def say(name, value):

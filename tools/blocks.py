@@ -94,14 +94,13 @@ def fed_core():
 
 
 def vco_point(setup, name, code, amps, guess):
-    """Ring frequency at the buffer output and the current measured in series with the VCO input pin.
+    """Ring frequency at the ring node and the current measured in series with the VCO input pin, both over the
+    setup's whole periods after the settle time.
 
     A current source from VDDA feeds the pin through a 0 V source. The VCO, buffer, quantizer and wire loads are
     those of fdsm_core, with the clock stopped as in the tuning bench.
     """
     stop = bench.record_stop(setup.settle, GUESS_SHARE * guess, setup.periods)
-    data = setup.folder / f"{name}.txt"
-    data.unlink(missing_ok=True)
     deck = f"""* VCO point fed from a current source
 .include "{setup.header}"
 .include "{setup.netlist}"
@@ -120,22 +119,12 @@ xload clk y 0 0 vddd vddd y_sampled sky130_fd_sc_hd__dfxtp_1
 
 {bench.TRANSIENT_SOLVER}
 .ic v({bench.RING_NODE})=0
-.save v({bench.BUFFER_NODE}) i(vpin)
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=16
-tran 10n {stop:.6e} 0 {setup.tmax}
-wrdata {data.name} v({bench.BUFFER_NODE}) i(vpin)
-.endc
+.save v({bench.RING_NODE}) i(vpin)
 .end
 """
-    bench.run(setup, name, deck)
-    trace = wave.read_wrdata(data)
-    time = trace["time"]
-    frequency = wave.frequency(time, trace[f"v({bench.BUFFER_NODE})"], setup.vdd / 2, settle=setup.settle,
-                               periods=setup.periods)
-    return wave.average(time, trace["i(vpin)"], start=setup.settle), frequency
+    trace = bench.ring_record(setup, name, stop, [f"v({bench.RING_NODE})", "i(vpin)"], deck)
+    first, last = bench.ring_window(setup, trace, setup.vdd)
+    return wave.average(trace["time"], trace["i(vpin)"], start=first, end=last), setup.periods / (last - first)
 
 
 def vco_curve(setup, name, code, low, high, points, centre_amps, centre_hz):

@@ -92,6 +92,20 @@ def frequency(time, volts, level, settle=0.0, periods=10):
     return (len(rises) - 1) / (rises[-1] - rises[0])
 
 
+def whole_periods(time, volts, level, settle, periods):
+    """First and last rising crossing of exactly the given number of whole periods after the settle time.
+
+    The window does not depend on how far the record runs past its last crossing.
+    """
+    if periods < 1 or int(periods) != periods:
+        raise ValueError("periods must be a whole number of at least 1")
+    rises = crossings(time, volts, level, "rise")
+    rises = rises[rises >= settle]
+    if len(rises) - 1 < periods:
+        raise ShortRecord(f"{max(len(rises) - 1, 0)} whole periods after {settle} s, need {periods}")
+    return float(rises[0]), float(rises[int(periods)])
+
+
 def sample(time, volts, instants):
     time, volts = _trace(time, volts)
     instants = np.asarray(instants, dtype=float)
@@ -128,10 +142,20 @@ def read_values(path):
     return values
 
 
-def average(time, values, start=0.0):
-    """Time average from start to the end of the record, by the trapezoid rule, for uneven steps."""
+def average(time, values, start=0.0, end=None):
+    """Time average from start to end, or to the end of the record, by the trapezoid rule, for uneven steps.
+
+    With an end, the window's edges are interpolated, so that it holds whole periods exactly.
+    """
     time, values = _trace(time, values)
-    window = time >= start
-    if np.count_nonzero(window) < 2:
-        raise ValueError(f"fewer than 2 points after {start}")
-    return float(np.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0]))
+    if end is None:
+        window = time >= start
+        if np.count_nonzero(window) < 2:
+            raise ValueError(f"fewer than 2 points after {start}")
+        return float(np.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0]))
+    if not (time[0] <= start < end <= time[-1]):
+        raise ValueError(f"window {start} to {end} s outside the record {time[0]} to {time[-1]} s or empty")
+    inside = (time > start) & (time < end)
+    edges_time = np.concatenate(([start], time[inside], [end]))
+    edges_values = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(end, time, values)]))
+    return float(np.trapezoid(edges_values, edges_time) / (end - start))
