@@ -12,12 +12,54 @@ module fdsm_curve #(
     int  k = 1;
     bit  loaded = 1'b0;
 
+    function automatic bit is_space(byte character);
+        return character == " " || (character >= 8'd9 && character <= 8'd13);
+    endfunction
+
+    function automatic bit is_digit(byte character);
+        return character >= "0" && character <= "9";
+    endfunction
+
+    // a whole field of sign, digits, point and exponent
+    function automatic bit is_number(string text);
+        int position = 0;
+        int digits = 0;
+
+        if (position < text.len() && (text[position] == "+" || text[position] == "-")) position++;
+        while (position < text.len() && is_digit(text[position])) begin
+            position++;
+            digits++;
+        end
+        if (position < text.len() && text[position] == ".") begin
+            position++;
+            while (position < text.len() && is_digit(text[position])) begin
+                position++;
+                digits++;
+            end
+        end
+        if (digits == 0) return 1'b0;
+
+        if (position < text.len() && (text[position] == "e" || text[position] == "E")) begin
+            position++;
+            if (position < text.len() && (text[position] == "+" || text[position] == "-")) position++;
+            digits = 0;
+            while (position < text.len() && is_digit(text[position])) begin
+                position++;
+                digits++;
+            end
+            if (digits == 0) return 1'b0;
+        end
+        return position == text.len();
+    endfunction
+
     // points of a two-column text file named by +PLUSARG=FILE, x rising
     initial begin
         string path;
         string line;
-        string rest;
+        string first, second;
         int    file;
+        int    found;
+        int    start;
         real   a, b;
 
         if (!$value$plusargs({PLUSARG, "=%s"}, path)) $fatal(1, "+%s=FILE not given", PLUSARG);
@@ -25,9 +67,25 @@ module fdsm_curve #(
         if (file == 0) $fatal(1, "cannot open %s", path);
 
         count = 0;
-        while ($fgets(line, file)) begin
-            if ($sscanf(line, "%s", rest) <= 0) continue;
-            if ($sscanf(line, "%f %f %s", a, b, rest) != 2) $fatal(1, "%s: point %0d is not two numbers", path, count + 1);
+        while ($fgets(line, file) != 0) begin
+            // The line is split into fields by hand because a $sscanf that reaches the end of its string returns
+            // -1 under Verilator and the count read so far under Icarus, so no format tells two numbers from one.
+            found = 0;
+            start = -1;
+            for (int position = 0; position <= line.len(); position++)
+                if (position < line.len() && !is_space(line[position])) begin
+                    if (start < 0) start = position;
+                end else if (start >= 0) begin
+                    if (found == 0) first = line.substr(start, position - 1);
+                    if (found == 1) second = line.substr(start, position - 1);
+                    found++;
+                    start = -1;
+                end
+            if (found == 0) continue;
+
+            if (found != 2 || !is_number(first) || !is_number(second)
+                || $sscanf(first, "%f", a) != 1 || $sscanf(second, "%f", b) != 1)
+                $fatal(1, "%s: point %0d is not two numbers", path, count + 1);
             if (count == MAX_POINTS) $fatal(1, "%s: more than %0d points", path, MAX_POINTS);
             if (count > 0 && a <= xs[count - 1]) $fatal(1, "%s: x does not rise at point %0d", path, count + 1);
             xs[count] = a;

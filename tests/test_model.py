@@ -155,9 +155,66 @@ def test_bad_curve_file_stops_the_run(program, tmp_path, ideal, name):
         model.run(program, tmp_path, job)
 
 
+@pytest.mark.parametrize("line", ["0.4 0.4;", "0.4 -", "0.4 1e", "0.4 0.4.1", "0.4 .", "0.4", "0.4 nan", "0,4 0,4"])
+def test_curve_field_that_is_not_a_whole_number_stops_the_run(program, tmp_path, ideal, line):
+    (tmp_path / "gm.txt").write_text(f"-0.4 -0.4\n{line}\n")
+    with pytest.raises(RuntimeError, match="not two numbers"):
+        model.run(program, tmp_path, model.Job("field", model.Stimulus(), 16, tmp_path / "gm.txt", ideal[1]))
+
+
+def test_curve_with_blank_lines_tabs_and_carriage_returns_reads_alike(program, tmp_path, ideal):
+    (tmp_path / "spaced.txt").write_text("\n  \n-4e-1\t-0.40\r\n\n  +.4  4E-1\r\n\n")
+    plain = model.run(program, tmp_path, model.Job("plain", model.Stimulus(dc=0.1), 16, *ideal))
+    spaced = model.Job("spaced", model.Stimulus(dc=0.1), 16, tmp_path / "spaced.txt", ideal[1])
+    assert np.array_equal(plain, model.run(program, tmp_path, spaced))
+
+
 def test_input_outside_the_curve_stops_the_run(program, tmp_path, ideal):
     with pytest.raises(RuntimeError):
         model.run(program, tmp_path, model.Job("outside", model.Stimulus(dc=0.45), 16, *ideal))
+
+
+def test_unchanged_sources_take_the_model_from_the_cache(program, tmp_path, monkeypatch):
+    def compile_again(*arguments):
+        raise AssertionError("the model was compiled again")
+
+    monkeypatch.setattr(model, "compile_model", compile_again)
+    assert model.build(tmp_path).read_bytes() == program.read_bytes()
+
+
+def copied_sources(folder):
+    folder.mkdir()
+    for source in model.SOURCES:
+        (folder / source.name).write_bytes(source.read_bytes())
+    return [folder / source.name for source in model.SOURCES]
+
+
+def test_cache_key_follows_the_sources_and_the_version(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "SOURCES", copied_sources(tmp_path / "sources"))
+    key = model.model_key("Verilator 5.046")
+    assert model.model_key("Verilator 5.046") == key
+    assert model.model_key("Verilator 5.048") != key
+    ring = tmp_path / "sources" / "fdsm_ring_model.sv"
+    ring.write_text(ring.read_text() + "\n")
+    assert model.model_key("Verilator 5.046") != key
+
+
+def test_garbled_source_fails_the_build_and_leaves_no_model(tmp_path, monkeypatch):
+    sources = copied_sources(tmp_path / "sources")
+    ring = tmp_path / "sources" / "fdsm_ring_model.sv"
+    ring.write_text(ring.read_text().replace("endmodule", ""))
+    monkeypatch.setattr(model, "SOURCES", sources)
+    monkeypatch.setattr(model, "CACHE", tmp_path / "cache")
+    with pytest.raises(RuntimeError, match="verilator failed"):
+        model.build(tmp_path)
+    assert not [path for path in (tmp_path / "cache").iterdir() if path.is_dir()]
+    assert not (tmp_path / model.TOP).exists()
+
+
+def test_missing_verilator_fails_the_build(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(RuntimeError, match="verilator is not on PATH"):
+        model.build(tmp_path)
 
 
 @pytest.mark.parametrize("xs, ys", [([0.0, 0.0], [1.0, 2.0]), ([0.1, 0.0], [1.0, 2.0]), ([0.0], [1.0]),

@@ -1,5 +1,11 @@
+import fcntl
+import hashlib
 import math
+import os
+import shutil
 import subprocess
+import tempfile
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -12,15 +18,74 @@ TOP = "fdsm_model"
 # a constant Y = 1 settles to 2^26: the gain of sinc2 with N = 8 and sinc4 with N = 32
 FULL_WORD = decim.FULL_WORD
 
+# one thread to build and to run, since signoff's jobs are the parallelism; modules without a timescale take that of
+# fdsm_model, the only one with delays
+FLAGS = ["--binary", "--timing", "--build-jobs", "1", "--timescale", "1ns/1ps", "--top-module", TOP]
+# Compiling takes about 12 s of CPU against about 1 s for a 4104-word sine, so compiled models are kept here by a
+# hash of their sources, the flags and the Verilator version.
+CACHE = bench.ROOT / "build" / "model"
+
+
+def verilator():
+    """The verilator on PATH and its version line."""
+    path = shutil.which("verilator")
+    if path is None:
+        raise RuntimeError("verilator is not on PATH: the model is compiled with Verilator 5")
+    done = subprocess.run([path, "--version"], capture_output=True, text=True, timeout=60)
+    version = done.stdout.strip()
+    if done.returncode != 0 or not version.startswith("Verilator 5."):
+        raise RuntimeError(f"{path} --version gave {(done.stdout + done.stderr).strip()[:200]!r}, not Verilator 5")
+    return path, version
+
+
+def model_key(version):
+    """The cache entry's name: a hash of the Verilator version, the flags and the sources."""
+    digest = hashlib.sha256()
+    for part in [version, *FLAGS]:
+        digest.update(part.encode() + b"\0")
+    for path in SOURCES:
+        content = Path(path).read_bytes()
+        digest.update(f"{Path(path).name} {len(content)}\0".encode() + content)
+    return digest.hexdigest()[:24]
+
+
+def compile_model(path, entry):
+    """Verilate and compile the sources into a new cache entry."""
+    staging = Path(tempfile.mkdtemp(prefix=f".{entry.name}.", dir=entry.parent))
+    try:
+        done = subprocess.run([path, *FLAGS, "--Mdir", str(staging / "obj")] + [str(source) for source in SOURCES],
+                              cwd=staging, capture_output=True, text=True, timeout=1800)
+        output = done.stdout + done.stderr
+        binary = staging / "obj" / f"V{TOP}"
+        if done.returncode != 0 or not binary.exists():
+            raise RuntimeError(f"verilator failed on the model: {output.strip()[-2000:]}")
+        (staging / "verilator.log").write_text(output)
+        binary.rename(staging / TOP)
+        shutil.rmtree(staging / "obj")
+        staging.rename(entry)
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+
 
 def build(folder):
-    """Compile the model with the decimator in Icarus into the folder."""
-    program = Path(folder) / f"{TOP}.vvp"
-    program.unlink(missing_ok=True)
-    done = subprocess.run(["iverilog", "-g2012", "-s", TOP, "-o", str(program)] + [str(path) for path in SOURCES],
-                          capture_output=True, text=True)
-    if done.returncode != 0 or not program.exists():
-        raise RuntimeError(f"iverilog failed on the model: {(done.stdout + done.stderr).strip()[-2000:]}")
+    """Compile the model with the decimator in Verilator, or take it from the cache, and copy it into the folder."""
+    path, version = verilator()
+    entry = CACHE / model_key(version)
+    cached = entry / TOP
+
+    # Bench jobs that start together share the cache. A model is built in a staging folder and renamed into place
+    # whole, so that no job runs a half-built one, and the lock keeps them from compiling the same model twice.
+    if not cached.exists():
+        CACHE.mkdir(parents=True, exist_ok=True)
+        with open(CACHE / f"{entry.name}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if not cached.exists():
+                compile_model(path, entry)
+
+    program = Path(folder) / TOP
+    part = Path(folder) / f".{TOP}.{os.getpid()}.{threading.get_ident()}"
+    shutil.copy2(cached, part)
+    os.replace(part, program)
     return program
 
 
@@ -100,16 +165,19 @@ def run(program, folder, job):
     """Run one model job and return its decimated words, the first one after reset included."""
     if job.words < 1:
         raise ValueError(f"{job.words} words asked for")
-    folder = Path(folder)
+    # whole paths, since the model runs in the folder
+    folder = Path(folder).resolve()
     output = folder / f"{job.name}.words"
     output.unlink(missing_ok=True)
     log = folder / f"{job.name}.log"
-    command = ["vvp", "-n", str(program), f"+gm={job.gm}", f"+vco={job.vco}", f"+words={job.words}",
-               f"+out={output}"] + job.stimulus.plusargs() + list(job.extra)
+    command = [str(Path(program).resolve()), f"+gm={Path(job.gm).resolve()}", f"+vco={Path(job.vco).resolve()}",
+               f"+words={job.words}", f"+out={output}"] + job.stimulus.plusargs() + list(job.extra)
     with open(log, "w") as handle:
         done = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT, timeout=1800)
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or "FATAL" in text or "ERROR" in text:
+
+    # Verilator writes %Fatal and %Error
+    if done.returncode != 0 or "FATAL" in text.upper() or "ERROR" in text.upper():
         raise RuntimeError(f"model run {job.name} failed: {text.strip()[-1000:]}")
     return read_words(output, job.words)
 

@@ -181,8 +181,9 @@ records.
 
 ## Real-number model
 
-The model in model/ (top fdsm_model) runs the whole path in Icarus, one clock of 50 ns at a time, on block curves
-taken from the transistor circuit at the corner. It instantiates fdsm_decim from rtl/fdsm_decim.sv. At each clock:
+The model in model/ (top fdsm_model) runs the whole path in Verilator, one clock of 50 ns at a time, on block curves
+taken from the transistor circuit at the corner. It instantiates fdsm_decim from rtl/fdsm_decim.sv. tools/model.py
+compiles it once for its sources and Verilator version and keeps the program under build/model. At each clock:
 
 - the input is vin = dc + amplitude·sin(2π·frequency·n/fs) + noise;
 - the transconductor's curve gives i = I_gm(vin), and the VCO's curve gives the ring frequency f_vco(i), both by
@@ -277,8 +278,8 @@ of every row generated from a sign-off's values by `make datasheet`.
 ## Tools
 
 The project needs the SKY130 kit (sky130A under $PDK_ROOT), ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog
-(iverilog and vvp), Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, GNU make, Python 3 with numpy, pytest
-and matplotlib, and `signoff`, the project's sign-off command. `signoff run signoff/fdsm.toml` judges every row of the locked
+(iverilog and vvp), Verilator 5 with a C++ compiler, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, GNU
+make, Python 3 with numpy, pytest and matplotlib, and `signoff`, the project's sign-off command. `signoff run signoff/fdsm.toml` judges every row of the locked
 specification at every corner. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list, signoff/pending.
 
