@@ -2,8 +2,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 from tools import bench, bitstream, curve
 
-# 100 clocks read by the count slope, against 300 clocks in runs/record-system.txt
+# 100 clocks read by the count slope after 0.3 us, against 300 clocks in runs/record-system.txt
 CLOCKS = 100
+SETTLE = 0.3e-6
 INPUTS = (("minus", -bench.FULL_SCALE), ("zero", 0.0), ("plus", bench.FULL_SCALE))
 
 
@@ -18,10 +19,10 @@ bench.say("code", code)
 
 def measure(point):
     name, vid = point
-    stop = setup.settle + clocks / bench.CLOCK_HZ
+    stop = SETTLE + clocks / bench.CLOCK_HZ
     trace = bench.clocked_transient(setup, f"system_{name}", stop, ["v(clk)", "v(y)"], code=code, temp=setup.temp,
                                     vid=vid)
-    window = trace["time"] >= setup.settle
+    window = trace["time"] >= SETTLE
     bits = bitstream.bits(trace["time"][window], trace["v(y)"][window], trace["time"][window], trace["v(clk)"][window],
                           setup.vdd / 2)
     if len(bits) != clocks:

@@ -87,7 +87,7 @@ def test_setup_rejects_a_coarse_or_garbled_step(monkeypatch, tmp_path, tmax):
 
 def test_setup_takes_the_ring_periods(monkeypatch, tmp_path):
     _signoff_environment(monkeypatch, tmp_path)
-    assert bench.Setup.from_environment().periods == 3
+    assert bench.Setup.from_environment().periods == 2
     _signoff_environment(monkeypatch, tmp_path, SIGNOFF_PERIODS="10.0")
     assert bench.Setup.from_environment().periods == 10
 
@@ -180,8 +180,8 @@ def test_transient_writes_time_at_full_precision(monkeypatch, tmp_path):
 
 
 def test_record_stop_holds_the_periods_of_its_guess():
-    assert bench.record_stop(0.5e-6, 5e6) == pytest.approx(0.5e-6 + 0.82e-6 + 6e-9)
-    assert bench.record_stop(0.0, 2.5e6) == pytest.approx(1.64e-6 + 6e-9)
+    assert bench.record_stop(0.5e-6, 5e6) == pytest.approx(0.5e-6 + 0.62e-6 + 6e-9)
+    assert bench.record_stop(0.0, 2.5e6) == pytest.approx(1.24e-6 + 6e-9)
     assert bench.record_stop(0.5e-6, 5e6, periods=10) == pytest.approx(0.5e-6 + 2.22e-6 + 6e-9)
 
 
@@ -209,14 +209,14 @@ def test_ring_frequency_runs_once_when_the_guess_holds(monkeypatch, tmp_path):
     stops = _fake_ring(monkeypatch, 5e6)
     setup = bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
     assert bench.ring_frequency(setup, "check", guess=4.5e6, code=12, temp=27.0) == pytest.approx(5e6, rel=1e-3)
-    assert stops == [pytest.approx(bench.RING_SETTLE + 4.1 / 4.5e6 + 6e-9)]
+    assert stops == [pytest.approx(bench.RING_SETTLE + 3.1 / 4.5e6 + 6e-9)]
 
 
 def test_ring_frequency_doubles_a_short_record(monkeypatch, tmp_path):
     stops = _fake_ring(monkeypatch, 3e6)
     setup = bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
     assert bench.ring_frequency(setup, "check", guess=6e6, code=12, temp=27.0) == pytest.approx(3e6, rel=1e-3)
-    first = 4.1 / 6e6 + 6e-9
+    first = 3.1 / 6e6 + 6e-9
     assert stops == [pytest.approx(bench.RING_SETTLE + first), pytest.approx(bench.RING_SETTLE + 2 * first)]
 
 
@@ -232,8 +232,8 @@ def test_ring_frequency_keeps_an_explicit_stop(monkeypatch, tmp_path):
     stops = _fake_ring(monkeypatch, 3e6)
     setup = bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
     with pytest.raises(ValueError):
-        bench.ring_frequency(setup, "check", stop=1.2e-6, code=12, temp=27.0)
-    assert stops == [1.2e-6]
+        bench.ring_frequency(setup, "check", stop=0.8e-6, code=12, temp=27.0)
+    assert stops == [0.8e-6]
 
 
 def test_ring_frequency_without_a_guess_keeps_the_long_record(monkeypatch, tmp_path):

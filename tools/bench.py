@@ -21,10 +21,11 @@ TRIM_TEMP = 27.0
 # (runs/timestep.txt); clocked transients keep 1 ns, the step with which the correction table lost no count
 TMAX = 1.5e-9
 CLOCKED_TMAX = 1e-9
-# a ring frequency is timed over exactly three whole periods from the first rising edge after the settle time
-# (runs/record-tuning.txt against ten); its record holds 1.1 periods of its guess more, since that edge can come up
-# to a period late, and ends END_GUARD after them, where the last steps are cut short to meet the end
-RING_PERIODS = 3
+# a ring frequency is timed over exactly two whole periods from the first rising edge after the settle time, which
+# at the three corners gave the tuning bench's figures of ten periods within 0.0005 MHz and 0.01 % of span
+# (runs/record-tuning.txt); its record holds 1.1 periods of its guess more, since that edge can come up to a period
+# late, and ends END_GUARD after them, where the last steps are cut short to meet the end
+RING_PERIODS = 2
 RECORD_SLACK = 1.1
 END_GUARD = 6e-9
 # the ring's first rising edge after its initial condition comes within a tenth of a period (35 ns at 2.9 MHz) and ends
