@@ -120,10 +120,9 @@ trim30: netlists layout
 	signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples 30 $(if $(JOBS),-j $(JOBS)) | tee runs/trim30.txt
 
 # the trimmed centre at tt with the largest time step of 1.5 ns and then halved; the result is kept in runs/
+timestep: RUN = signoff sim $(CONFIG) trim --corner tt --samples 0 --at tmax=1.5e-9,0.75e-9 -j 2
 timestep: netlists layout
-	@mkdir -p runs
-	{ signoff sim $(CONFIG) trim --corner tt --samples 0 && \
-	  signoff sim $(CONFIG) trim --corner tt --samples 0 --at tmax=0.75e-9; } | tee runs/timestep.txt
+	$(record)
 
 # the shortened records against twice their length or more at the three corners: ring frequencies over 2, 3 and 10
 # periods after 0.15 and 0.3 us (tuning, with its trim), the system bench over 100 and 300 clocks, power averaged

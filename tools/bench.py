@@ -17,8 +17,9 @@ FULL_SCALE = 0.3
 COMMON_MODE = 1.0
 IBIAS = 5e-6
 TRIM_TEMP = 27.0
-# largest time step of every ring transient: halving it from 1.5 ns moved the trimmed centre at tt by 0.014 %
-# (runs/timestep.txt); clocked transients keep 1 ns, the step with which the correction table lost no count
+# largest time step of every ring transient: halving it from 1.5 ns moved the trimmed centre at tt from 5.0305 to
+# 5.0325 MHz, 0.04 % (runs/timestep.txt); clocked transients keep 1 ns, the step with which the correction table
+# lost no count
 TMAX = 1.5e-9
 CLOCKED_TMAX = 1e-9
 # a ring frequency is timed over exactly two whole periods from the first rising edge after the settle time, which
