@@ -168,8 +168,8 @@ layout is shown in doc/fdsm_vco_layout.png.
 
 Runs too long for CI are kept in runs/. `make trim30` ran the trim bench with 30 mismatch samples a corner on the
 schematic DAC before the layout was merged (runs/trim30.txt, every sample inside 4.944 to 5.043 MHz). `make timestep`
-shows that halving the largest time step of a ring run from 1.5 to 0.75 ns moves the trimmed centre at tt from 5.0341 to
-5.0334 MHz, 0.014 % (runs/timestep.txt, extracted VCO, commit d2b9342). `make
+shows that halving the largest time step of a ring run from 1.5 to 0.75 ns moves the trimmed centre at tt from 5.0305 to
+5.0325 MHz, 0.04 % (runs/timestep.txt, extracted VCO, commit d7f494b). `make
 crossings` runs each block's shortest bench at ss, 1.89 V, 0 C and at ff, 1.71 V, 85 C, each with the passives high and
 low (runs/crossings.txt). Its first run, on the transconductor before the ring's Vbn diode got 8 kOhm, found one
 miss, the headroom of the ring's Vbn copy at ff, 1.71 V, 85 C with high resistors (2.8 mV). That case is kept as the
@@ -220,14 +220,15 @@ tools/blocks.py takes the block curves at the corner and trim code. The transcon
 fdsm_gm loaded by fdsm_vco from -0.3375 to +0.3375 V in 12.5 mV steps, read through a 0 V source in series with the
 VCO input. The VCO's curve has 9 points from 2 % below to 2 % above the transconductor's current range. At each point a
 current source feeds fdsm_core without its transconductor (the VCO with fdsm_buf, fdsm_quant and the wire loads), and
-the ring frequency is timed at the buffer output as in the tuning bench. Each point is keyed to the current read by a
-0 V source in series with the VCO pin, because a shunt at the pin takes part of the source's current. `make
-record-curves` ran the model and agreement benches with 5 and with 9 VCO points at the three corners
-(runs/record-curves.txt, commit 38e2580): with 5 points the agreement at ss_cold read 0.31 % of span against 0.084 %,
-a move of more than a quarter of its margin, so the curve keeps 9 points. Each timing transient holds 4.5 periods of a
-frequency guess after the 0.3 us settle time and is timed over three whole periods, as every ring bench in
-tools/bench.py does. A VCO point guesses 0.8 of the trimmed centre scaled by its feed current, and a whole-path point
-0.9 of the model's frequency there, run again twice as long if it holds fewer than three whole periods.
+the ring frequency is timed at the ring node as in the tuning bench. Each point is keyed to the current read by a
+0 V source in series with the VCO pin, because a shunt at the pin takes part of the source's current, and that current
+is averaged over the timed periods. `make record-curves` ran the model and agreement benches with 5 and with 9 VCO
+points at the three corners (runs/record-curves.txt, commit d99ca61): with 5 points the agreement at ss_cold read
+0.33 % of span against 0.089 %, a move of more than a quarter of its margin, so the curve keeps 9 points. Each timing
+transient holds 3.1 periods of a frequency guess after the 150 ns settle time and is timed over two whole periods, as
+every ring bench in tools/bench.py does. A VCO point guesses 0.8 of the trimmed centre scaled by its feed current, and
+a whole-path point 0.9 of the model's frequency there, run again twice as long if it holds fewer than two whole
+periods.
 
 tools/spectrum.py gives the SNDR in 19 kHz of 2^12 decimated words after the first 8, with a rectangular window and
 the tone on a coherent bin (bin 53, 1010.9 Hz). Each bin is divided by the decimator's |H(f)|² before the sums, and the
@@ -261,8 +262,8 @@ every case. No dither or detuning is applied, so the row stays unmet with 72.34 
 ## Production trim
 
 `make trim` runs the centre trim at tt and 27 C on the transistor circuit and keeps its output in runs/trim.txt. Its
-run on commit d2b9342 chose code 16 at 5.0341 MHz in two ring runs, with the 1.5 ns largest step and three timed
-periods. `make table` builds the 17-point correction table at tt: the trim
+run on commit d7f494b chose code 16 at 5.0305 MHz in two ring runs, with the 1.5 ns largest step and two timed
+periods at the ring node. `make table` builds the 17-point correction table at tt: the trim
 search, then 17 DC inputs from -0.3 to +0.3 V, each a transient of fdsm_core clocked through the quantizer, whose
 bitstream runs through fdsm_decim in Icarus, with the first 8 words dropped and words 9 and 10 averaged. A point costs
 about 25 minutes of one core, so the points run as parallel ngspice processes (TABLE_JOBS, 3 by default). Its run on
