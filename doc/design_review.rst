@@ -81,8 +81,8 @@ First review
      - Key the VCO curve to the current measured in series with its pin. The gmsweep bench and the model's
        transconductor curve read the transconductor current through a 0 V source in series with the VCO input.
      - ``tests/test_model.py`` chains the curves in the model past a shunt that takes a tenth of the fed current. The
-       agreement bench prints the error at each of the 17 points: at most 0.107 % of span at tt, 0.084 % at ss_cold
-       and 0.163 % at ff_hot (CI run of b9ad7a0, ring frequencies timed over three periods).
+       agreement bench prints the error at each of the 17 points: at most 0.014 % of span at tt, 0.089 % at ss_cold
+       and 0.049 % at ff_hot (CI run of c4ac7bd, ring frequencies timed at the ring node over two periods).
    * - 8
      - Large bias devices slow the start-up beyond 10 us.
      - medium
@@ -192,14 +192,17 @@ are not repaired yet and stay open; each row says so.
        figures need.
      - high
      - One simulator at a time inside a bench. The trim search predicts its trials (two to four runs in place of six),
-       ring frequencies are timed over three periods after 0.3 us with a 1.5 ns largest step, the system bench reads
-       100 clocks a point by the slope of the running count of Y, power averages 4 us, and the start-up record ends
-       at 11 us with the default charge tolerance (design notes, "Sign-off over its budget on a clean clone").
+       the system bench reads 100 clocks a point by the slope of the running count of Y, power averages 4 us, and the
+       start-up record ends at 11 us with the default charge tolerance (design notes, "Sign-off over its budget on a
+       clean clone"). The ring benches keep one ngspice per bench process and time the ring node over two whole
+       periods after 150 ns with a 1.5 ns largest step, and the model runs in Verilator (design notes, "Ring frequency
+       timed at the buffer output carried step noise", "Every ring run read the kit's models again" and "The model
+       took most of the ideal bench in Icarus").
      - ``make record-length`` (runs/record-tuning.txt, record-system.txt, record-power.txt and record-curves.txt) and
-       ``make timestep`` (runs/timestep.txt) compare each cut with the longer record or the smaller step.
-       The CI run of b9ad7a0 took 28 min 59 s of wall time and 186.8 min of CPU; that of 5a00c14, whose per-job
-       profile runs/ci-profile.txt holds (tools/profile.py), took 30 min 23 s and 197.9 min. The wall time sits at
-       the 30 minutes and the CPU time over the 160 minutes of the budget, so this finding is not repaired.
+       ``make timestep`` (runs/timestep.txt) compare each cut with the longer record or the smaller step. The CI run
+       of c4ac7bd on a clean clone of this 8-core machine, empty HOME and nothing else running, exited 0 in 17 min
+       39 s of wall time with 123.7 min of CPU, within the 30 minutes and 160 CPU minutes; runs/ci-profile.txt holds
+       its per-job profile (tools/profile.py).
    * - 16
      - Input noise keeps 1.5 % of margin at ff, 1.71 V, 85 C with high resistors (39.4 uVrms against 40).
      - medium

@@ -91,7 +91,7 @@ check_antennas finds. A missing report or an unread number fails the bench.
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/fdsm.toml` in the CI run of commit b9ad7a0 on a clean clone. The
+Every figure below was printed by `signoff run signoff/fdsm.toml` in the CI run of commit c4ac7bd on a clean clone. The
 transistor rows were simulated in ngspice with the kit's models, on the extracted layout of fdsm_vco with the schematic
 transconductor, buffer and quantizer. signoff labels these rows "on the schematic" because three of the four blocks
 are schematics. The model rows come from the real-number model on block curves taken from the same circuit at each
@@ -100,19 +100,19 @@ nonlinearity rows have 10 mismatch samples where the table says so, the others a
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin on the limit | Bench |
 |---|---|---|---|---|---|---|
-| Centre frequency after trim, 27 C, 10 samples | 4.9 to 5.1 MHz | 4.961 to 5.038 | 4.968 to 5.031 | 4.962 to 5.044 | 1.1 % of fc | trim |
+| Centre frequency after trim, 27 C, 10 samples | 4.9 to 5.1 MHz | 4.963 to 5.036 | 4.966 to 5.029 | 4.957 to 5.043 | 1.1 % of fc | trim |
 | Trim code found, 10 samples | 1 to 30 | 15 to 17 | 24 to 27 | 10 to 12 | 3 codes | trim |
-| Peak deviation at full scale | ≥ 1.6 MHz | 2.125 | 1.735 | 2.360 | 8.4 % | tuning |
-| Peak deviation, 10 samples | ≥ 1.6 MHz | | 1.703 to 1.748 | | 6.4 % | tuning |
-| Nonlinearity, 17 points | ≤ 3 % of span | 1.20 | 2.10 | 1.84 | 30 % | tuning |
-| Nonlinearity, 10 samples | ≤ 3 % of span | | 1.82 to 2.21 | | 26 % | tuning |
+| Peak deviation at full scale | ≥ 1.6 MHz | 2.132 | 1.736 | 2.360 | 8.5 % | tuning |
+| Peak deviation, 10 samples | ≥ 1.6 MHz | | 1.702 to 1.753 | | 6.3 % | tuning |
+| Nonlinearity, 17 points | ≤ 3 % of span | 1.00 | 2.04 | 1.80 | 32 % | tuning |
+| Nonlinearity, 10 samples | ≤ 3 % of span | | 1.85 to 2.11 | | 30 % | tuning |
 | Input-referred noise, 20 Hz to 19 kHz | ≤ 40 uVrms | 34.4 | 35.3 | 34.7 | 12 % | noise |
-| SNDR after the correction table (model) | ≥ 52 dB | 70.21 | 67.66 | 67.72 | 15.7 dB | model |
-| SNDR before the correction table (model, stretch) | printed | 42.28 | 36.12 | 37.02 | | model |
+| SNDR after the correction table (model) | ≥ 52 dB | 70.03 | 67.92 | 67.51 | 15.5 dB | model |
+| SNDR before the correction table (model, stretch) | printed | 42.24 | 35.89 | 37.27 | | model |
 | Power, analog path and quantizer | ≤ 250 uW | 180.3 | | | 28 % | power |
-| Model against the transistor curve, worst of 17 | ≤ 1 % of span | 0.107 | 0.084 | 0.163 | 84 % | agreement |
+| Model against the transistor curve, worst of 17 | ≤ 1 % of span | 0.014 | 0.089 | 0.049 | 91 % | agreement |
 | Ideal SQNR, farthest of twelve from 67 dB (model) | 64 to 70 dB | 75.24 (unmet) | | | | ideal |
-| Supply shift of the trimmed centre (stretch) | ≤ 1 % | 3.62 (unmet) | | | | supply |
+| Supply shift of the trimmed centre (stretch) | ≤ 1 % | 3.66 (unmet) | | | | supply |
 | Whole circuit, deviation from the bitstream | ≥ 1.6 MHz | 2.11 | 1.74 | 2.35 | 8.7 % | system |
 | Start-up at code 0 and -FS | ≤ 10 us | 2.74 | 2.93 | 2.54 | 71 % | startup |
 | Decimator: mismatched words and unknown outputs | 0 | 0 | | | | decimator |
@@ -120,8 +120,8 @@ nonlinearity rows have 10 mismatch samples where the table says so, the others a
 | Flow: worst setup slack, slow and fast, 5 % derate | ≥ 0 ns | 15.04 | | | | flow |
 | Flow: worst hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.152 | | | | flow |
 | Flow: routing and antenna violations | 0 | 0 | | | | flow |
-| Largest step between adjacent trim codes | ≤ 3 % | 2.35 | 2.17 | 2.59 | 14 % | dac |
-| Smallest step between adjacent trim codes | ≥ 0 % | 1.28 | 1.20 | 1.35 | monotonic | dac |
+| Largest step between adjacent trim codes | ≤ 3 % | 2.37 | 2.18 | 2.60 | 13 % | dac |
+| Smallest step between adjacent trim codes | ≥ 0 % | 1.36 | 1.24 | 1.52 | monotonic | dac |
 | Highest ring frequency, inputs at the rails | ≤ 9.5 MHz | 8.35 | 7.58 | 8.74 | 8.0 % | overrange |
 | Lowest ring frequency, inputs at the rails | ≥ 0.5 MHz | 1.64 | 1.82 | 1.46 | 191 % | overrange |
 | Smallest Vds - Vdsat, code 31, ±FS | ≥ 50 mV | | 128 | | 156 % | headroom |
@@ -144,26 +144,24 @@ sinc4 register against the release of the synchronised reset, at the fast corner
 
 The same CI run caught every planted fault: the Id2 mirror fed from the wrong branch (row reff), the sinc2 section one
 bit short (row decimator_failures), the degeneration resistor RS drawn 31 um long in place of 131 um (row sndr) and, in
-signoff/vco.toml, a DAC group strap swapped in the layout (LVS). The degeneration fault reads 48.50 dB after the table
-at ss_cold.
+signoff/vco.toml, a DAC group strap swapped in the layout (LVS). The degeneration fault reads 49.39, 48.50 and 51.26 dB
+after the table at tt, ss_cold and ff_hot.
 
-That CI run, on 8 cores with nothing else running and an empty HOME, exited 0 in 28 min 59 s with 186.8 min of CPU
-(183 min 19 s user, 3 min 25 s system): within the 30 minutes of wall time that CI aims at, and over the 160 CPU
-minutes of its budget. The CI run of 5a00c14, which changed only how benches read their settings, printed the same
-figures and verdicts and exited 0 in 30 min 23 s with 197.9 min of CPU (194 min 17 s user, 3 min 39 s system), 23 s
-over the 30 minutes, so the wall time is not held with any margin. runs/ci-profile.txt holds the profile of that later
-run, written by tools/profile.py from signoff's run folders: each job's wall time and simulator runs. Its rows of
-signoff/fdsm.toml took 24 min 3 s and its planted faults 5 min 54 s after them, because signoff runs each of the three
-faults on 2 of the 8 cores and the degeneration fault runs the model bench at three corners two at a time.
-signoff/vco.toml and signoff/crossings.toml ran beside it. Its longest jobs were the system bench (12 min 21 s) and
-the flow (8 min 13 s); every bench's time-out, 30 minutes by default, 30 for the flow and 60 for the system bench, is
-more than twice its longest job in either run. Of 12,244 s of job time, the tuning bench took 2799 s, the system bench
-2215 s, the trim searches 1592 s, the model bench 1263 s with its fault runs and the dac bench 1071 s. `make main` on
-a fresh clone of b9ad7a0 took 3 min 49 s on the same quiet machine.
+That CI run, on 8 cores with nothing else running and an empty HOME, exited 0 in 17 min 39 s with 123.7 min of CPU
+(122 min 20 s user, 1 min 20 s system), within the budget of 30 minutes and 160 CPU minutes. runs/ci-profile.txt holds
+its profile, written by tools/profile.py from signoff's run folders: each job's wall time and simulator runs. The rows
+of signoff/fdsm.toml took 15 min 23 s and its three planted faults 2 min 3 s after them, while signoff/vco.toml and
+signoff/crossings.toml ran beside it. Its longest jobs were the system bench (11 min 45 s at ss_cold, three clocked
+transients of 5.3 us) and the flow (7 min 49 s); every bench's time-out, 30 minutes by default, 30 for the flow and 60
+for the system bench, is more than twice its longest job. Of 7422 s of job time, the system bench took 2064 s, the
+tuning bench 1608 s, the trim searches 693 s, the dac bench 623 s, the agreement bench 562 s and the model bench 459 s
+with its fault runs. Against the CI run of 5a00c14 (30 min 23 s, 197.9 min of CPU, 12,244 s of job time) the ring
+benches keep one ngspice per bench and time the ring node over two periods after 150 ns, and the model runs in
+Verilator (design notes, "Every ring run read the kit's models again" and the two notes before and after it).
 
 The drawn fdsm_vco alone is signed off by `signoff run signoff/vco.toml`: zero DRC errors in KLayout and Magic, an LVS
 match, extraction, and its row, the ring trimmed to 4.9 to 5.1 MHz at 27 C with 20 uA fed to its input. The same CI
-run trimmed it to 4.959 MHz at code 16 (tt), 4.989 MHz at code 26 (ss_cold) and 5.031 MHz at code 12 (ff_hot). The
+run trimmed it to 4.959 MHz at code 16 (tt), 4.987 MHz at code 26 (ss_cold) and 5.029 MHz at code 12 (ff_hot). The
 layout is shown in doc/fdsm_vco_layout.png.
 
 Runs too long for CI are kept in runs/. `make trim30` ran the trim bench with 30 mismatch samples a corner on the
