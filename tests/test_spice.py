@@ -43,14 +43,21 @@ def _alone(folder, name):
     return (folder / f"{name}_alone.txt").read_bytes()
 
 
+def _checker():
+    """A run check that fails on a failed log and keeps whether each run read its deck."""
+    rereads = []
+
+    def check(text, reread):
+        rereads.append(reread)
+        bench.check_log(text, 0)
+
+    return check, rereads
+
+
 def test_held_runs_alter_sources_and_match_a_run_alone(tmp_path):
     deck = (CASES / "rc_divider.sp").read_text()
     held = spice.session(bench.STARTUP)
-    checked = []
-
-    def check(text, reread):
-        checked.append(reread)
-        bench.check_log(text, 0)
+    check, checked = _checker()
 
     # the second run only alters vin, and its output reaches half of 1.5 V
     for name, volts in (("first", "1.0"), ("second", "1.5")):
@@ -71,11 +78,7 @@ def test_held_runs_alter_sources_and_match_a_run_alone(tmp_path):
 def test_a_failed_held_run_raises_and_the_next_reads_again(tmp_path):
     deck = (CASES / "rc_divider.sp").read_text()
     held = spice.session(bench.STARTUP)
-    seen = []
-
-    def check(text, reread):
-        seen.append(reread)
-        bench.check_log(text, 0)
+    check, seen = _checker()
 
     with pytest.raises(RuntimeError):
         held.run(tmp_path, "broken", deck.replace("r1 in out 1k", "r1 in out 1k\nxbad out nosuchcell"), ["op"], check)

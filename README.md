@@ -157,7 +157,8 @@ for the system bench, is more than twice its longest job. Of 7422 s of job time,
 tuning bench 1608 s, the trim searches 693 s, the dac bench 623 s, the agreement bench 562 s and the model bench 459 s
 with its fault runs. Against the CI run of 5a00c14 (30 min 23 s, 197.9 min of CPU, 12,244 s of job time) the ring
 benches keep one ngspice per bench and time the ring node over two periods after 150 ns, and the model runs in
-Verilator (design notes, "Every ring run read the kit's models again" and the two notes before and after it).
+Verilator (design notes, "Every ring run read the kit's models again" and the two notes before and after it). `make
+main` on a fresh clone of c4ac7bd took 2 min 50 s on the same quiet machine.
 
 The drawn fdsm_vco alone is signed off by `signoff run signoff/vco.toml`: zero DRC errors in KLayout and Magic, an LVS
 match, extraction, and its row, the ring trimmed to 4.9 to 5.1 MHz at 27 C with 20 uA fed to its input. The same CI
@@ -276,11 +277,12 @@ of every row generated from a sign-off's values by `make datasheet`.
 
 ## Tools
 
-The project needs the SKY130 kit (sky130A under $PDK_ROOT), ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog
-(iverilog and vvp), Verilator 5 with a C++ compiler, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, GNU
-make, Python 3 with numpy, pytest and matplotlib, and `signoff`, the project's sign-off command. `signoff run signoff/fdsm.toml` judges every row of the locked
-specification at every corner. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is on the pending list, signoff/pending.
+The project needs the SKY130 kit (sky130A under $PDK_ROOT), ngspice with its shared library (libngspice), xschem, Magic,
+netgen, KLayout, Icarus Verilog (iverilog and vvp), Verilator 5 with a C++ compiler, Yosys, OpenROAD with
+OpenROAD-flow-scripts under $FLOW_HOME, GNU make, Python 3 with numpy, pytest and matplotlib, and `signoff`, the
+project's sign-off command. `signoff run signoff/fdsm.toml` judges every row of the locked specification at every
+corner. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list, signoff/pending.
 
 ## Use
 
