@@ -39,7 +39,7 @@ First review
      - ``tests/test_spectrum.py`` holds the spectrum code to a -1 dBFS sine with first-order shaped white noise of
        known power through the decimator (69.3 dB raw, 67.3 dB with the response divided out, ±0.5 dB). The ideal
        bench prints all twelve results and their minimum, median and maximum, 69.3, 72.3 and 75.2 dB at tt in the CI
-       run of b9ad7a0. ``make ideal-attempts`` records three attempts (runs/ideal-attempt-1.txt to -3.txt): a record four times
+       run of c4ac7bd. ``make ideal-attempts`` records three attempts (runs/ideal-attempt-1.txt to -3.txt): a record four times
        longer, and the tones either side of 1 kHz, gave 72.3 to 73.9 dB, with medians of 72.2 to 72.4 dB. The row
        misses its 70 dB bound and stays on the pending list with its best figure of 72.34 dB and the analysis (design
        notes, "Ideal SQNR above its bound").
@@ -72,8 +72,8 @@ First review
        and asserts it again in the middle of every later stream. It counts any unknown or high-impedance DATA or VALID
        after the first release as a failure, and compares the words after each release with the reference restarted
        there (row decimator_failures).
-       The model bench prints the SNDR of the captures from word 8 and from word 16: 70.21 and 70.22 dB at tt, 67.66
-       and 67.66 dB at ss_cold, 67.72 and 67.72 dB at ff_hot (CI run of b9ad7a0). ``tests/test_spectrum.py`` shows
+       The model bench prints the SNDR of the captures from word 8 and from word 16: 70.03 and 70.04 dB at tt, 67.92
+       and 67.92 dB at ss_cold, 67.51 and 67.51 dB at ff_hot (CI run of c4ac7bd). ``tests/test_spectrum.py`` shows
        that the first 8 words are left out.
    * - 7
      - A VCO block curve keyed to a source's setting misses the model agreement by the shunt current.
@@ -135,8 +135,8 @@ named, on the schematic transconductor, buffer and quantizer with the extracted 
        on a biased figure.
      - high
      - Every ring transient has a 1.5 ns largest step and every clocked one 1 ns (tools/bench.py).
-     - ``make timestep`` keeps runs/timestep.txt: the trimmed centre at tt moved from 5.0341 to 5.0334 MHz, 0.014 %,
-       when the ring's step was halved to 0.75 ns (extracted VCO, commit d2b9342). Unit tests refuse a step above
+     - ``make timestep`` keeps runs/timestep.txt: the trimmed centre at tt moved from 5.0305 to 5.0325 MHz, 0.04 %,
+       when the ring's step was halved to 0.75 ns (extracted VCO, commit d7f494b). Unit tests refuse a step above
        5 ns or a garbled one.
    * - 10
      - Command benches ran ngspice on two threads.

@@ -245,7 +245,7 @@ The ideal bench reports as sqnr_db the one of its twelve results farthest from 6
 lower one. The start phases cover half a period because Y depends on the phase modulo half a period.
 
 The model's rows are in the Results table above. The model bench prints the SNDR of the captures from word 8 and
-from word 16 (design-review finding 6), and in the CI run of b9ad7a0 they agree within 0.01 dB at every corner. The
+from word 16 (design-review finding 6), and in the CI run of c4ac7bd they agree within 0.01 dB at every corner. The
 model's noise level there is 38.3, 42.0 and 37.1 uVrms at tt, ss_cold and ff_hot.
 
 The twelve ideal results of that run span 69.26 to 75.24 dB with a median of 72.32 dB, against 67.3 dB from equation 2

@@ -212,6 +212,7 @@ array beside the ring. The picture is drawn from the GDS by `make layout-png`.
 Figure 5 shows the spectrum of 2^12 decimated words of a -1 dBFS sine at 1010.9 Hz, before and after the correction
 table, each bin divided by the decimator's |H(f)|² and given relative to the tone. It comes from the real-number model
 at tt (`make spectrum`, recorded in runs/spectrum.txt), on block curves taken from the extracted fdsm_vco and the
-schematic transconductor at trim code 16, with the model's noise level of 38.3 uVrms. The SNDR in 19 kHz is 42.3 dB
-before the table, limited by the second and third harmonics of the tuning curve, and 70.3 dB after it. The dashed line
+schematic transconductor at trim code 16, with the model's noise level of 38.3 uVrms (commit d82cb0c). The SNDR in
+19 kHz is 42.2 dB before the table, limited by the second and third harmonics of the tuning curve, and 70.0 dB after
+it. The dashed line
 marks 19 kHz. `make datasheet` draws this figure from the model bench's run folder, which a whole sign-off also leaves.
