@@ -256,22 +256,25 @@ def check_log(text, returncode, where="ngspice"):
         raise RuntimeError(f"ngspice failed in {where}: {reason}")
 
 
+def record_commands(step, stop, tmax, data, saves):
+    """The commands that run a transient and write the saved vectors with time to the data file."""
+    # wrdata prints 8 digits by default, which merges time points less than 1e-13 s apart near 20 us
+    return ["set wr_singlescale", "set wr_vecnames", "set numdgt=16", f"tran {step} {stop} 0 {tmax}",
+            f"wrdata {data} {saves}"]
+
+
 def transient(setup, name, stop, vectors, *, step="10n", options="", tmax=None, timeout=1800, **conditions):
     """Run a transient of the core and return the saved vectors, such as v(y) or i(vdda), by name with time."""
     data = setup.folder / f"{name}.txt"
     data.unlink(missing_ok=True)
     saves = " ".join(vectors)
-    # wrdata prints 8 digits by default, which merges time points less than 1e-13 s apart near 20 us
+    control = "\n".join(record_commands(step, stop, setup.tmax if tmax is None else tmax, data.name, saves))
     body = f"""{TRANSIENT_SOLVER}
 {options}
 .ic v({RING_NODE})=0
 .save {saves}
 .control
-set wr_singlescale
-set wr_vecnames
-set numdgt=16
-tran {step} {stop} 0 {setup.tmax if tmax is None else tmax}
-wrdata {data.name} {saves}
+{control}
 .endc"""
     run(setup, name, deck(setup, name, **conditions, body=body), timeout=timeout)
     return wave.read_wrdata(data)
@@ -321,9 +324,7 @@ def ring_record(setup, name, stop, vectors, deck_text):
     """The saved vectors of a ring transient to the stop, from the held ngspice, cut END_GUARD before the stop."""
     data = setup.folder / f"{name}.txt"
     data.unlink(missing_ok=True)
-    commands = ["set wr_singlescale", "set wr_vecnames", "set numdgt=16",
-                f"tran 10n {stop:.9e} 0 {setup.tmax}", f"wrdata {data} {' '.join(vectors)}"]
-    held_run(setup, name, deck_text, commands)
+    held_run(setup, name, deck_text, record_commands("10n", f"{stop:.9e}", setup.tmax, data, " ".join(vectors)))
     trace = wave.read_wrdata(data)
     kept = trace["time"] <= stop - END_GUARD
     return {key: values[kept] for key, values in trace.items()}
