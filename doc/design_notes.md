@@ -354,44 +354,47 @@ record is now 100 clocks after 0.3 us, and `make main` runs the three inputs at 
 ## Ring frequency timed at the buffer output carried step noise
 
 The ring benches timed the ring at the buffer output. Its edges are sharper than the 1.5 ns step, so a crossing fell
-between two time points and its interpolated time moved from edge to edge: over 18 periods of a 4 us run at tt, code
-15, the period at the buffer output varied by 0.335 ns (standard deviation) and at the ring node by 0.019 ns. This
-noise was what made three periods read the nonlinearity at tt as 1.20 % of span against 1.00 % over ten, and what
-made the agreement bench read 0.107 % at tt. The ring node is now timed, over exactly two whole periods from the
-first rising edge after 150 ns. Against ten periods after 300 ns, this moved the tuning figures by at most 0.0007 MHz
-and 0.006 % of span at the three corners (runs/record-tuning.txt), and the agreement at tt now reads 0.014 %
-(runs/record-curves.txt). The first period after the ring's initial condition is about 0.5 % short, and the first
-rising edge comes within a tenth of a period (35 ns at 2.9 MHz), so the 150 ns settle time passes it.
+between two time points and its interpolated time moved from edge to edge: over 18 periods of a 4 us run at tt, code 15,
+the period at the buffer output varied by 0.335 ns (standard deviation) and at the ring node by 0.019 ns (a deck of the
+trim bench run alone in ngspice -b, not kept in runs/). This noise was what made three periods read the nonlinearity at
+tt as 1.20 % of span against 1.00 % over ten (runs/record-tuning.txt of d2b9342, since made again), and what made the
+agreement bench read 0.107 % at tt (CI run of b9ad7a0). The ring node is now timed, over exactly two whole periods from
+the first rising edge after 150 ns. Against ten periods after 300 ns, this moved the tuning figures by at most 0.0007
+MHz and 0.006 % of span at the three corners (runs/record-tuning.txt), and the agreement at tt now reads 0.014 %
+(runs/record-curves.txt). The first period after the ring's initial condition is about 0.5 % short, and the first rising
+edge comes within a tenth of a period (35 ns at 2.9 MHz), so the 150 ns settle time passes it.
 
-The same run showed that a 3 ns step, tried again with the ring node timed, moved the deviation at ss_cold from 1.7364
-to 1.7299 MHz, 0.38 %, a shift of the ring itself and not of its timing, while the tuning job ran 33 % faster. The
-step stays 1.5 ns; halving it moves the trimmed centre at tt by 0.04 % (runs/timestep.txt).
+A 3 ns step, tried again with the ring node timed over three periods (`signoff sim ... tuning --corner ss_cold --at
+tmax=3e-9,1.5e-9` on daf102e, not kept in runs/), moved the deviation at ss_cold from 1.7364 to 1.7299 MHz, 0.38 %, a
+shift of the ring itself and not of its timing, while the tuning job ran 33 % faster. The step stays 1.5 ns; halving it
+moves the trimmed centre at tt by 0.04 % (runs/timestep.txt).
 
 ## Every ring run read the kit's models again
 
 Each ring run started its own ngspice, which spent 1.0 s of a 6.6 s run at tt reading the models and expanding the
-subcircuits. The ring benches now keep one ngspice per bench process through its shared library (tools/spice.py). A
-deck is read once, and a later one that differs only in the DC values of its sources is run after `alter` commands.
-Each run writes its deck with its commands as a .control block, and that deck run alone in `ngspice -b` gave the
-same waveform file byte for byte (the second trim run at tt, and tests/test_spice.py on a small deck). A run's record
-is cut 6 ns before its end, where ngspice shortens its last steps to meet the stop, so that the timed periods do not
-depend on the record's length. Run side by side with the code before on the same machine, the held ngspice with
-three periods after 300 ns took the tuning bench at tt from 114 to 95 s. In the run of runs/record-tuning.txt, four
-jobs at once, two periods after 150 ns took 82 s at tt against 113 s for three periods after 300 ns. The trim search
-of the drawn VCO alone (signoff/vco.toml), which timed 22 periods in 5 us records, took 16 s at tt.
+subcircuits. The ring benches now keep one ngspice per bench process through its shared library (tools/spice.py). A deck
+is read once, and a later one that differs only in the DC values of its sources is run after `alter` commands. Each run
+writes its deck with its commands as a .control block, and that deck run alone in `ngspice -b` gave the same waveform
+file byte for byte (the second trim run at tt, and tests/test_spice.py on a small deck). A run's record is cut 6 ns
+before its end, where ngspice shortens its last steps to meet the stop, so that the timed periods do not depend on the
+record's length. Run side by side with the code of 125d758 on the same machine (not kept in runs/), the held ngspice
+with three periods after 300 ns took the tuning bench at tt from 114 to 95 s. In the run of runs/record-tuning.txt, four
+jobs at once, two periods after 150 ns took 82 s at tt against 113 s for three periods after 300 ns. The trim search of
+the drawn VCO alone (signoff/vco.toml), which timed 22 periods in 5 us records, took 16 s at tt (not kept in runs/; 74 s
+for its three corners in runs/ci-profile.txt).
 
 ## The model took most of the ideal bench in Icarus
 
-A 4104-word sine took 20.1 s of CPU in Icarus, so the ideal bench's twelve sines took about 4 minutes. The model is now
-compiled by Verilator 5.046 (`--binary --timing`, one thread), in which the same sine takes 0.93 s and a 136-word DC
-job with noise 0.05 s against 1.28 s. A compile costs 12.3 s, so tools/model.py keeps the compiled model under
-build/model, keyed by a hash of its sources, flags and Verilator version. The curve reader splits each line into
-fields itself, because a $sscanf that reaches the end of its string returns -1 under Verilator and the count read so
-far under Icarus. The twelve jobs of the ideal bench and a DC and a sine job with 40 uVrms of noise gave the same
-words in both simulators bit for bit.
+A 4104-word sine took 20.1 s of CPU in Icarus (measured one job at a time, not kept in runs/), so the ideal bench's
+twelve sines took about 4 minutes. The model is now compiled by Verilator 5.046 (`--binary --timing`, one thread), in
+which the same sine takes 0.93 s and a 136-word DC job with noise 0.05 s against 1.28 s. A compile costs 12.3 s, so
+tools/model.py keeps the compiled model under build/model, keyed by a hash of its sources, flags and Verilator version.
+The curve reader splits each line into fields itself, because a $sscanf that reaches the end of its string returns -1
+under Verilator and the count read so far under Icarus. The twelve jobs of the ideal bench and a DC and a sine job with
+40 uVrms of noise gave the same words in both simulators bit for bit.
 
 ## Concurrent simulations slow each other
 
 Eight copies of one ring deck run at once took 9.5 to 13.5 s of CPU each, against 6.4 s for one alone; six at once
-took 8.3 to 11.6 s and four 7.1 to 10.1 s. A pure Python loop slowed by about 1.3 times with eight at once. So the
+took 8.3 to 11.6 s and four 7.1 to 10.1 s (a trim deck at tt run alone in ngspice -b, not kept in runs/). A pure Python loop slowed by about 1.3 times with eight at once. So the
 CPU time of a sign-off depends on how many jobs it runs at once, and not only on its work.
