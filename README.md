@@ -91,7 +91,7 @@ check_antennas finds. A missing report or an unread number fails the bench.
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/fdsm.toml` in the CI run of commit c4ac7bd on a clean clone. The
+Every figure below was printed by `signoff run signoff/fdsm.toml` in the CI run of commit 39cd40d on a clean clone. The
 transistor rows were simulated in ngspice with the kit's models, on the extracted layout of fdsm_vco with the schematic
 transconductor, buffer and quantizer. signoff labels these rows "on the schematic" because three of the four blocks
 are schematics. The model rows come from the real-number model on block curves taken from the same circuit at each
@@ -147,18 +147,20 @@ bit short (row decimator_failures), the degeneration resistor RS drawn 31 um lon
 signoff/vco.toml, a DAC group strap swapped in the layout (LVS). The degeneration fault reads 49.39, 48.50 and 51.26 dB
 after the table at tt, ss_cold and ff_hot.
 
-That CI run, on 8 cores with nothing else running and an empty HOME, exited 0 in 17 min 39 s with 123.7 min of CPU
-(122 min 20 s user, 1 min 20 s system), within the budget of 30 minutes and 160 CPU minutes. runs/ci-profile.txt holds
-its profile, written by tools/profile.py from signoff's run folders: each job's wall time and simulator runs. The rows
-of signoff/fdsm.toml took 15 min 23 s and its three planted faults 2 min 3 s after them, while signoff/vco.toml and
-signoff/crossings.toml ran beside it. Its longest jobs were the system bench (11 min 45 s at ss_cold, three clocked
-transients of 5.3 us) and the flow (7 min 49 s); every bench's time-out, 30 minutes by default, 30 for the flow and 60
-for the system bench, is more than twice its longest job. Of 7422 s of job time, the system bench took 2064 s, the
-tuning bench 1608 s, the trim searches 693 s, the dac bench 623 s, the agreement bench 562 s and the model bench 459 s
-with its fault runs. Against the CI run of 5a00c14 (30 min 23 s, 197.9 min of CPU, 12,244 s of job time) the ring
-benches keep one ngspice per bench and time the ring node over two periods after 150 ns, and the model runs in
-Verilator (design notes, "Every ring run read the kit's models again" and the two notes before and after it). `make
-main` on a fresh clone of c4ac7bd took 2 min 50 s on the same quiet machine.
+That CI run, on 8 cores with nothing else running and an empty HOME, exited 0 in 17 min 7 s with 118.7 min of CPU
+(117 min 30 s user, 1 min 14 s system), within the budget of 30 minutes and 160 CPU minutes. The run of c4ac7bd before
+it, whose code differs only in how a transient's commands are listed, printed the same figures and verdicts in 17 min
+39 s with 123.7 min of CPU. runs/ci-profile.txt holds the profile of the run of 39cd40d, written by tools/profile.py
+from signoff's run folders: each job's wall time and simulator runs. The rows of signoff/fdsm.toml took 15 min 3 s and
+its three planted faults 1 min 52 s after them, while signoff/vco.toml and signoff/crossings.toml ran beside it. Its
+longest jobs were the system bench (11 min 20 s at ss_cold, three clocked transients of 5.3 us) and the flow (7 min
+24 s); every bench's time-out, 30 minutes by default, 30 for the flow and 60 for the system bench, is more than twice
+its longest job. Of 7132 s of job time, the system bench took 1998 s, the tuning bench 1498 s, the trim searches 693 s,
+the dac bench 573 s, the agreement bench 563 s and the model bench 399 s with its fault runs. Against the CI run of
+5a00c14 (30 min 23 s, 197.9 min of CPU, 12,244 s of job time) the ring benches keep one ngspice per bench and time the
+ring node over two periods after 150 ns, and the model runs in Verilator (design notes, "Every ring run read the kit's
+models again" and the two notes before and after it). `make main` on a fresh clone of c4ac7bd took 2 min 50 s on the
+same quiet machine.
 
 The drawn fdsm_vco alone is signed off by `signoff run signoff/vco.toml`: zero DRC errors in KLayout and Magic, an LVS
 match, extraction, and its row, the ring trimmed to 4.9 to 5.1 MHz at 27 C with 20 uA fed to its input. The same CI
@@ -245,7 +247,7 @@ The ideal bench reports as sqnr_db the one of its twelve results farthest from 6
 lower one. The start phases cover half a period because Y depends on the phase modulo half a period.
 
 The model's rows are in the Results table above. The model bench prints the SNDR of the captures from word 8 and
-from word 16 (design-review finding 6), and in the CI run of c4ac7bd they agree within 0.01 dB at every corner. The
+from word 16 (design-review finding 6), and in the CI run of 39cd40d they agree within 0.01 dB at every corner. The
 model's noise level there is 38.3, 42.0 and 37.1 uVrms at tt, ss_cold and ff_hot.
 
 The twelve ideal results of that run span 69.26 to 75.24 dB with a median of 72.32 dB, against 67.3 dB from equation 2

@@ -310,7 +310,8 @@ system bench to 100 clocks, each recorded as above, and the trim DAC's rows star
 The CI run of b9ad7a0 then exited 0 in 28 min 59 s with 186.8 min of CPU, within the wall time and still over the
 160 CPU minutes. The CI run of 5a00c14, with the same figures, took 30 min 23 s and 197.9 min (runs/ci-profile.txt):
 the same jobs ran about 6 % slower, so the wall time had no margin. After the ring and model changes of the notes
-below, the CI run of c4ac7bd took 17 min 39 s and 123.7 min of CPU, with 7422 s of job time (runs/ci-profile.txt).
+below, the CI run of c4ac7bd took 17 min 39 s and 123.7 min of CPU with 7422 s of job time, and that of 39cd40d
+17 min 7 s and 118.7 min with 7132 s (runs/ci-profile.txt).
 
 The profile of that run printed zero CPU for the script's children, because `times` ran inside a command
 substitution and reported the subshell's own children. `.ci/run` now runs `times` in its own shell and reads the file.
