@@ -2,10 +2,12 @@ import math
 
 from tools import bench, curve, noise
 
-CODE = 12
-
+# the part runs at the code that its production trim at 27 C picks, and the group mirrors' share of the noise grows
+# with the code
 setup = bench.Setup.from_environment()
-total, values = bench.input_noise(setup, "noise", CODE)
+trim = bench.centre_trim(setup)
+bench.say("code", trim.code)
+total, values = bench.input_noise(setup, "noise", trim.code)
 
 devices = noise.device_totals(values)
 for instance, volts in curve.largest(list(devices.items()), 10):

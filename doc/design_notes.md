@@ -399,3 +399,15 @@ under Verilator and the count read so far under Icarus. The twelve jobs of the i
 Eight copies of one ring deck run at once took 9.5 to 13.5 s of CPU each, against 6.4 s for one alone; six at once
 took 8.3 to 11.6 s and four 7.1 to 10.1 s (a trim deck at tt run alone in ngspice -b, not kept in runs/). A pure Python loop slowed by about 1.3 times with eight at once. So the
 CPU time of a sign-off depends on how many jobs it runs at once, and not only on its work.
+
+# Noise and trim range
+
+## Noise bench at a fixed code read low
+
+The noise bench ran .noise at code 12, where the typical corner trimmed when the DAC was planned. The group mirrors
+(MCOPY, MPG, MPG2, MREF2 and the groups) carry the code's share of the ring current, so their noise grows with the code.
+At the code of its own trim the bench read 35.65 uVrms at tt (code 16), 40.00 uVrms at ss_cold (code 26) and 34.43
+uVrms at ff_hot (code 11), against 34.4, 35.3 and 34.7 uVrms at code 12. At the crossings it read 40.70 uVrms at ss,
+1.89 V, 0 C with high resistors (code 28) and 41.28 uVrms at ff, 1.71 V, 85 C with high resistors (code 17), over the
+specification's 40 uVrms (probe runs on the extracted VCO of 6ef848c, not kept in runs/). The bench now trims at 27 C
+first and runs .noise at that code, as the model bench does.
