@@ -109,15 +109,19 @@ datasheet: setup
 	$(PLOT) doc/plots/spectrum.py $(SPECTRUM_RUN) doc/fdsm_spectrum.png
 	python3 -m tools.datasheet $(VALUES)
 
-# trim range at tt with IBIAS 25% low and high; the result is kept in runs/
+# trim range at the three corners with IBIAS from 25% low to 25% high in steps of 5%; the result is kept in runs/
+TRIM_RANGE_IBIAS := 3.75e-6,4e-6,4.25e-6,4.5e-6,4.75e-6,5.25e-6,5.5e-6,5.75e-6,6e-6,6.25e-6
 trim-range: netlists layout
 	@mkdir -p runs
-	signoff sim $(CONFIG) trim --corner tt --samples 0 --at ibias=3.75e-6,6.25e-6 | tee runs/trim_range.txt
+	signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples 0 --at ibias=$(TRIM_RANGE_IBIAS) -j 3 \
+		--out $(BUILD)/trim-range | tee runs/trim_range.txt
 
 # trim with 30 mismatch samples at each corner, too long for CI; JOBS=N limits the cores, and the result is kept in runs/
 trim30: netlists layout
 	@mkdir -p runs
-	signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples 30 $(if $(JOBS),-j $(JOBS)) | tee runs/trim30.txt
+	{ echo "make $@: commit $$(git describe --always --dirty --abbrev=12)" && \
+	  signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples 30 $(if $(JOBS),-j $(JOBS)) --out $(BUILD)/trim30; } \
+		| tee runs/trim30.txt
 
 # the trimmed centre at tt with the largest time step of 1.5 ns and then halved; the result is kept in runs/
 timestep: RUN = signoff sim $(CONFIG) trim --corner tt --samples 0 --at tmax=1.5e-9,0.75e-9 -j 2
@@ -148,13 +152,18 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/fdsm_vco.gds doc/fdsm_vco_layout.png
 
-# each block's shortest bench at the crossings of signoff/crossings.toml, misses too; the result is kept in runs/
+# each block's shortest bench at the crossings of signoff/crossings.toml, misses too, then the trim with 10 mismatch
+# samples at each crossing; the result is kept in runs/
 CROSSING_BENCHES := gmsweep headroom noise startup trim overrange tuning
 CROSSING_CORNERS := ss_cold_hv_rhigh,ss_cold_hv_rlow,ff_hot_lv_rhigh,ff_hot_lv_rlow
 CROSSING_JOBS ?= 3
 crossings: netlists layout
 	@mkdir -p runs
-	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) --out $(BUILD)/crossings | tee runs/crossings.txt
+	{ echo "make $@: commit $$(git describe --always --dirty --abbrev=12)" && \
+	  signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) \
+		--out $(BUILD)/crossings; \
+	  signoff sim signoff/crossings.toml trim --corner $(CROSSING_CORNERS) --samples 10 -j $(CROSSING_JOBS) \
+		--out $(BUILD)/crossings-trim; } | tee runs/crossings.txt
 
 clean:
 	rm -rf $(BUILD)
