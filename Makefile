@@ -113,8 +113,9 @@ datasheet: setup
 TRIM_RANGE_IBIAS := 3.75e-6,4e-6,4.25e-6,4.5e-6,4.75e-6,5.25e-6,5.5e-6,5.75e-6,6e-6,6.25e-6
 trim-range: netlists layout
 	@mkdir -p runs
-	signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples 0 --at ibias=$(TRIM_RANGE_IBIAS) -j 3 \
-		--out $(BUILD)/trim-range | tee runs/trim_range.txt
+	{ echo "make $@: commit $$(git describe --always --dirty --abbrev=12)" && \
+	  signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples 0 --at ibias=$(TRIM_RANGE_IBIAS) -j 3 \
+		--out $(BUILD)/trim-range; } | tee runs/trim_range.txt
 
 # trim with 30 mismatch samples at each corner, too long for CI; JOBS=N limits the cores, and the result is kept in runs/
 trim30: netlists layout
