@@ -411,3 +411,61 @@ uVrms at ff_hot (code 11), against 34.4, 35.3 and 34.7 uVrms at code 12. At the 
 1.89 V, 0 C with high resistors (code 28) and 41.28 uVrms at ff, 1.71 V, 85 C with high resistors (code 17), over the
 specification's 40 uVrms (probe runs on the extracted VCO of 6ef848c, not kept in runs/). The bench now trims at 27 C
 first and runs .noise at that code, as the model bench does.
+
+## Transconductor resistors at a width that cannot be drawn
+
+Every res_high_po of fdsm_gm was 1 um wide, a width that the kit's generator does not draw. Each one is now a chain of
+res_high_po_0p69 pieces in series, with one piece length for each group, so that a layout can tile them. Each piece
+adds its own end resistance of 525.7 Ohm at tt to 471 Ohm per um of body.
+
+| Resistors | Pieces | Piece length | Total at tt |
+|---|---|---|---|
+| RL1, RL2, RC1, RC2, RM1, RM2 | 2 each | 26.18 um | 25.7 kOhm |
+| RB0 to RB5 | 6 each | 26.18 um | 77.1 kOhm |
+| Rs | 4 | 21.67 um | 42.9 kOhm |
+| RT0 | 4 | 3.22 um | 8.2 kOhm |
+| RT1, RT2 | 3 each | 3.22 um | 6.1 kOhm |
+
+A 0.69 um piece follows the corners as the 1 um device did. A 30 um piece reads 1.106, 0.895 and 1.194 times its tt
+value at ss_cold, ff_hot and ff, 1.71 V, 85 C with high resistors, against 1.112, 0.891 and 1.189 for the old RL1 (a
+lone resistor deck at each corner). The new resistors alone, before the device sizes of the next note, moved Reff by
+less than 0.5 % at the three corners (gmsweep).
+
+## Input noise over its goal at the hot crossing with high resistors
+
+At the code of its own trim the noise bench read 41.28 uVrms at ff, 1.71 V, 85 C with high resistors and 40.70 uVrms at
+ss, 1.89 V, 0 C with high resistors, over the goal of 38 uVrms at every corner and crossing, 5 % inside the
+specification's 40 uVrms (Design review, Review of the closed corners, the model and the logic, case 16). The
+transconductor gave 618 of the 1703 uV² at the first crossing. Its largest parts were RB0 and MB0 (147 uV²), whose
+noise the four IB units copy coherently, MM1 and MM2 (130 uV², flicker of a 16/4 nfet_01v8), the pair (91 uV²,
+flicker) and the tails (66 uV²).
+
+The IB resistors now carry 0.39 V at 5 uA in place of 0.2 V. The thermal noise current of a degeneration resistor
+falls as its voltage rises, and the diode's own noise is divided by a larger 1 + gm·R. At +FS and code 31 the IB units
+keep 154 mV above saturation at ss_cold and 117 mV at the crossing (347 and 328 mV before). Note that the IBIAS pin
+now sits at 0.38 V at ss_cold in place of 0.62 V, and the bias source must draw its 5 uA with that voltage across it.
+MB0 to MB5 and MM1 and MM2 became 32/8 and the pair 160/4. Four times the gate area at the same W/L keeps Vov, gm and
+Reff, and divides the flicker power by four.
+
+| Corner | Code before | Before | Transconductor part before | Code after | After | Transconductor part after |
+|---|---|---|---|---|---|---|
+| tt | 16 | 35.65 uVrms | 491 uV² | 16 | 32.50 uVrms | 286 uV² |
+| ss_cold | 26 | 40.00 uVrms | 491 uV² | 26 | 37.05 uVrms | 286 uV² |
+| ff_hot | 11 | 34.43 uVrms | 524 uV² | 11 | 31.04 uVrms | 306 uV² |
+| ss, 1.89 V, 0 C, high resistors | 28 | 40.70 uVrms | 491 uV² | 28 | 37.79 uVrms | 286 uV² |
+| ss, 1.89 V, 0 C, low resistors | 13 | 31.37 uVrms | 421 uV² | 14 | 28.30 uVrms | 233 uV² |
+| ff, 1.71 V, 85 C, high resistors | 17 | 41.28 uVrms | 618 uV² | 18 | 38.59 uVrms | 379 uV² |
+| ff, 1.71 V, 85 C, low resistors | 5 | 33.07 uVrms | 524 uV² | 6 | 29.76 uVrms | 307 uV² |
+
+The figures come from `signoff sim signoff/fdsm.toml noise --corner tt,ss_cold,ff_hot` and `signoff sim
+signoff/crossings.toml noise` at the four crossings, on 167b8d1 and on 1414b0c (not kept in runs/). IB fell by 0.6 %,
+which moved three crossings up by one code and added up to 23 uV² in the VCO. What remains over 38 uVrms at ff, 1.71 V,
+85 C with high resistors lies in the VCO, whose largest parts are the Vbn diode MND, the Vbp resistor RP and the DAC
+turnaround MPG and MPG2.
+
+Three other levers were tried and left out. Loads, copies and the Id2 mirror at 32 kOhm gave 25 uV² less but left
+the pair and the Id2 copy 92 mV above saturation at ss_cold. Tails of 160/20 gave 18 uV² less at 2.8 times the area,
+because their noise is mostly thermal. Tail resistors 1.5 times larger gave 24 uV² less but took the tail headroom at
+ss_cold from 139 to 116 mV. A tail of L = 24 um stopped ngspice with "could not find a valid modelname", because the
+kit's nfet_01v8 bins end at L = 20 um. These trials were probe runs on edited netlists at ff, 1.71 V, 85 C with high
+resistors and at ss_cold, not kept in runs/.
