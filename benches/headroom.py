@@ -15,6 +15,7 @@ DEVICES = [
     ("Vbn copy", "xdut.xvco.x2.xmpq", "pfet_01v8_lvt", "headroom_mv"),
     ("DAC base", "xdut.xvco.x1.xmbase[0]", "nfet_01v8", "dac_headroom_mv"),
     ("DAC copy", "xdut.xvco.x1.xmcopy[0]", "nfet_01v8", "dac_headroom_mv"),
+    ("DAC turnaround", "xdut.xvco.x1.xmpg2", "pfet_01v8_lvt", "dac_headroom_mv"),
     ("DAC 16-unit group", "xdut.xvco.x1.xmg4[0]", "nfet_01v8", "dac_headroom_mv"),
 ]
 

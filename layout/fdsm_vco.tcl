@@ -2,15 +2,16 @@
 set unit_w 4
 set unit_l 16
 set rref_l 16.25
-set rbase_l 41.76
+set rbase_l 41.18
 set rbase_segments 2
-set rcopy_l 118.15
+set rcopy_l 108.4
 set rcopy_segments 5
+set group_r_l 47.2
+set turnaround_r_l 23.6
 set ring_r_l 23.6
 set ring_rn_l 15.9
-set load_cap_side 10
-set dac_rows 8
-set dac_columns 30
+set load_cap_side 9.8
+source layout/dac_array.tcl
 
 # drawing pitches in um
 set track 0.62
@@ -210,8 +211,8 @@ proc mos {name generator w l nf gate source drain} {
     return [list $name $def $bbox [mos_pins $shapes $gate $source $drain]]
 }
 
-proc res {name l top bottom} {
-    lassign [make_device sky130_fd_pr__res_high_po_0p69 l $l guard 0] def bbox shapes
+proc res {name l top bottom {generator sky130_fd_pr__res_high_po_0p69}} {
+    lassign [make_device $generator l $l guard 0] def bbox shapes
     return [list $name $def $bbox [resistor_pins $shapes $top $bottom]]
 }
 
@@ -221,16 +222,23 @@ proc mim {name top bottom} {
     return [list $name $def $bbox [mim_pins $shapes $top $bottom]]
 }
 
-proc segments {name length count from to} {
+# pieces in series, placed side by side; the net between two pieces is a jumper at their ends, not a bus
+set jumper_nets {}
+
+proc segments {name length count from to {generator sky130_fd_pr__res_high_po_0p69}} {
+    global jumper_nets
     set devices {}
     set piece [expr {$length / $count}]
     set upper $from
     for {set i 1} {$i <= $count} {incr i} {
         set next [expr {$i == $count ? $to : "${name}_$i"}]
+        if {$i < $count} {
+            lappend jumper_nets $next
+        }
         if {$i % 2} {
-            lappend devices [res ${name}_$i $piece $upper $next]
+            lappend devices [res ${name}_$i $piece $upper $next $generator]
         } else {
-            lappend devices [res ${name}_$i $piece $next $upper]
+            lappend devices [res ${name}_$i $piece $next $upper $generator]
         }
         set upper $next
     }
@@ -253,7 +261,7 @@ for {set k 0} {$k < 5} {incr k} {
 row metal $devices
 
 # pmos row: turnaround, starve devices with the Vbp diode and the Vbn copy among them, switches
-set devices [list [mos MPG $plvt 4 8 1 pg VDDA pg] [mos MPG2 $plvt 4 8 1 pg VDDA ng]]
+set devices [list [mos MPG $plvt 6 12 1 pg spg pg] [mos MPG2 $plvt 6 12 1 pg spg2 ng]]
 for {set k 0} {$k < 5} {incr k} {
     set s [expr {$k + 1}]
     lappend devices [mos MPS$s $plvt 24 1.5 1 idac rps$s sp$s]
@@ -267,7 +275,8 @@ for {set k 0} {$k < 5} {incr k} {
 }
 row p $devices
 
-# nmos row: DAC output switches, ring switches and starve devices with the Vbn diode among them
+# nmos row: DAC output switches, ring switches and starve devices, then the Vbn diode, whose 43 um would
+# otherwise lengthen the ring nodes' buses
 set devices [list [mos MSB $nmos 1 0.15 1 VDDA db idac]]
 for {set bit 0} {$bit < 5} {incr bit} {
     lappend devices [mos MS$bit $nmos 1 0.15 1 TRIM\[$bit\] dg$bit idac]
@@ -276,10 +285,8 @@ for {set k 0} {$k < 5} {incr k} {
     set s [expr {$k + 1}]
     lappend devices [mos MNI$s $nmos 1 0.15 1 [lindex $stage_in $k] sn$s [lindex $stage_out $k]]
     lappend devices [mos MNS$s $nmos 4 4 1 vbn rns$s sn$s]
-    if {$k == 2} {
-        lappend devices [mos MND $nmos 12 12 1 vbn rnd vbn]
-    }
 }
+lappend devices [mos MND $nmos 10 20 2 vbn rnd vbn]
 row n $devices
 
 # poly resistors
@@ -300,88 +307,29 @@ for {set k 0} {$k < 5} {incr k} {
 }
 row n $devices
 
-# DAC array: one unit device, common centroid, dummies at both ends of each row
-set groups {
-    MREF 114 iin iin sref
-    MBASE 45 iin db sbase
-    MCOPY 16 iin pg scopy
-    MREF2 16 ng ng VSS
-    MG0 1 ng dg0 VSS
-    MG1 2 ng dg1 VSS
-    MG2 4 ng dg2 VSS
-    MG3 8 ng dg3 VSS
-    MG4 16 ng dg4 VSS
+# group and turnaround degeneration: identical 0.35 um pieces, in series for the smaller groups
+set piece sky130_fd_pr__res_high_po_0p35
+set devices [list [res RPG $turnaround_r_l VDDA spg $piece] [res RPG2 $turnaround_r_l VDDA spg2 $piece]]
+lappend devices [res RREF2 $group_r_l sref2 VSS $piece] [res RG4 $group_r_l sg4 VSS $piece]
+foreach {bit pieces} {3 2 2 4 1 8 0 16} {
+    lappend devices {*}[segments RG$bit [expr {$pieces * $group_r_l}] $pieces sg$bit VSS $piece]
 }
+row n $devices
 
-# slot pairs that mirror through the centre, nearest first
-set pairs {}
-set middle_row [expr {($dac_rows - 1) / 2.0}]
-set middle_column [expr {($dac_columns - 1) / 2.0}]
-for {set r 0} {$r < $dac_rows} {incr r} {
-    for {set c 1} {$c < $dac_columns - 1} {incr c} {
-        set mirror_r [expr {$dac_rows - 1 - $r}]
-        set mirror_c [expr {$dac_columns - 1 - $c}]
-        if {$r * $dac_columns + $c < $mirror_r * $dac_columns + $mirror_c} {
-            set distance [expr {hypot(($r - $middle_row) * 2.0, $c - $middle_column)}]
-            lappend pairs [list $distance $r $c $mirror_r $mirror_c]
-        }
-    }
+# DAC array: one unit device, common centroid, every group spread evenly over the rows, a ring of dummies
+set slot_of [dac_assign $dac_groups $dac_rows $dac_columns]
+set problems [dac_share_errors $slot_of $dac_groups $dac_rows $dac_columns]
+if {[llength $problems]} {
+    error "DAC array: [join $problems {; }]"
 }
-set pairs [lsort -real -index 0 $pairs]
-
-# the odd units of MBASE and MG0 share the pair nearest the centre; spare slots take dummies
-set wanted {}
-set odd {}
-set total 0
-foreach {group count gate drain source} $groups {
-    dict set wanted $group [expr {$count / 2}]
-    if {$count % 2} {
-        lappend odd $group
-    }
-    incr total $count
-}
-if {[llength $odd] != 2} {
-    error "expected two groups of odd size, found $odd"
-}
-set slot_of {}
-lassign [lindex $pairs 0] distance r c mirror_r mirror_c
-dict set slot_of $r,$c [lindex $odd 0]
-dict set slot_of $mirror_r,$mirror_c [lindex $odd 1]
-set free [expr {[llength $pairs] - 1}]
-set needed [tcl::mathop::+ {*}[dict values $wanted]]
-if {$needed > $free} {
-    error "DAC array of $dac_rows x $dac_columns holds [expr {2 * $free}] units, needs [expr {2 * $needed}]"
-}
-
-# interleave the groups so that each spreads evenly from the centre outwards
-set given [dict map {group count} $wanted {expr 0}]
-set step 0
-foreach pair [lrange $pairs 1 end] {
-    lassign $pair distance r c mirror_r mirror_c
-    incr step
-    set best DUMMY
-    set best_lag -1e9
-    if {$step <= $needed} {
-        foreach {group count} $wanted {
-            if {[dict get $given $group] >= $count} {
-                continue
-            }
-            set lag [expr {double($count) * $step / $needed - [dict get $given $group]}]
-            if {$lag > $best_lag} {
-                set best $group
-                set best_lag $lag
-            }
-        }
-    }
-    if {$best ne "DUMMY"} {
-        dict incr given $best
-    }
-    dict set slot_of $r,$c $best
-    dict set slot_of $mirror_r,$mirror_c $best
+dict for {group per_row} [dac_row_counts $slot_of $dac_groups $dac_rows] {
+    puts [format "rows %-6s %s" $group [join $per_row " "]]
 }
 
 # centroid of each group from the array centre, in unit pitches
-foreach {group count gate drain source} $groups {
+set middle_row [expr {($dac_rows - 1) / 2.0}]
+set middle_column [expr {($dac_columns - 1) / 2.0}]
+foreach {group count gate drain source} $dac_groups {
     set sum_r 0.0
     set sum_c 0.0
     dict for {slot owner} $slot_of {
@@ -395,15 +343,15 @@ foreach {group count gate drain source} $groups {
 }
 
 set nets_of [dict create DUMMY {VSS VSS VSS}]
-foreach {group count gate drain source} $groups {
+foreach {group count gate drain source} $dac_groups {
     dict set nets_of $group [list $gate $drain $source]
 }
 set unit_count [dict create]
 set column 1
-for {set r 0} {$r < $dac_rows} {incr r} {
+for {set r -1} {$r <= $dac_rows} {incr r} {
     set devices {}
-    for {set c 0} {$c < $dac_columns} {incr c} {
-        if {$c == 0 || $c == $dac_columns - 1} {
+    for {set c -1} {$c <= $dac_columns} {incr c} {
+        if {$r < 0 || $r == $dac_rows || $c < 0 || $c == $dac_columns} {
             set group DUMMY
         } else {
             set group [dict get $slot_of $r,$c]
@@ -434,6 +382,7 @@ set channel_column [dict create]
 
 # placement: rows downwards, each with its top channel, devices, taps and bottom channel
 set stubs {}
+set jumper_pins [dict create]
 set buses [dict create]
 set right_edge 0.0
 set channel 0
@@ -452,6 +401,9 @@ foreach devices $rows kind $row_kind side $row_column {
     foreach device $devices {
         foreach pin [lindex $device 3] {
             lassign $pin net direction
+            if {$net in $jumper_nets} {
+                continue
+            }
             if {$direction eq "up" && $net ni $up_nets} {
                 lappend up_nets $net
             }
@@ -504,6 +456,11 @@ foreach devices $rows kind $row_kind side $row_column {
         select clear
         foreach pin $pins {
             lassign $pin net direction layer px1 py1 px2 py2
+            if {$net in $jumper_nets} {
+                dict lappend jumper_pins $net [list [expr {$origin_x + $px1}] [expr {$origin_y + $py1}] \
+                    [expr {$origin_x + $px2}] [expr {$origin_y + $py2}]]
+                continue
+            }
             lappend stubs [list [expr {$direction eq "up" ? $top_channel : $channel}] $net $layer \
                 [expr {$origin_x + $px1}] [expr {$origin_y + $py1}] [expr {$origin_x + $px2}] [expr {$origin_y + $py2}] $direction \
                 [expr {$origin_x + ($bx1 + $bx2) / 2.0}]]
@@ -538,6 +495,22 @@ foreach devices $rows kind $row_kind side $row_column {
     set y [expr {$y - 0.5 - [llength $down_nets] * $track - 0.3}]
     dict set channel_column $channel $side
     incr channel
+}
+
+# jumpers in metal1 across the gap between the facing ends of two pieces in series
+dict for {net pads} $jumper_pins {
+    if {[llength $pads] != 2} {
+        error "jumper $net joins [llength $pads] pins"
+    }
+    lassign [lsort -real -index 0 $pads] left right
+    lassign $left lx1 ly1 lx2 ly2
+    lassign $right rx1 ry1 rx2 ry2
+    set low [expr {max($ly1, $ry1)}]
+    set high [expr {min($ly2, $ry2)}]
+    if {$high - $low < 0.14} {
+        error "jumper $net joins pins that do not face each other"
+    }
+    rect metal1 $lx1 $low $rx2 $high
 }
 
 # stubs from each pin to its bus, with the via at the bus

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tools import bench
+from tools import bench, trim
 
 CASES = Path(__file__).parent / "cases"
 
@@ -248,7 +248,7 @@ def test_centre_trim_sizes_each_record_from_the_last(monkeypatch, tmp_path):
 
     def fake_ring(setup, name, *, guess=None, code, **conditions):
         guesses.append((code, guess))
-        return 5e6 * (45 + code) / 57
+        return 5e6 * (trim.DAC_BASE + code) / (trim.DAC_BASE + 12)
 
     monkeypatch.setattr(bench, "ring_frequency", fake_ring)
     setup = bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
@@ -256,7 +256,7 @@ def test_centre_trim_sizes_each_record_from_the_last(monkeypatch, tmp_path):
     assert result.code == 12
     assert guesses[0] == (16, bench.FIRST_TRIAL_GUESS)
     for (last_code, _), (code, guess) in zip(guesses, guesses[1:]):
-        assert guess == pytest.approx(0.9 * 5e6 * (45 + code) / 57)
+        assert guess == pytest.approx(0.9 * 5e6 * (trim.DAC_BASE + code) / (trim.DAC_BASE + 12))
 
 
 

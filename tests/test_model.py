@@ -247,8 +247,9 @@ def test_fed_core_keeps_every_block_but_the_transconductor():
 
 
 def test_dac_ratio_follows_the_code():
-    assert blocks.dac_ratio(0) == pytest.approx(45 / 114)
-    assert blocks.dac_ratio(16) == pytest.approx(61 / 114)
+    assert blocks.dac_ratio(0) == pytest.approx(42 / 105)
+    assert blocks.dac_ratio(16) == pytest.approx(58 / 105)
+    assert blocks.dac_ratio(31) == pytest.approx(73 / 105)
     with pytest.raises(ValueError):
         blocks.dac_ratio(32)
 

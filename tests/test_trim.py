@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from tools.trim import search
+from tools.trim import DAC_BASE, search
 
 
 class Table:
@@ -61,7 +61,7 @@ def test_search_trials_in_order():
 
 
 def test_search_on_the_dac_law_takes_three_runs():
-    table = Table(lambda code: 5e6 * (45 + code) / 57)
+    table = Table(lambda code: 5e6 * (DAC_BASE + code) / (DAC_BASE + 12))
 
     trim = search(table, 5e6)
 

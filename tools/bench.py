@@ -389,10 +389,10 @@ def guided_trim(frequency_of):
     measured = []
 
     def measure(code):
-        # the DAC scales the ring current by (45 + code), which sizes the next record from the last one
+        # the DAC scales the ring current by (DAC_BASE + code), which sizes the next record from the last one
         if measured:
             last_code, last_frequency = measured[-1]
-            guess = GUESS_MARGIN * last_frequency * (45 + code) / (45 + last_code)
+            guess = GUESS_MARGIN * last_frequency * (trim.DAC_BASE + code) / (trim.DAC_BASE + last_code)
         else:
             guess = FIRST_TRIAL_GUESS
         frequency = frequency_of(code, guess)

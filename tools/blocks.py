@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from tools import bench, model, noise, wave
+from tools import bench, model, noise, trim, wave
 
 # a little past full scale, so that the model's noise at +-FS stays inside the curve
 GM_SPAN = 0.3375
@@ -23,9 +23,9 @@ def trim_sources(code, vdd):
 
 
 def dac_ratio(code):
-    """Share of the input current that the trim DAC gives the ring, k = (45 + code) / 114."""
+    """Share of the input current that the trim DAC gives the ring, k = (DAC_BASE + code) / DAC_REFERENCE."""
     bench.trim_levels(code, 1.0)
-    return (45 + code) / 114
+    return (trim.DAC_BASE + code) / trim.DAC_REFERENCE
 
 
 def loaded_transconductor(setup, title, code, control):

@@ -2,8 +2,10 @@ import math
 import numbers
 from dataclasses import dataclass
 
-# the trim DAC scales the ring current by (45 + code), which predicts the code of the target from one trial
-DAC_OFFSET = 45
+# the trim DAC gives the ring (DAC_BASE + code) / DAC_REFERENCE of its input current, which predicts the code of the
+# target from one trial
+DAC_BASE = 42
+DAC_REFERENCE = 105
 # predicted trials that may fail to close the bracket before the search halves it instead
 PREDICTED_TRIALS = 4
 
@@ -34,7 +36,7 @@ def predict(seen, target, lower, upper, offset):
     return c0 + (target - f0) * (c1 - c0) / (f1 - f0)
 
 
-def search(measure, target, bits=5, first=None, offset=DAC_OFFSET):
+def search(measure, target, bits=5, first=None, offset=DAC_BASE):
     """Trim code whose frequency is nearest the target, of the highest code below it and the one above.
 
     The result is that of a binary search on a rising table: the highest code measured below the target (or code 0)

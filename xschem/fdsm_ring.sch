@@ -36,7 +36,7 @@ C {lab_pin.sym} 260 -80 0 0 {name=l2g lab=IIN}
 C {lab_pin.sym} 300 -110 0 1 {name=l2s lab=RPQ}
 C {lab_pin.sym} 300 -80 0 1 {name=l2b lab=VDDA}
 T {copy into the Vbn branch} 320 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 80 0 0 {name=MND W=12 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 280 80 0 0 {name=MND W=20 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 300 50 0 1 {name=l3d lab=VBN}
 C {lab_pin.sym} 260 80 0 0 {name=l3g lab=VBN}
 C {lab_pin.sym} 300 110 0 1 {name=l3s lab=RND}
 C {lab_pin.sym} 300 80 0 1 {name=l3b lab=VSS}
-T {Vbn diode 12/12: the starve ratio with area for flicker} 320 90 0 0 0.15 0.15 {}
+T {Vbn diode 20/20, drawn as two fingers: the starve ratio with 2.8 times the area of 12/12, which more than halves its flicker power} 320 90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 300 200 0 0 {name=RN L=15.9 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 170 0 1 {name=lRNp lab=RND}
 C {lab_pin.sym} 300 230 0 1 {name=lRNm lab=VSS}
