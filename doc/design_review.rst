@@ -53,8 +53,8 @@ First review
    * - 4
      - The trim range is symmetric in current, not in frequency, so a sample 25% slow cannot reach 5 MHz.
      - medium
-     - k = (45 + code)/114, so the typical corner trims near the middle of the range.
-     - The trim bench prints the code, held within 1 to 30 by the project row trim_code. ``make trim-range`` runs tt
+     - k = (42 + code)/105, so the typical corner trims near the middle of the range (finding 17).
+     - The trim bench prints the code, held within 2 to 29 by the project row trim_code. ``make trim-range`` runs tt
        with IBIAS at 3.75 and 6.25 uA and keeps its result in runs/trim_range.txt.
    * - 5
      - Peak deviation falls below 1.6 MHz with the body effect and hot high-res poly.
@@ -148,7 +148,7 @@ named, on the schematic transconductor, buffer and quantizer with the extracted 
        was 4.6 % of fc.
      - high
      - Every device of the DAC is one 4/16 nfet_01v8 unit, repeated as separate instances and drawn as one
-       common-centroid array with dummies at the row ends.
+       common-centroid array inside a ring of dummies (finding 18).
      - The dac bench sweeps all 32 codes at each corner, held by the rows dac_step (at most 3 %) and dac_monotonic.
        ``make trim30`` keeps 30 mismatch samples a corner in runs/trim30.txt.
    * - 12
@@ -174,8 +174,8 @@ named, on the schematic transconductor, buffer and quantizer with the extracted 
 Review of the closed corners, the model and the logic
 -----------------------------------------------------
 
-Read from the netlists, the layout script, the recorded runs and a CI run of main on a clean clone. Findings 16 to 19
-are not repaired yet and stay open; each row says so.
+Read from the netlists, the layout script, the recorded runs and a CI run of main on a clean clone. Findings 16 and
+19 are not repaired yet and stay open; each row says so.
 
 .. list-table::
    :header-rows: 1
@@ -212,13 +212,21 @@ are not repaired yet and stay open; each row says so.
      - The trim range is nearly used up at the slow corners (codes 24 to 27 at ss_cold, 27 to 30 at ss, 1.89 V, 0 C
        with high resistors).
      - medium
-     - Not repaired yet.
-     - The trim row with 10 samples at each corner; runs/trim_range.txt and runs/trim30.txt, both on the schematic VCO.
+     - The DAC gives (42 + code)/105, both counts multiples of the array's 7 rows, and the ring's MIM load is 9.8 by
+       9.8 um, so that the codes centre on the slow and fast crossings (design notes, "Trim range used up at the slow
+       crossing" and "Drawn ring slower after the DAC was redrawn").
+     - The rows trim_code (2 to 29 at each corner) and trim_code_crossing (2 to 29 at ss, 1.89 V, 0 C with high
+       resistors and at ff, 1.71 V, 85 C with low resistors), each with 10 samples. On c859ebd the codes were 12 to 15
+       at tt, 20 to 24 at ss_cold, 8 to 10 at ff_hot, 22 to 26 and 3 to 5 at those crossings (extracted VCO).
    * - 18
      - The DAC array has no dummy rows above and below, and its groups are not spread evenly over the rows.
      - medium
-     - Not repaired yet.
-     - None yet.
+     - A row of dummies above and below the array and a dummy at both ends of each row. layout/dac_array.tcl gives
+       each group the floor or the ceiling of its count over the 7 rows in every row, exactly 15 of MREF and 6 of
+       MBASE, and pairs the units through the centre.
+     - ``tests/test_dac_array.py`` holds the drawn assignment to its shares and its pairs, and refuses uneven,
+       asymmetric and garbled maps from tests/cases/. The layout script prints each group's count per row.
+       ``signoff run signoff/vco.toml`` passes DRC, LVS and its row on c859ebd, and the dac rows are met.
    * - 19
      - Every res_high_po of fdsm_gm is drawn at W = 1 um, a width that the kit's generator does not offer.
      - medium

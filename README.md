@@ -23,9 +23,10 @@ threshold or supply.
 ```
 
 The transconductor's tails carry 6.7 uA each, so the sum current cannot exceed 1.67 times IB and the ring stays
-below fs/2 with the inputs at the rails. The trim DAC is built from one 4/16 nfet_01v8 unit, repeated 222 times as
-separate devices. fdsm_vco is drawn in Magic, with the DAC's units in one common-centroid array beside the ring. The
-other blocks are schematics.
+below fs/2 with the inputs at the rails. The trim DAC is built from one 4/16 nfet_01v8 unit, repeated 210 times as
+separate devices, and gives the ring (42 + code)/105 of its input current. fdsm_vco is drawn in Magic, with the DAC's
+units in one common-centroid array beside the ring, inside a ring of dummy units, and every group takes an equal share
+of each row of the array. The other blocks are schematics.
 
 The decimator (sinc2 with N = 8, then sinc4 with N = 32) turns the bitstream into 27-bit words at 78.125 kS/s, and the
 real-number model of the whole path is in model/. The production trim targets `make trim` and `make table` run on the
@@ -306,7 +307,7 @@ Other targets:
 | decimator | runs the decimator bench in Icarus Verilog |
 | flow | runs the decimator through the OpenROAD flow and times the result |
 | signoff | runs the whole sign-off of signoff/fdsm.toml |
-| trim-range | trims tt with IBIAS 25 % low and high, kept in runs/trim_range.txt |
+| trim-range | trims ss_cold and ff_hot with IBIAS 10 % low and high and 10 mismatch samples, kept in runs/trim-range.txt |
 | trim30 | trims with 30 mismatch samples at each corner, kept in runs/trim30.txt |
 | timestep | trims tt with the 1.5 ns largest step and with half of it, kept in runs/timestep.txt |
 | record-length | runs tuning, system and power with their shortened records and with records twice as long or more, kept in runs/record-tuning.txt, runs/record-system.txt and runs/record-power.txt, and record-curves |

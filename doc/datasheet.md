@@ -75,7 +75,7 @@ The results below are given at three corners of the kit.
 
 The trim code is chosen at 27 C with zero differential input (INP and INN at 1.0 V). The code wanted is the highest one
 whose ring frequency is below 5 MHz, or the next code up where that one is nearer to 5 MHz. The search measures code 16
-first and predicts the code of 5 MHz from the DAC law, the ring current being proportional to (45 + code). Each later
+first and predicts the code of 5 MHz from the DAC law, the ring current being proportional to (42 + code). Each later
 trial is predicted by a straight line between two measured codes, until the highest code below 5 MHz and the code
 above it have both been measured; a search whose predictions do not close this bracket after four trials halves it
 instead. The result is the one that a binary search from bit 4 down gives on a rising table, in two to four
@@ -203,7 +203,9 @@ Gear, since with trapezoidal integration ngspice lost counts in earlier runs of 
 ![Layout of fdsm_vco](fdsm_vco_layout.png)
 
 Figure 4 shows fdsm_vco as drawn by layout/fdsm_vco.tcl in Magic, with the trim DAC's units in one common-centroid
-array beside the ring. The picture is drawn from the GDS by `make layout-png`.
+array of 7 rows by 30 units beside the ring, inside a ring of dummy units. Every group has its share of each row
+(layout/dac_array.tcl), so that a gradient or an edge effect along the rows moves every group alike. The picture is
+drawn from the GDS by `make layout-png`.
 
 ### Output spectrum
 

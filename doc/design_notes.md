@@ -411,3 +411,59 @@ uVrms at ff_hot (code 11), against 34.4, 35.3 and 34.7 uVrms at code 12. At the 
 1.89 V, 0 C with high resistors (code 28) and 41.28 uVrms at ff, 1.71 V, 85 C with high resistors (code 17), over the
 specification's 40 uVrms (probe runs on the extracted VCO of 6ef848c, not kept in runs/). The bench now trims at 27 C
 first and runs .noise at that code, as the model bench does.
+
+## Trim range used up at the slow crossing
+
+With k = (45 + code)/114, the trim bench with 10 mismatch samples trimmed ss at 1.89 V, 0 C with high resistors at
+codes 26 to 29 and ff at 1.71 V, 85 C with low resistors at 5 to 7 (`signoff sim signoff/crossings.toml trim --corner
+ss_cold_hv_rhigh,ss_cold_hv_rlow,ff_hot_lv_rhigh,ff_hot_lv_rlow --samples 10 -j 3` on 167b8d1, extracted VCO, not kept
+in runs/). Interpolated between the trials, these samples need 0.435 to 0.653 of the input current for 5 MHz, a ratio
+of 1.50, and another draw at the slow crossing had reached code 30. The trim range and the first step trade against
+each other. At ff_hot the ring frequency falls to zero about 6.5 units of 114 above zero ring current (dac bench), so
+the step from code 0 to 1 is about 1/(B - 0.057 R) for a base of B and a reference of R units, and the 3 % dac_step
+row needs B - 0.057 R above 33.3.
+
+The DAC now gives (42 + code)/105 of its input current. B and R are multiples of the 7 rows of the DAC array, so that
+the base and the reference take the same share of every row. A reference of 104 units was tried first, on the
+schematic VCO of an uncommitted tree: with k(31) 5 % above the old one, the Vbn copy at code 31 and +FS kept 52.1 mV
+at ff, 1.71 V, 85 C with high resistors against 86.0 mV before (headroom bench). With 105 units it keeps 60.6 mV, and
+the largest DAC step is 2.71 % at ff_hot, from code 0 to 1 (dac bench on c859ebd, extracted VCO, not kept in runs/).
+The trim_code row now holds every corner within codes 2 to 29, and the row trim_code_crossing of
+signoff/crossings.toml holds both end crossings there.
+
+## Drawn ring slower after the DAC was redrawn
+
+The first drawing with the degenerated groups and the new array trimmed the slow crossing at codes 26 to 29 again, and
+the vco bench at tt gave 4.954 MHz at code 16 (20 uA in, k = 0.552), where the drawing of 167b8d1 gives 5.126 MHz at
+that share, interpolated between codes 16 and 17 (probe runs, not kept in runs/). The ring nodes carried 20 fF more
+wiring in all, because the longer Vbn diode and the new resistor row lengthened their buses. The Vbn diode at the end
+of its row, and drawn at 12/12 again, each moved the frequency by under 0.1 %, so the rest of the 3.3 % was not
+separated. The Vbn diode stays at the end of the nmos row, and the MIM load became 9.8 by 9.8 um, with which code 16
+gives 5.144 MHz in the vco bench at tt.
+
+## Group mirrors carried most of the VCO's input noise
+
+At the code of its own trim, the noise bench read 40.70 uVrms at ss, 1.89 V, 0 C with high resistors and 41.28 uVrms
+at ff, 1.71 V, 85 C with high resistors. Its list of the largest contributors names single devices, and each unit of
+the group mirror stayed below it. Summed over their units, the undegenerated group reference MREF2 gave 21.2 and
+16.8 uVrms and the groups that were on 16.0 and 16.3 uVrms, ahead of the Vbn diode MND (10.2 and 11.9 uVrms) and the
+turnaround MPG and MPG2 (8.4 and 8.6, 6.2 and 6.4 uVrms). The group mirror runs near weak inversion, where its channel
+noise is close to shot noise and falls with degeneration only (167b8d1, extracted VCO, not kept in runs/).
+
+MREF2 and every group now sit on identical 0.35 by 47.2 um res_high_po pieces of 47.9 kOhm, one for MREF2 and MG4,
+then 2, 4, 8 and 16 in series for MG3 to MG0, so that each unit has 0.15 V of degeneration at zero input and the
+group ratios stay those of identical units. The turnaround devices are 6/12 on one 24.4 kOhm piece each, since a
+larger drop would leave the DAC copy less than 50 mV at ss_cold, code 31 and +FS (96.5 mV now, 239 mV before). MND is
+20/20, drawn as two fingers. At the same two crossings the bench now reads 29.49 and 33.09 uVrms, with the group
+reference, groups and their resistors at 8.2 and 7.8 uVrms (26.5 and 23.4 before), MND at 6.7 and 8.1 uVrms, and MPG,
+MPG2 and their resistors at 7.3 and 5.9 uVrms (12.0 and 8.9 before) (`signoff sim signoff/crossings.toml noise --corner
+ss_cold_hv_rhigh,ss_cold_hv_rlow,ff_hot_lv_rhigh,ff_hot_lv_rlow -j 3` on c859ebd, extracted VCO, not kept in runs/).
+The Vbp diode's resistor RP still gives 5.8 and 7.5 uVrms. Halving its power needs twice the degeneration in the Vbp
+diode, the five stages and the Vbn copy, which would take about 0.2 V from the Vbn copy at code 31 and +FS, where it
+keeps 60.6 mV.
+
+## Layout fault no longer applied
+
+After the DAC's groups moved to layout/dac_array.tcl, `signoff run signoff/vco.toml` gave an error on the fault
+dac_group_strap_swapped, whose patch no longer applied to layout/fdsm_vco.tcl. The patch now strings MG3 to the drain
+strap of MG4 in layout/dac_array.tcl, and LVS refuses it.
