@@ -65,7 +65,6 @@ proc dac_assign {groups rows columns} {
     # bands: a row and its mirror row, and the centre row alone, whose slots pair within it
     set centre [expr {($rows - 1) / 2}]
     set pairs_of [dict create]
-    set centre_count [dict create]
     set odd {}
     set extras [dict create]
     for {set band 0} {$band <= $centre} {incr band} {
@@ -76,7 +75,6 @@ proc dac_assign {groups rows columns} {
 
         # the centre row takes the share whose parity matches the count; its odd unit stays nearest the centre
         set middle [expr {($base - $count) % 2 == 0 ? $base : $base + 1}]
-        dict set centre_count $group $middle
         dict set pairs_of $centre $group [expr {$middle / 2}]
         if {$middle % 2} {
             lappend odd $group

@@ -275,8 +275,7 @@ for {set k 0} {$k < 5} {incr k} {
 }
 row p $devices
 
-# nmos row: DAC output switches, ring switches and starve devices, then the Vbn diode, whose 43 um would
-# otherwise lengthen the ring nodes' buses
+# nmos row: DAC output switches, ring switches and starve devices, then the Vbn diode
 set devices [list [mos MSB $nmos 1 0.15 1 VDDA db idac]]
 for {set bit 0} {$bit < 5} {incr bit} {
     lappend devices [mos MS$bit $nmos 1 0.15 1 TRIM\[$bit\] dg$bit idac]

@@ -22,7 +22,7 @@ C {lab_pin.sym} 0 -50 0 1 {name=l1d lab=IIN}
 C {lab_pin.sym} -40 -80 0 0 {name=l1g lab=IIN}
 C {lab_pin.sym} 0 -110 0 1 {name=l1s lab=RPD}
 C {lab_pin.sym} 0 -80 0 1 {name=l1b lab=VDDA}
-T {Vbp diode takes the DAC current; lvt 48/3, the starve ratio with area for flicker, leaves the DAC base 0.1 V of headroom at ss_cold, code 31 and +FS} 20 -70 0 0 0.15 0.15 {}
+T {Vbp diode takes the DAC current; lvt 48/3, the starve ratio with area for flicker, leaves the DAC base 0.22 V of headroom at ss_cold, code 31 and +FS} 20 -70 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 300 -200 0 0 {name=RQ L=23.6 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -230 0 1 {name=lRQp lab=VDDA}
 C {lab_pin.sym} 300 -170 0 1 {name=lRQm lab=RPQ}

@@ -175,7 +175,9 @@ shows that halving the largest time step of a ring run from 1.5 to 0.75 ns moves
 crossings` runs each block's shortest bench at ss, 1.89 V, 0 C and at ff, 1.71 V, 85 C, each with the passives high and
 low (runs/crossings.txt). Its first run, on the transconductor before the ring's Vbn diode got 8 kOhm, found one
 miss, the headroom of the ring's Vbn copy at ff, 1.71 V, 85 C with high resistors (2.8 mV). That case is kept as the
-row of signoff/crossings.toml and now reads 86 mV. The last run, on this design with the extracted VCO, met every row
+row headroom_crossing of signoff/crossings.toml, which reads 60.6 mV on c859ebd, since code 31 of the DAC law
+(42 + code)/105 carries 4 % more ring current than that of the earlier law. The row trim_code_crossing holds the trim
+codes within 2 to 29 at the two crossings that bound them. The last run, on this design with the extracted VCO, met every row
 at every crossing. Its thinnest figure is the input noise at ff, 1.71 V, 85 C with high resistors, 39.4 uVrms against
 40 uVrms (1.5 % margin), because the hot high-res poly raises Reff to 81.7 kOhm. That run (commit ca36bd7) timed ring
 frequencies over ten periods after 0.5 us with a 1 ns largest step; it has not been made again on the shorter
