@@ -425,7 +425,7 @@ row needs B - 0.057 R above 33.3.
 
 The DAC now gives (42 + code)/105 of its input current. B and R are multiples of the 7 rows of the DAC array, so that
 the base and the reference take the same share of every row. A reference of 104 units was tried first, on the
-schematic VCO of an uncommitted tree: with k(31) 5 % above the old one, the Vbn copy at code 31 and +FS kept 52.1 mV
+schematic VCO of an uncommitted tree: with k(31) 5 % above the old one, the Vbn copy at code 31 and +FS kept 53.3 mV
 at ff, 1.71 V, 85 C with high resistors against 86.0 mV before (headroom bench). With 105 units it keeps 60.6 mV, and
 the largest DAC step is 2.71 % at ff_hot, from code 0 to 1 (dac bench on c859ebd, extracted VCO, not kept in runs/).
 The trim_code row now holds every corner within codes 2 to 29, and the row trim_code_crossing of
@@ -434,11 +434,11 @@ signoff/crossings.toml holds both end crossings there.
 ## Drawn ring slower after the DAC was redrawn
 
 The first drawing with the degenerated groups and the new array trimmed the slow crossing at codes 26 to 29 again, and
-the vco bench at tt gave 4.954 MHz at code 16 (20 uA in, k = 0.552), where the drawing of 167b8d1 gives 5.126 MHz at
-that share, interpolated between codes 16 and 17 (probe runs, not kept in runs/). The ring nodes carried 20 fF more
-wiring in all, because the longer Vbn diode and the new resistor row lengthened their buses. The Vbn diode at the end
-of its row, and drawn at 12/12 again, each moved the frequency by under 0.1 %, so the rest of the 3.3 % was not
-separated. The Vbn diode stays at the end of the nmos row, and the MIM load became 9.8 by 9.8 um, with which code 16
+the vco bench at tt gave 4.954 MHz at code 16 (20 uA in, k = 0.552), where the earlier drawing gives 5.126 MHz at
+that share, interpolated between its codes 16 and 17 in the CI run of 39cd40d (probe runs, not kept in runs/). The
+ring nodes carried 20 fF more wiring in all, because the longer Vbn diode and the new resistor row lengthened their
+buses. The Vbn diode at the end of its row, and drawn at 12/12 again, each moved the frequency by under 0.1 %, so the
+rest of the 3.3 % was not separated. The Vbn diode stays at the end of the nmos row, and the MIM load became 9.8 by 9.8 um, with which code 16
 gives 5.144 MHz in the vco bench at tt.
 
 ## Group mirrors carried most of the VCO's input noise
@@ -454,10 +454,11 @@ MREF2 and every group now sit on identical 0.35 by 47.2 um res_high_po pieces of
 then 2, 4, 8 and 16 in series for MG3 to MG0, so that each unit has 0.15 V of degeneration at zero input and the
 group ratios stay those of identical units. The turnaround devices are 6/12 on one 24.4 kOhm piece each, since a
 larger drop would leave the DAC copy less than 50 mV at ss_cold, code 31 and +FS (96.5 mV now, 239 mV before). MND is
-20/20, drawn as two fingers. At the same two crossings the bench now reads 29.49 and 33.09 uVrms, with the group
-reference, groups and their resistors at 8.2 and 7.8 uVrms (26.5 and 23.4 before), MND at 6.7 and 8.1 uVrms, and MPG,
-MPG2 and their resistors at 7.3 and 5.9 uVrms (12.0 and 8.9 before) (`signoff sim signoff/crossings.toml noise --corner
-ss_cold_hv_rhigh,ss_cold_hv_rlow,ff_hot_lv_rhigh,ff_hot_lv_rlow -j 3` on c859ebd, extracted VCO, not kept in runs/).
+20/20, drawn as two fingers. `signoff sim signoff/crossings.toml noise --corner
+ss_cold_hv_rhigh,ss_cold_hv_rlow,ff_hot_lv_rhigh,ff_hot_lv_rlow -j 3` on c859ebd (extracted VCO, not kept in runs/) now
+reads 29.49 and 33.09 uVrms at the same two crossings. The group reference, groups and their resistors give 8.2 and
+7.8 uVrms there against 26.5 and 23.4 before, MND 6.7 and 8.1 uVrms, and MPG, MPG2 and their resistors 7.3 and
+5.9 uVrms against 12.0 and 8.9 before.
 The Vbp diode's resistor RP still gives 5.8 and 7.5 uVrms. Halving its power needs twice the degeneration in the Vbp
 diode, the five stages and the Vbn copy, which would take about 0.2 V from the Vbn copy at code 31 and +FS, where it
 keeps 60.6 mV.
