@@ -23,9 +23,10 @@ threshold or supply.
 ```
 
 The transconductor's tails carry 6.7 uA each, so the sum current cannot exceed 1.67 times IB and the ring stays
-below fs/2 with the inputs at the rails. The trim DAC is built from one 4/16 nfet_01v8 unit, repeated 222 times as
-separate devices. fdsm_vco is drawn in Magic, with the DAC's units in one common-centroid array beside the ring. The
-other blocks are schematics.
+below fs/2 with the inputs at the rails. The trim DAC is built from one 4/16 nfet_01v8 unit, repeated 210 times as
+separate devices, and gives the ring (42 + code)/105 of its input current. fdsm_vco is drawn in Magic, with the DAC's
+units in one common-centroid array beside the ring, inside a ring of dummy units, and every group takes an equal share
+of each row of the array. The other blocks are schematics.
 
 The decimator (sinc2 with N = 8, then sinc4 with N = 32) turns the bitstream into 27-bit words at 78.125 kS/s, and the
 real-number model of the whole path is in model/. The production trim targets `make trim` and `make table` run on the
@@ -174,7 +175,9 @@ shows that halving the largest time step of a ring run from 1.5 to 0.75 ns moves
 crossings` runs each block's shortest bench at ss, 1.89 V, 0 C and at ff, 1.71 V, 85 C, each with the passives high and
 low (runs/crossings.txt). Its first run, on the transconductor before the ring's Vbn diode got 8 kOhm, found one
 miss, the headroom of the ring's Vbn copy at ff, 1.71 V, 85 C with high resistors (2.8 mV). That case is kept as the
-row of signoff/crossings.toml and now reads 86 mV. The last run, on this design with the extracted VCO, met every row
+row headroom_crossing of signoff/crossings.toml, which reads 60.6 mV on c859ebd, since code 31 of the DAC law
+(42 + code)/105 carries 4 % more ring current than that of the earlier law. The row trim_code_crossing holds the trim
+codes within 2 to 29 at the two crossings that bound them. The last run, on this design with the extracted VCO, met every row
 at every crossing. Its thinnest figure is the input noise at ff, 1.71 V, 85 C with high resistors, 39.4 uVrms against
 40 uVrms (1.5 % margin), because the hot high-res poly raises Reff to 81.7 kOhm. That run (commit ca36bd7) timed ring
 frequencies over ten periods after 0.5 us with a 1 ns largest step; it has not been made again on the shorter
@@ -306,7 +309,7 @@ Other targets:
 | decimator | runs the decimator bench in Icarus Verilog |
 | flow | runs the decimator through the OpenROAD flow and times the result |
 | signoff | runs the whole sign-off of signoff/fdsm.toml |
-| trim-range | trims tt with IBIAS 25 % low and high, kept in runs/trim_range.txt |
+| trim-range | trims ss_cold and ff_hot with IBIAS 10 % low and high and 10 mismatch samples, kept in runs/trim-range.txt |
 | trim30 | trims with 30 mismatch samples at each corner, kept in runs/trim30.txt |
 | timestep | trims tt with the 1.5 ns largest step and with half of it, kept in runs/timestep.txt |
 | record-length | runs tuning, system and power with their shortened records and with records twice as long or more, kept in runs/record-tuning.txt, runs/record-system.txt and runs/record-power.txt, and record-curves |
