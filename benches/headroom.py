@@ -1,4 +1,4 @@
-from tools import bench, oppoint
+from tools import bench, oppoint, wave
 
 CODE = 31
 
@@ -31,6 +31,8 @@ for side, vinp, vinn in (("minus", 0.85, 1.15), ("plus", 1.15, 0.85)):
     body = f""".control
 op
 {shows}
+let ibias_volts = v(ibias)
+print ibias_volts > headroom_{side}_ibias.txt
 .endc"""
     bench.run(setup, f"headroom_{side}", bench.deck(setup, f"headroom_{side}", code=CODE, temp=setup.temp, vinp=vinp,
                                                     vinn=vinn, body=body))
@@ -38,6 +40,9 @@ op
         margin = oppoint.headroom_mv(oppoint.read_show(setup.folder / f"headroom_{side}_{index:02d}.txt"))
         print(f"point: {label} at {'-' if side == 'minus' else '+'}FS keeps {margin:.1f} mV")
         worst[figure] = min(worst.get(figure, margin), margin)
+    pin = wave.read_values(setup.folder / f"headroom_{side}_ibias.txt")["ibias_volts"]
+    print(f"point: IBIAS pin at {'-' if side == 'minus' else '+'}FS sits at {pin * 1e3:.1f} mV")
+    worst["ibias_pin_mv"] = min(worst.get("ibias_pin_mv", pin * 1e3), pin * 1e3)
 
 for figure, margin in worst.items():
     bench.say(figure, margin)
