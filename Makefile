@@ -122,10 +122,11 @@ trim-range: netlists layout
 
 # trim with 30 mismatch samples at each corner, too long for CI; JOBS=N limits the cores, and the result is kept in runs/
 trim30: netlists layout
-	@mkdir -p runs
+	@mkdir -p runs $(BUILD)/runs
 	{ echo "make $@: commit $$(git describe --always --dirty --abbrev=12)" && \
 	  signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples 30 $(if $(JOBS),-j $(JOBS)) --out $(BUILD)/trim30; } \
-		| tee runs/trim30.txt
+		| tee $(BUILD)/runs/trim30.txt; \
+	status=$$?; mv $(BUILD)/runs/trim30.txt runs/trim30.txt; exit $$status
 
 # the trimmed centre at tt with the largest time step of 1.5 ns and then halved; the result is kept in runs/
 timestep: RUN = signoff sim $(CONFIG) trim --corner tt --samples 0 --at tmax=1.5e-9,0.75e-9 -j 2
@@ -156,18 +157,19 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/fdsm_vco.gds doc/fdsm_vco_layout.png
 
-# each block's shortest bench at the crossings of signoff/crossings.toml, misses too, then the trim with 10 mismatch
-# samples at each crossing; the result is kept in runs/
+# each block's shortest bench at the crossings of signoff/crossings.toml, then the trim with 10 mismatch samples at
+# each crossing; the result is kept in runs/, misses too
 CROSSING_BENCHES := gmsweep headroom noise startup trim overrange tuning
 CROSSING_CORNERS := ss_cold_hv_rhigh,ss_cold_hv_rlow,ff_hot_lv_rhigh,ff_hot_lv_rlow
 CROSSING_JOBS ?= 3
 crossings: netlists layout
-	@mkdir -p runs
+	@mkdir -p runs $(BUILD)/runs
 	{ echo "make $@: commit $$(git describe --always --dirty --abbrev=12)" && \
 	  signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) \
-		--out $(BUILD)/crossings; \
+		--out $(BUILD)/crossings; first=$$?; \
 	  signoff sim signoff/crossings.toml trim --corner $(CROSSING_CORNERS) --samples 10 -j $(CROSSING_JOBS) \
-		--out $(BUILD)/crossings-trim; } | tee runs/crossings.txt
+		--out $(BUILD)/crossings-trim && exit $$first; } | tee $(BUILD)/runs/crossings.txt; \
+	status=$$?; mv $(BUILD)/runs/crossings.txt runs/crossings.txt; exit $$status
 
 clean:
 	rm -rf $(BUILD)
