@@ -157,8 +157,8 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/fdsm_vco.gds doc/fdsm_vco_layout.png
 
-# each block's shortest bench at the crossings of signoff/crossings.toml, then the trim with 10 mismatch samples at
-# each crossing; the result is kept in runs/, misses too
+# each block's shortest bench at the crossings of signoff/crossings.toml, the trim with the 10 mismatch samples of its
+# row at each crossing; the result is kept in runs/, misses too
 CROSSING_BENCHES := gmsweep headroom noise startup trim overrange tuning
 CROSSING_CORNERS := ss_cold_hv_rhigh,ss_cold_hv_rlow,ff_hot_lv_rhigh,ff_hot_lv_rlow
 CROSSING_JOBS ?= 3
@@ -166,9 +166,7 @@ crossings: netlists layout
 	@mkdir -p runs $(BUILD)/runs
 	{ echo "make $@: commit $$(git describe --always --dirty --abbrev=12)" && \
 	  signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) \
-		--out $(BUILD)/crossings; first=$$?; \
-	  signoff sim signoff/crossings.toml trim --corner $(CROSSING_CORNERS) --samples 10 -j $(CROSSING_JOBS) \
-		--out $(BUILD)/crossings-trim && exit $$first; } | tee $(BUILD)/runs/crossings.txt; \
+		--out $(BUILD)/crossings; } | tee $(BUILD)/runs/crossings.txt; \
 	status=$$?; mv $(BUILD)/runs/crossings.txt runs/crossings.txt; exit $$status
 
 clean:
