@@ -49,6 +49,19 @@ proc dac_interleave {tallies} {
     return $order
 }
 
+# the groups that hold pairs in a band, topped up with dummy pairs to its capacity
+proc dac_filled {pairs capacity where} {
+    set tallies [dict filter $pairs value {[1-9]*}]
+    set used [tcl::mathop::+ 0 {*}[dict values $tallies]]
+    if {$used > $capacity} {
+        error "$where holds $used pairs in $capacity"
+    }
+    if {$used < $capacity} {
+        dict set tallies DUMMY [expr {$capacity - $used}]
+    }
+    return $tallies
+}
+
 # slot of every unit, as a dictionary from "row,column" to a group or DUMMY. Slots pair through the array centre,
 # so that every group keeps its centroid there, and every row takes the floor or the ceiling of count/rows units of
 # each group, so that an edge effect along the columns moves every group alike.
@@ -118,14 +131,7 @@ proc dac_assign {groups rows columns} {
     set edge [dict map {group count} $counts {expr 0}]
     dict set edge DUMMY 0
     for {set band 0} {$band < $centre} {incr band} {
-        set tallies [dict filter [dict get $pairs_of $band] value {[1-9]*}]
-        set used [tcl::mathop::+ 0 {*}[dict values $tallies]]
-        if {$used > $columns} {
-            error "band $band holds $used pairs in $columns columns"
-        }
-        if {$used < $columns} {
-            dict set tallies DUMMY [expr {$columns - $used}]
-        }
+        set tallies [dac_filled [dict get $pairs_of $band] $columns "band $band"]
         set order [dac_interleave $tallies]
         set best_turn 0
         set best_cost 1e9
@@ -170,14 +176,7 @@ proc dac_assign {groups rows columns} {
         incr c -1
     }
     set free_pairs [expr {$c + 1}]
-    set tallies [dict filter [dict get $pairs_of $centre] value {[1-9]*}]
-    set used [tcl::mathop::+ 0 {*}[dict values $tallies]]
-    if {$used > $free_pairs} {
-        error "centre row holds $used pairs in $free_pairs"
-    }
-    if {$used < $free_pairs} {
-        dict set tallies DUMMY [expr {$free_pairs - $used}]
-    }
+    set tallies [dac_filled [dict get $pairs_of $centre] $free_pairs "centre row"]
     set c 0
     foreach group [dac_interleave $tallies] {
         lassign [dac_mirror $rows $columns $centre $c] mirror_r mirror_c
