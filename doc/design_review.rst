@@ -54,8 +54,9 @@ First review
      - The trim range is symmetric in current, not in frequency, so a sample 25% slow cannot reach 5 MHz.
      - medium
      - k = (42 + code)/105, so the typical corner trims near the middle of the range (finding 17).
-     - The trim bench prints the code, held within 2 to 29 by the project row trim_code. ``make trim-range`` runs tt
-       with IBIAS at 3.75 and 6.25 uA and keeps its result in runs/trim_range.txt.
+     - The trim bench prints the code, held within 2 to 29 by the project row trim_code. ``make trim-range`` trims
+       tt, ss_cold and ff_hot with IBIAS at 4.5 and 5.5 uA and 10 samples each, and keeps its result in
+       runs/trim-range.txt.
    * - 5
      - Peak deviation falls below 1.6 MHz with the body effect and hot high-res poly.
      - high
@@ -174,8 +175,7 @@ named, on the schematic transconductor, buffer and quantizer with the extracted 
 Review of the closed corners, the model and the logic
 -----------------------------------------------------
 
-Read from the netlists, the layout script, the recorded runs and a CI run of main on a clean clone. Findings 16 and
-19 are not repaired yet and stay open; each row says so.
+Read from the netlists, the layout script, the recorded runs and a CI run of main on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -204,10 +204,17 @@ Read from the netlists, the layout script, the recorded runs and a CI run of mai
        7 s of wall time with 118.7 min of CPU, within the 30 minutes and 160 CPU minutes (c4ac7bd before it: 17 min
        39 s, 123.7 min); runs/ci-profile.txt holds its per-job profile (tools/profile.py).
    * - 16
-     - Input noise keeps 1.5 % of margin at ff, 1.71 V, 85 C with high resistors (39.4 uVrms against 40).
+     - Input noise keeps 1.5 % of margin at ff, 1.71 V, 85 C with high resistors (39.4 uVrms against 40). Run at the
+       code of its own trim in place of code 12, the noise bench read 41.3 uVrms there and 40.0 uVrms at ss_cold.
      - medium
-     - Not repaired yet.
-     - runs/crossings.txt holds the figure.
+     - The noise bench runs at the code of the corner's trim at 27 C. The group reference and every group sit on
+       identical degeneration pieces, the DAC turnaround is degenerated, the ring's Vbn diode is 20/20, the IB mirror
+       carries 0.39 V of degeneration, and the IB devices, the Id2 mirror and the pair have four times their gate
+       area (design notes, "Noise bench at a fixed code read low", "Group mirrors carried most of the VCO's input
+       noise" and "Input noise over its goal at the hot crossing with high resistors").
+     - The rows input_noise_margin (at most 38 uVrms at tt, ss_cold and ff_hot) and input_noise_crossing (at most
+       38 uVrms at the four crossings). ``make crossings`` on bf635d8 read 22.8 to 29.3 uVrms at the crossings
+       (runs/crossings.txt), with a deviation of at least 1.90 MHz there.
    * - 17
      - The trim range is nearly used up at the slow corners (codes 24 to 27 at ss_cold, 27 to 30 at ss, 1.89 V, 0 C
        with high resistors).
@@ -216,8 +223,11 @@ Read from the netlists, the layout script, the recorded runs and a CI run of mai
        9.8 um, so that the codes centre on the slow and fast crossings (design notes, "Trim range used up at the slow
        crossing" and "Drawn ring slower after the DAC was redrawn").
      - The rows trim_code (2 to 29 at each corner) and trim_code_crossing (2 to 29 at ss, 1.89 V, 0 C with high
-       resistors and at ff, 1.71 V, 85 C with low resistors), each with 10 samples. On c859ebd the codes were 12 to 15
-       at tt, 20 to 24 at ss_cold, 8 to 10 at ff_hot, 22 to 26 and 3 to 5 at those crossings (extracted VCO).
+       resistors and at ff, 1.71 V, 85 C with low resistors), each with 10 samples. ``make trim30`` on 6194248 gave
+       codes 13 to 15 at tt, 21 to 24 at ss_cold and 8 to 11 at ff_hot with 30 samples (runs/trim30.txt), and ``make
+       crossings`` on bf635d8 gave 23 to 26 and 4 to 5 at those crossings with 10 (runs/crossings.txt), on the
+       extracted VCO. ``make trim-range`` (runs/trim-range.txt) covers IBIAS 10 % low and high at every corner, with
+       codes 28 to 31 at ss_cold with IBIAS 10 % low, the one case that uses up the range.
    * - 18
      - The DAC array has no dummy rows above and below, and its groups are not spread evenly over the rows.
      - medium
@@ -230,5 +240,8 @@ Read from the netlists, the layout script, the recorded runs and a CI run of mai
    * - 19
      - Every res_high_po of fdsm_gm is drawn at W = 1 um, a width that the kit's generator does not offer.
      - medium
-     - Not repaired yet.
-     - None yet.
+     - Every resistor of fdsm_gm is a chain of res_high_po_0p69 pieces, each its own instance: one 26.18 um piece for
+       the load, copy, Id2 mirror and IB resistors, four 21.67 um pieces for Rs, and 3.22 um pieces for the tails in
+       their 4:3 ratio (design notes, "Transconductor resistors at a width that cannot be drawn").
+     - The rows reff, ib, input_noise, peak_deviation and nonlinearity at the three corners, and gmsweep, noise and
+       tuning at the crossings in runs/crossings.txt (Reff 60.2 to 81.7 kOhm).

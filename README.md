@@ -169,19 +169,23 @@ run trimmed it to 4.959 MHz at code 16 (tt), 4.987 MHz at code 26 (ss_cold) and 
 layout is shown in doc/fdsm_vco_layout.png.
 
 Runs too long for CI are kept in runs/. `make trim30` ran the trim bench with 30 mismatch samples a corner on the
-schematic DAC before the layout was merged (runs/trim30.txt, every sample inside 4.944 to 5.043 MHz). `make timestep`
-shows that halving the largest time step of a ring run from 1.5 to 0.75 ns moves the trimmed centre at tt from 5.0305 to
-5.0325 MHz, 0.04 % (runs/timestep.txt, extracted VCO, commit d7f494b). `make
-crossings` runs each block's shortest bench at ss, 1.89 V, 0 C and at ff, 1.71 V, 85 C, each with the passives high and
-low (runs/crossings.txt). Its first run, on the transconductor before the ring's Vbn diode got 8 kOhm, found one
-miss, the headroom of the ring's Vbn copy at ff, 1.71 V, 85 C with high resistors (2.8 mV). That case is kept as the
-row headroom_crossing of signoff/crossings.toml, which reads 60.6 mV on c859ebd, since code 31 of the DAC law
-(42 + code)/105 carries 4 % more ring current than that of the earlier law. The row trim_code_crossing holds the trim
-codes within 2 to 29 at the two crossings that bound them. The last run, on this design with the extracted VCO, met every row
-at every crossing. Its thinnest figure is the input noise at ff, 1.71 V, 85 C with high resistors, 39.4 uVrms against
-40 uVrms (1.5 % margin), because the hot high-res poly raises Reff to 81.7 kOhm. That run (commit ca36bd7) timed ring
-frequencies over ten periods after 0.5 us with a 1 ns largest step; it has not been made again on the shorter
-records.
+extracted VCO (runs/trim30.txt, commit 6194248): codes 13 to 15 at tt, 21 to 24 at ss_cold and 8 to 11 at ff_hot, with
+every sample inside 4.946 to 5.051 MHz. `make trim-range` trims the three corners with IBIAS 10 % low and high, 10
+samples each (runs/trim-range.txt), and the datasheet lists its codes. `make timestep` shows that halving the largest
+time step of a ring run from 1.5 to 0.75 ns moves the trimmed centre at tt from 5.0305 to 5.0325 MHz, 0.04 %
+(runs/timestep.txt, extracted VCO, commit d7f494b, on the DAC law (45 + code)/114 that came before).
+
+`make crossings` runs each block's shortest bench at ss, 1.89 V, 0 C and at ff, 1.71 V, 85 C, each with the passives
+high and low, and the trim with 10 mismatch samples at each (runs/crossings.txt, commit bf635d8, extracted VCO). Three
+cases found there are rows of signoff/crossings.toml. The first run found the ring's Vbn copy 2.8 mV above saturation
+at ff, 1.71 V, 85 C with high resistors, which the 8 kOhm Vbn degeneration mended (row headroom_crossing, 65.0 mV now).
+The trim range came within one code of its end at ss, 1.89 V, 0 C with high resistors, until the DAC law became
+(42 + code)/105 (row trim_code_crossing, codes 23 to 26 there and 4 to 5 at ff, 1.71 V, 85 C with low resistors). The
+input noise reached 41.3 uVrms at ff, 1.71 V, 85 C with high resistors once the noise bench ran at the trimmed code,
+until the group mirrors were degenerated and the transconductor's flicker cut (row input_noise_crossing, at most
+38 uVrms, 29.3 uVrms now). Every other block met its rows at every crossing: Reff 60.2 to 81.7 kOhm, the ring at
+1.51 to 8.58 MHz with the inputs at the rails, start-up within 3.45 us, and a deviation of at least 1.90 MHz with at
+most 1.45 % nonlinearity.
 
 ## Real-number model
 
@@ -309,7 +313,7 @@ Other targets:
 | decimator | runs the decimator bench in Icarus Verilog |
 | flow | runs the decimator through the OpenROAD flow and times the result |
 | signoff | runs the whole sign-off of signoff/fdsm.toml |
-| trim-range | trims ss_cold and ff_hot with IBIAS 10 % low and high and 10 mismatch samples, kept in runs/trim-range.txt |
+| trim-range | trims tt, ss_cold and ff_hot with IBIAS 10 % low and high and 10 mismatch samples, kept in runs/trim-range.txt |
 | trim30 | trims with 30 mismatch samples at each corner, kept in runs/trim30.txt |
 | timestep | trims tt with the 1.5 ns largest step and with half of it, kept in runs/timestep.txt |
 | record-length | runs tuning, system and power with their shortened records and with records twice as long or more, kept in runs/record-tuning.txt, runs/record-system.txt and runs/record-power.txt, and record-curves |

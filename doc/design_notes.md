@@ -496,8 +496,8 @@ the vco bench at tt gave 4.954 MHz at code 16 (20 uA in, k = 0.552), where the e
 that share, interpolated between its codes 16 and 17 in the CI run of 39cd40d (probe runs, not kept in runs/). The
 ring nodes carried 20 fF more wiring in all, because the longer Vbn diode and the new resistor row lengthened their
 buses. The Vbn diode at the end of its row, and drawn at 12/12 again, each moved the frequency by under 0.1 %, so the
-rest of the 3.3 % was not separated. The Vbn diode stays at the end of the nmos row, and the MIM load became 9.8 by 9.8 um, with which code 16
-gives 5.144 MHz in the vco bench at tt.
+rest of the 3.3 % was not separated. The Vbn diode stays at the end of the nmos row, and the MIM load became 9.8 by
+9.8 um, with which code 16 gives 5.144 MHz in the vco bench at tt.
 
 ## Group mirrors carried most of the VCO's input noise
 
