@@ -2,8 +2,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 from tools import bench, bitstream, curve
 
-# 100 clocks read by the count slope after 0.3 us, against 300 clocks in runs/record-system.txt
-CLOCKS = 100
+# 50 clocks read by the count slope after 0.3 us, against 100 clocks in runs/record-system.txt
+CLOCKS = 50
 SETTLE = 0.3e-6
 INPUTS = (("minus", -bench.FULL_SCALE), ("zero", 0.0), ("plus", bench.FULL_SCALE))
 

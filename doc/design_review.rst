@@ -108,7 +108,7 @@ Second review
      - high
      - Estimated by .noise of one stage's starve devices at the ring current, each weighted by its tenth of the
        period, and summed in power with the transconductor's noise as the model's noise level.
-     - The ringnoise bench at every corner (stretch rows ring_noise and path_noise).
+     - The noise bench at every corner (stretch rows ring_noise and path_noise).
    * - 2
      - Twelve ideal SQNR results become one figure with no rule for a two-sided limit.
      - medium
@@ -163,7 +163,7 @@ named, on the schematic transconductor, buffer and quantizer with the extracted 
      - The ring's own starve devices add noise that neither the noise bench nor the model held.
      - medium
      - Estimated and carried as the model's noise level. The input_noise row stays the transconductor's.
-     - The ringnoise bench at every corner: .noise of one stage's starve devices at the ring current, each weighted by
+     - The noise bench at every corner: .noise of one stage's starve devices at the ring current, each weighted by
        its tenth of the period, printed alone and summed in power with the transconductor's noise.
    * - 14
      - The flicker magnitude of a lone device had not been held against the kit's NOIA.
@@ -192,7 +192,7 @@ Read from the netlists, the layout script, the recorded runs and a CI run of mai
        figures need.
      - high
      - One simulator at a time inside a bench. The trim search predicts its trials (two to four runs in place of six),
-       the system bench reads 100 clocks a point by the slope of the running count of Y, power averages 4 us, and the
+       the system bench reads 50 clocks a point by the slope of the running count of Y, power averages 4 us, and the
        start-up record ends at 11 us with the default charge tolerance (design notes, "Sign-off over its budget on a
        clean clone"). The ring benches keep one ngspice per bench process and time the ring node over two whole
        periods after 150 ns with a 1.5 ns largest step, and the model runs in Verilator (design notes, "Ring frequency

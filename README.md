@@ -128,14 +128,15 @@ nonlinearity rows have 10 mismatch samples where the table says so, the others a
 | Smallest Vds - Vdsat, code 31, ±FS | ≥ 50 mV | | 128 | | 156 % | headroom |
 | Smallest Vds - Vdsat of the DAC, code 31, ±FS | ≥ 50 mV | | 239 | | 378 % | headroom |
 | Effective degeneration Reff | 60 to 85 kOhm | 69.7 | 74.8 | 66.1 | 10 % | gmsweep |
-| Starve-device noise of the ring, estimate | printed | 14.5 | 15.0 | 13.8 uVrms | | ringnoise |
-| Transconductor and ring noise in power | printed | 37.4 | 38.3 | 37.3 uVrms | | ringnoise |
+| Starve-device noise of the ring, estimate | printed | 14.5 | 15.0 | 13.8 uVrms | | noise |
+| Transconductor and ring noise in power | printed | 37.4 | 38.3 | 37.3 uVrms | | noise |
 | Flicker of a lone nfet_01v8 over BSIM4 with the kit's NOIA | 0.9 to 1.1 | 1.012 | 1.020 | 1.005 | | devnoise |
 
-The deviation on the bitstream is read from 100 clocks a point by the slope of the running count of Y, a least-squares
+The deviation on the bitstream is read from 50 clocks a point by the slope of the running count of Y, a least-squares
 line that also reads the fraction of a change that the pattern of ones shows (tools/bitstream.py). A density of the
-same clocks would be quantized to 100 kHz. Against 300 clocks the deviation moved by 0.027 MHz at tt and by 0.0002 MHz
-at ss_cold (`make record-system`, runs/record-system.txt, commit d2b9342). The margin of the centre frequency is the
+same clocks would be quantized to 200 kHz. Against 100 clocks the deviation moved by 0.024, 0.022 and 0.045 MHz at tt,
+ss_cold and ff_hot, less than a quarter of each row's margin (`make record-system`, runs/record-system.txt, commit
+1c1c577). The margin of the centre frequency is the
 distance of the worst sample from the nearer limit. The supply stretch row is unmet: the ring's frequency at a fixed
 current falls as 1/VDD, and no regulator is planned. The ideal SQNR row is unmet and on the pending list with its
 analysis and three recorded attempts, described under "Real-number model".
@@ -221,7 +222,7 @@ a ring frequency outside 0 to fs/2 or a garbled curve file stops the run with an
 
 The noise is a seeded white Gaussian sequence at the input, with sigma = vn·sqrt(fs/(2·18.98 kHz)) per clock, so that
 its power in 20 Hz to 19 kHz is vn². The level vn is the transconductor's input noise (as the noise bench takes it)
-summed in power with the ring's starve-device estimate (as the ringnoise bench makes it), both at the corner's trim
+summed in power with the ring's starve-device estimate (as the noise bench makes it), both at the corner's trim
 code. Note that the noise is white in the model, and the flicker shape of the transistor noise is not reproduced.
 
 tools/blocks.py takes the block curves at the corner and trim code. The transconductor's curve is a DC sweep of

@@ -526,3 +526,19 @@ keeps 60.6 mV.
 After the DAC's groups moved to layout/dac_array.tcl, `signoff run signoff/vco.toml` gave an error on the fault
 dac_group_strap_swapped, whose patch no longer applied to layout/fdsm_vco.tcl. The patch now strings MG3 to the drain
 strap of MG4 in layout/dac_array.tcl, and LVS refuses it.
+
+## Sign-off over its CPU budget after the noise and trim repairs
+
+The CI run of 6d95b82 on a clean clone (8 cores, nothing else running, empty HOME) ended green in 23 min 56 s of wall
+time but took 168.8 min of CPU against 160, from 118.7 min before these repairs (its profile was not kept in runs/).
+Three things added to it. The drawn VCO now holds 322 transistors, 55 resistor pieces and 1059 extracted capacitors in
+place of 273, 21 and 736, and fdsm_gm 79 devices in place of 33, so a start-up deck at tt took 103 s against 89 s
+for the earlier design (both alone). The row trim_code_crossing added 20 trim searches, and the noise benches each run
+a trim search of their own. At the start, signoff/crossings.toml's 25 jobs ran beside the 8 of signoff/fdsm.toml, so
+the first trims waited for the cores; 8 trims at tt run at once took 204 s of CPU against 192 s for 4 at once, so the
+crowding cost little CPU of its own.
+
+The system bench now reads 50 clocks a point in place of 100. Against 100 clocks its deviation moved by 0.024, 0.022
+and 0.045 MHz at tt, ss_cold and ff_hot, less than a quarter of the function rows' margins of 0.56, 0.19 and 0.76 MHz
+(runs/record-system.txt). The ring's starve-device estimate moved from its own bench into the noise bench, which has
+already trimmed at the corner, so the estimate no longer costs a trim search of its own.
