@@ -92,7 +92,7 @@ check_antennas finds. A missing report or an unread number fails the bench.
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/fdsm.toml` in the CI run of commit 39cd40d on a clean clone. The
+Every figure below was printed by `signoff run signoff/fdsm.toml` in the CI run of commit 17e19b8 on a clean clone. The
 transistor rows were simulated in ngspice with the kit's models, on the extracted layout of fdsm_vco with the schematic
 transconductor, buffer and quantizer. signoff labels these rows "on the schematic" because three of the four blocks
 are schematics. The model rows come from the real-number model on block curves taken from the same circuit at each
@@ -101,35 +101,36 @@ nonlinearity rows have 10 mismatch samples where the table says so, the others a
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin on the limit | Bench |
 |---|---|---|---|---|---|---|
-| Centre frequency after trim, 27 C, 10 samples | 4.9 to 5.1 MHz | 4.963 to 5.036 | 4.966 to 5.029 | 4.957 to 5.043 | 1.1 % of fc | trim |
-| Trim code found, 10 samples | 1 to 30 | 15 to 17 | 24 to 27 | 10 to 12 | 3 codes | trim |
-| Peak deviation at full scale | ≥ 1.6 MHz | 2.132 | 1.736 | 2.360 | 8.5 % | tuning |
-| Peak deviation, 10 samples | ≥ 1.6 MHz | | 1.702 to 1.753 | | 6.3 % | tuning |
-| Nonlinearity, 17 points | ≤ 3 % of span | 1.00 | 2.04 | 1.80 | 32 % | tuning |
-| Nonlinearity, 10 samples | ≤ 3 % of span | | 1.85 to 2.11 | | 30 % | tuning |
-| Input-referred noise, 20 Hz to 19 kHz | ≤ 40 uVrms | 34.4 | 35.3 | 34.7 | 12 % | noise |
-| SNDR after the correction table (model) | ≥ 52 dB | 70.03 | 67.92 | 67.51 | 15.5 dB | model |
-| SNDR before the correction table (model, stretch) | printed | 42.24 | 35.89 | 37.27 | | model |
-| Power, analog path and quantizer | ≤ 250 uW | 180.3 | | | 28 % | power |
-| Model against the transistor curve, worst of 17 | ≤ 1 % of span | 0.014 | 0.089 | 0.049 | 91 % | agreement |
+| Centre frequency after trim, 27 C, 10 samples | 4.9 to 5.1 MHz | 4.963 to 5.040 | 4.981 to 5.036 | 4.946 to 5.026 | 0.93 % of fc | trim |
+| Trim code found, 10 samples | 2 to 29 | 13 to 15 | 21 to 24 | 8 to 10 | 5 codes | trim |
+| Peak deviation at full scale | ≥ 1.6 MHz | 2.153 | 1.772 | 2.381 | 10.7 % | tuning |
+| Peak deviation, 10 samples | ≥ 1.6 MHz | | 1.737 to 1.799 | | 8.6 % | tuning |
+| Nonlinearity, 17 points | ≤ 3 % of span | 0.96 | 1.96 | 1.83 | 35 % | tuning |
+| Nonlinearity, 10 samples | ≤ 3 % of span | | 1.78 to 2.12 | | 29 % | tuning |
+| Input-referred noise, 20 Hz to 19 kHz, at the trimmed code | ≤ 40 uVrms | 25.3 | 25.6 | 26.2 | 35 % | noise |
+| The same, held 5 % inside the specification | ≤ 38 uVrms | 25.3 | 25.6 | 26.2 | 31 % | noise |
+| SNDR after the correction table (model) | ≥ 52 dB | 71.17 | 68.87 | 67.71 | 15.7 dB | model |
+| SNDR before the correction table (model, stretch) | printed | 42.46 | 36.36 | 37.07 | | model |
+| Power, analog path and quantizer | ≤ 250 uW | 179.8 | | | 28 % | power |
+| Model against the transistor curve, worst of 17 | ≤ 1 % of span | 0.025 | 0.089 | 0.052 | 91 % | agreement |
 | Ideal SQNR, farthest of twelve from 67 dB (model) | 64 to 70 dB | 75.24 (unmet) | | | | ideal |
-| Supply shift of the trimmed centre (stretch) | ≤ 1 % | 3.66 (unmet) | | | | supply |
-| Whole circuit, deviation from the bitstream | ≥ 1.6 MHz | 2.11 | 1.74 | 2.35 | 8.7 % | system |
-| Start-up at code 0 and -FS | ≤ 10 us | 2.74 | 2.93 | 2.54 | 71 % | startup |
+| Supply shift of the trimmed centre (stretch) | ≤ 1 % | 3.87 (unmet) | | | | supply |
+| Whole circuit, deviation from the bitstream | ≥ 1.6 MHz | 2.18 | 1.81 | 2.41 | 13.1 % | system |
+| Start-up at code 0 and -FS | ≤ 10 us | 3.12 | 3.45 | 2.85 | 66 % | startup |
 | Decimator: mismatched words and unknown outputs | 0 | 0 | | | | decimator |
 | Decimator: words compared | ≥ 1000 | 1096 | | | 9.6 % | decimator |
 | Flow: worst setup slack, slow and fast, 5 % derate | ≥ 0 ns | 15.04 | | | | flow |
 | Flow: worst hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.152 | | | | flow |
 | Flow: routing and antenna violations | 0 | 0 | | | | flow |
-| Largest step between adjacent trim codes | ≤ 3 % | 2.37 | 2.18 | 2.60 | 13 % | dac |
-| Smallest step between adjacent trim codes | ≥ 0 % | 1.36 | 1.24 | 1.52 | monotonic | dac |
-| Highest ring frequency, inputs at the rails | ≤ 9.5 MHz | 8.35 | 7.58 | 8.74 | 8.0 % | overrange |
-| Lowest ring frequency, inputs at the rails | ≥ 0.5 MHz | 1.64 | 1.82 | 1.46 | 191 % | overrange |
-| Smallest Vds - Vdsat, code 31, ±FS | ≥ 50 mV | | 128 | | 156 % | headroom |
-| Smallest Vds - Vdsat of the DAC, code 31, ±FS | ≥ 50 mV | | 239 | | 378 % | headroom |
-| Effective degeneration Reff | 60 to 85 kOhm | 69.7 | 74.8 | 66.1 | 10 % | gmsweep |
-| Starve-device noise of the ring, estimate | printed | 14.5 | 15.0 | 13.8 uVrms | | noise |
-| Transconductor and ring noise in power | printed | 37.4 | 38.3 | 37.3 uVrms | | noise |
+| Largest step between adjacent trim codes | ≤ 3 % | 2.49 | 2.30 | 2.71 | 10 % | dac |
+| Smallest step between adjacent trim codes | ≥ 0 % | 1.40 | 1.29 | 1.56 | monotonic | dac |
+| Highest ring frequency, inputs at the rails | ≤ 9.5 MHz | 8.33 | 7.58 | 8.74 | 8.0 % | overrange |
+| Lowest ring frequency, inputs at the rails | ≥ 0.5 MHz | 1.61 | 1.79 | 1.44 | 188 % | overrange |
+| Smallest Vds - Vdsat, code 31, ±FS | ≥ 50 mV | | 134 | | 168 % | headroom |
+| Smallest Vds - Vdsat of the DAC, code 31, ±FS | ≥ 50 mV | | 97 | | 95 % | headroom |
+| Effective degeneration Reff | 60 to 85 kOhm | 69.4 | 74.3 | 66.1 | 10 % | gmsweep |
+| Starve-device noise of the ring, estimate | printed | 13.9 | 12.9 | 13.8 uVrms | | noise |
+| Transconductor and ring noise in power | printed | 28.8 | 28.7 | 29.6 uVrms | | noise |
 | Flicker of a lone nfet_01v8 over BSIM4 with the kit's NOIA | 0.9 to 1.1 | 1.012 | 1.020 | 1.005 | | devnoise |
 
 The deviation on the bitstream is read from 50 clocks a point by the slope of the running count of Y, a least-squares
@@ -146,27 +147,26 @@ sinc4 register against the release of the synchronised reset, at the fast corner
 
 The same CI run caught every planted fault: the Id2 mirror fed from the wrong branch (row reff), the sinc2 section one
 bit short (row decimator_failures), the degeneration resistor RS drawn 31 um long in place of 131 um (row sndr) and, in
-signoff/vco.toml, a DAC group strap swapped in the layout (LVS). The degeneration fault reads 49.39, 48.50 and 51.26 dB
+signoff/vco.toml, a DAC group strap swapped in the layout (LVS). The degeneration fault reads 49.32, 48.46 and 51.17 dB
 after the table at tt, ss_cold and ff_hot.
 
-That CI run, on 8 cores with nothing else running and an empty HOME, exited 0 in 17 min 7 s with 118.7 min of CPU
-(117 min 30 s user, 1 min 14 s system), within the budget of 30 minutes and 160 CPU minutes. The run of c4ac7bd before
-it, whose code differs only in how a transient's commands are listed, printed the same figures and verdicts in 17 min
-39 s with 123.7 min of CPU. runs/ci-profile.txt holds the profile of the run of 39cd40d, written by tools/profile.py
-from signoff's run folders: each job's wall time and simulator runs. The rows of signoff/fdsm.toml took 15 min 3 s and
-its three planted faults 1 min 52 s after them, while signoff/vco.toml and signoff/crossings.toml ran beside it. Its
-longest jobs were the system bench (11 min 20 s at ss_cold, three clocked transients of 5.3 us) and the flow (7 min
-24 s); every bench's time-out, 30 minutes by default, 30 for the flow and 60 for the system bench, is more than twice
-its longest job. Of 7132 s of job time, the system bench took 1998 s, the tuning bench 1498 s, the trim searches 693 s,
-the dac bench 573 s, the agreement bench 563 s and the model bench 399 s with its fault runs. Against the CI run of
-5a00c14 (30 min 23 s, 197.9 min of CPU, 12,244 s of job time) the ring benches keep one ngspice per bench and time the
-ring node over two periods after 150 ns, and the model runs in Verilator (design notes, "Every ring run read the kit's
-models again" and the two notes before and after it). `make main` on a fresh clone of c4ac7bd took 2 min 50 s on the
-same quiet machine.
+That CI run, on 8 cores with nothing else running and an empty HOME, exited 0 in 22 min 59 s with 156.0 min of CPU
+(154 min 12 s user, 1 min 51 s system), within the budget of 30 minutes and 160 CPU minutes. runs/ci-profile.txt holds
+its profile, written by tools/profile.py from signoff's run folders: each job's wall time and simulator runs. The rows
+of signoff/fdsm.toml took 19 min 46 s and its three planted faults 2 min 51 s after them, while signoff/vco.toml and
+signoff/crossings.toml ran beside it. Its longest jobs were the flow (8 min 33 s) and the system bench (8 min 22 s at
+tt, three clocked transients of 2.8 us); every bench's time-out, 30 minutes by default, 30 for the flow and 60 for
+the system bench, is more than twice its longest job. Of 10,948 s of job time, the tuning bench took 2172 s, the trim
+searches 1723 s and those of the crossings 1295 s, the system bench 1488 s, the agreement bench 755 s, the dac bench
+752 s and the model bench 591 s with its fault runs. The run of 6d95b82 before it, with 100 clocks a point in the
+system bench and the ring's noise estimate in a bench of its own, took 23 min 56 s and 168.8 min of CPU, over the
+budget (design notes, "Sign-off over its CPU budget after the noise and trim repairs"). The drawn VCO, the
+transconductor's resistor pieces and the crossing rows made each run dearer than in the run of 39cd40d (17 min 7 s,
+118.7 min of CPU). `make main` on a fresh clone of 17e19b8 took 2 min 41 s on the same quiet machine.
 
 The drawn fdsm_vco alone is signed off by `signoff run signoff/vco.toml`: zero DRC errors in KLayout and Magic, an LVS
 match, extraction, and its row, the ring trimmed to 4.9 to 5.1 MHz at 27 C with 20 uA fed to its input. The same CI
-run trimmed it to 4.959 MHz at code 16 (tt), 4.987 MHz at code 26 (ss_cold) and 5.029 MHz at code 12 (ff_hot). The
+run trimmed it to 4.963 MHz at code 14 (tt), 5.001 MHz at code 23 (ss_cold) and 4.969 MHz at code 10 (ff_hot). The
 layout is shown in doc/fdsm_vco_layout.png.
 
 Runs too long for CI are kept in runs/. `make trim30` ran the trim bench with 30 mismatch samples a corner on the
@@ -255,8 +255,8 @@ The ideal bench reports as sqnr_db the one of its twelve results farthest from 6
 lower one. The start phases cover half a period because Y depends on the phase modulo half a period.
 
 The model's rows are in the Results table above. The model bench prints the SNDR of the captures from word 8 and
-from word 16 (design-review finding 6), and in the CI run of 39cd40d they agree within 0.01 dB at every corner. The
-model's noise level there is 38.3, 42.0 and 37.1 uVrms at tt, ss_cold and ff_hot.
+from word 16 (design-review finding 6), and in the CI run of 17e19b8 they agree within 0.01 dB at every corner. The
+model's noise level there is 28.8, 28.7 and 29.6 uVrms at tt, ss_cold and ff_hot.
 
 The twelve ideal results of that run span 69.26 to 75.24 dB with a median of 72.32 dB, against 67.3 dB from equation 2
 of "Low-power Sensor Interfacing and MEMS for Wireless Sensor Networks" (section 3). With fc near fs/4 the quantization
