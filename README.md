@@ -289,10 +289,10 @@ of every row generated from a sign-off's values by `make datasheet`.
 
 The project needs the SKY130 kit (sky130A under $PDK_ROOT), ngspice with its shared library (libngspice), xschem, Magic,
 netgen, KLayout, Icarus Verilog (iverilog and vvp), Verilator 5 with a C++ compiler, Yosys, OpenROAD with
-OpenROAD-flow-scripts under $FLOW_HOME, GNU make, Python 3 with numpy, pytest and matplotlib, and `signoff`, the
-project's sign-off command. `signoff run signoff/fdsm.toml` judges every row of the locked specification at every
-corner. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list, signoff/pending.
+OpenROAD-flow-scripts under $FLOW_HOME, GNU make, tclsh (for the tests of the DAC array's assignment), Python 3 with
+numpy, pytest and matplotlib, and `signoff`, the project's sign-off command. `signoff run signoff/fdsm.toml` judges
+every row of the locked specification at every corner. Its last line gives the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
 ## Use
 
