@@ -39,7 +39,7 @@ First review
      - ``tests/test_spectrum.py`` holds the spectrum code to a -1 dBFS sine with first-order shaped white noise of
        known power through the decimator (69.3 dB raw, 67.3 dB with the response divided out, ±0.5 dB). The ideal
        bench prints all twelve results and their minimum, median and maximum, 69.3, 72.3 and 75.2 dB at tt in the CI
-       run of 17e19b8. ``make ideal-attempts`` records three attempts (runs/ideal-attempt-1.txt to -3.txt): a record
+       run of 58e0abf. ``make ideal-attempts`` records three attempts (runs/ideal-attempt-1.txt to -3.txt): a record
        four times longer, and the tones either side of 1 kHz, gave 72.3 to 73.9 dB, with medians of 72.2 to 72.4 dB.
        The row misses its 70 dB bound and stays on the pending list with its best figure of 72.34 dB and the analysis
        (design notes, "Ideal SQNR above its bound").
@@ -74,7 +74,7 @@ First review
        after the first release as a failure, and compares the words after each release with the reference restarted
        there (row decimator_failures).
        The model bench prints the SNDR of the captures from word 8 and from word 16: 71.17 and 71.18 dB at tt, 68.87
-       and 68.88 dB at ss_cold, 67.71 and 67.70 dB at ff_hot (CI run of 17e19b8). ``tests/test_spectrum.py`` shows
+       and 68.88 dB at ss_cold, 67.71 and 67.70 dB at ff_hot (CI run of 58e0abf). ``tests/test_spectrum.py`` shows
        that the first 8 words are left out.
    * - 7
      - A VCO block curve keyed to a source's setting misses the model agreement by the shunt current.
@@ -83,7 +83,7 @@ First review
        transconductor curve read the transconductor current through a 0 V source in series with the VCO input.
      - ``tests/test_model.py`` chains the curves in the model past a shunt that takes a tenth of the fed current. The
        agreement bench prints the error at each of the 17 points: at most 0.025 % of span at tt, 0.089 % at ss_cold
-       and 0.052 % at ff_hot (CI run of 17e19b8, ring frequencies timed at the ring node over two periods).
+       and 0.052 % at ff_hot (CI run of 58e0abf, ring frequencies timed at the ring node over two periods).
    * - 8
      - Large bias devices slow the start-up beyond 10 us.
      - medium
@@ -200,9 +200,9 @@ Read from the netlists, the layout script, the recorded runs and a CI run of mai
        took most of the ideal bench in Icarus").
      - ``make record-length`` (runs/record-tuning.txt, record-system.txt, record-power.txt and record-curves.txt) and
        ``make timestep`` (runs/timestep.txt) compare each cut with the longer record or the smaller step. The CI run
-       of 17e19b8 on a clean clone of this 8-core machine, empty HOME and nothing else running, exited 0 in 22 min
-       59 s of wall time with 156.0 min of CPU, within the 30 minutes and 160 CPU minutes; runs/ci-profile.txt holds
-       its per-job profile (tools/profile.py). The repairs of findings 16 to 19 made each run dearer, and the run of
+       of 58e0abf on a clean clone of this 8-core machine, empty HOME and nothing else running, exited 0 in 20 min
+       17 s of wall time with 140.2 min of CPU, within the 30 minutes and 160 CPU minutes (17e19b8 before it: 22 min
+       59 s, 156.0 min); runs/ci-profile.txt holds its per-job profile (tools/profile.py). The repairs of findings 16 to 19 made each run dearer, and the run of
        6d95b82 took 168.8 min of CPU until the system bench went to 50 clocks a point (design notes, "Sign-off over
        its CPU budget after the noise and trim repairs").
    * - 16

@@ -92,7 +92,7 @@ check_antennas finds. A missing report or an unread number fails the bench.
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/fdsm.toml` in the CI run of commit 17e19b8 on a clean clone. The
+Every figure below was printed by `signoff run signoff/fdsm.toml` in the CI run of commit 58e0abf on a clean clone. The
 transistor rows were simulated in ngspice with the kit's models, on the extracted layout of fdsm_vco with the schematic
 transconductor, buffer and quantizer. signoff labels these rows "on the schematic" because three of the four blocks
 are schematics. The model rows come from the real-number model on block curves taken from the same circuit at each
@@ -150,19 +150,21 @@ bit short (row decimator_failures), the degeneration resistor RS drawn 31 um lon
 signoff/vco.toml, a DAC group strap swapped in the layout (LVS). The degeneration fault reads 49.32, 48.46 and 51.17 dB
 after the table at tt, ss_cold and ff_hot.
 
-That CI run, on 8 cores with nothing else running and an empty HOME, exited 0 in 22 min 59 s with 156.0 min of CPU
-(154 min 12 s user, 1 min 51 s system), within the budget of 30 minutes and 160 CPU minutes. runs/ci-profile.txt holds
+That CI run, on 8 cores with nothing else running and an empty HOME, exited 0 in 20 min 17 s with 140.2 min of CPU
+(138 min 33 s user, 1 min 36 s system), within the budget of 30 minutes and 160 CPU minutes. runs/ci-profile.txt holds
 its profile, written by tools/profile.py from signoff's run folders: each job's wall time and simulator runs. The rows
-of signoff/fdsm.toml took 19 min 46 s and its three planted faults 2 min 51 s after them, while signoff/vco.toml and
-signoff/crossings.toml ran beside it. Its longest jobs were the flow (8 min 33 s) and the system bench (8 min 22 s at
-tt, three clocked transients of 2.8 us); every bench's time-out, 30 minutes by default, 30 for the flow and 60 for
-the system bench, is more than twice its longest job. Of 10,948 s of job time, the tuning bench took 2172 s, the trim
-searches 1723 s and those of the crossings 1295 s, the system bench 1488 s, the agreement bench 755 s, the dac bench
-752 s and the model bench 591 s with its fault runs. The run of 6d95b82 before it, with 100 clocks a point in the
-system bench and the ring's noise estimate in a bench of its own, took 23 min 56 s and 168.8 min of CPU, over the
-budget (design notes, "Sign-off over its CPU budget after the noise and trim repairs"). The drawn VCO, the
-transconductor's resistor pieces and the crossing rows made each run dearer than in the run of 39cd40d (17 min 7 s,
-118.7 min of CPU). `make main` on a fresh clone of 17e19b8 took 2 min 41 s on the same quiet machine.
+of signoff/fdsm.toml took 17 min 35 s and its three planted faults 2 min 28 s after them, while signoff/vco.toml and
+signoff/crossings.toml ran beside it. Its longest jobs were the system bench (7 min 52 s at ss_cold, three clocked
+transients of 2.8 us) and the flow (7 min 15 s); every bench's time-out, 30 minutes by default, 30 for the flow and 60
+for the system bench, is more than twice its longest job. Of 9922 s of job time, the tuning bench took 1843 s, the
+trim searches 1632 s and those of the crossings 1245 s, the system bench 1342 s, the dac bench 680 s, the agreement
+bench 658 s and the model bench 531 s with its fault runs. The run of 17e19b8 before it, whose code differs only in
+the apt line of .ci/run, printed the same figures and verdicts in 22 min 59 s with 156.0 min of CPU. The run of
+6d95b82, with 100 clocks a point in the system bench and the ring's noise estimate in a bench of its own, took
+23 min 56 s and 168.8 min of CPU, over the budget (design notes, "Sign-off over its CPU budget after the noise and
+trim repairs"). The drawn VCO, the transconductor's resistor pieces and the crossing rows made each run dearer than in
+the run of 39cd40d (17 min 7 s, 118.7 min of CPU). `make main` on a fresh clone of 17e19b8 took 2 min 41 s on the same
+quiet machine.
 
 The drawn fdsm_vco alone is signed off by `signoff run signoff/vco.toml`: zero DRC errors in KLayout and Magic, an LVS
 match, extraction, and its row, the ring trimmed to 4.9 to 5.1 MHz at 27 C with 20 uA fed to its input. The same CI
@@ -255,7 +257,7 @@ The ideal bench reports as sqnr_db the one of its twelve results farthest from 6
 lower one. The start phases cover half a period because Y depends on the phase modulo half a period.
 
 The model's rows are in the Results table above. The model bench prints the SNDR of the captures from word 8 and
-from word 16 (design-review finding 6), and in the CI run of 17e19b8 they agree within 0.01 dB at every corner. The
+from word 16 (design-review finding 6), and in the CI run of 58e0abf they agree within 0.01 dB at every corner. The
 model's noise level there is 28.8, 28.7 and 29.6 uVrms at tt, ss_cold and ff_hot.
 
 The twelve ideal results of that run span 69.26 to 75.24 dB with a median of 72.32 dB, against 67.3 dB from equation 2

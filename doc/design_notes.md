@@ -542,5 +542,7 @@ The system bench now reads 50 clocks a point in place of 100. Against 100 clocks
 and 0.045 MHz at tt, ss_cold and ff_hot, less than a quarter of the function rows' margins of 0.56, 0.19 and 0.76 MHz
 (runs/record-system.txt). The ring's starve-device estimate moved from its own bench into the noise bench, which has
 already trimmed at the corner, so the estimate no longer costs a trim search of its own.
-The CI run of 17e19b8 on a clean clone then took 22 min 59 s and 156.0 min of CPU (runs/ci-profile.txt), within the
-budget but with 4 CPU minutes to spare.
+The CI run of 17e19b8 on a clean clone then took 22 min 59 s and 156.0 min of CPU, within the budget but with 4 CPU
+minutes to spare. The run of 58e0abf, whose code differs only in the apt line of .ci/run, took 20 min 17 s and
+140.2 min of CPU on the same quiet machine (runs/ci-profile.txt), so the same work varies by about 10 % from run to
+run here.
