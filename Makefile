@@ -55,6 +55,14 @@ define record
 mv $(BUILD)/runs/$@.txt runs/$@.txt
 endef
 
+# the same for runs whose misses are kept in the record too, which still ends the target with the run's status
+define record_misses
+@mkdir -p runs $(BUILD)/runs
+{ echo "make $@: $(RUN) --out $(BUILD)/$@, commit $$(git describe --always --dirty --abbrev=12)" && \
+  $(RUN) --out $(BUILD)/$@; } | tee $(BUILD)/runs/$@.txt; \
+status=$$?; mv $(BUILD)/runs/$@.txt runs/$@.txt; exit $$status
+endef
+
 # production trim: the code for 5 MHz at zero input and 27 C, at tt
 trim: RUN = signoff sim $(CONFIG) trim --corner tt --samples 0
 
@@ -121,12 +129,9 @@ trim-range: netlists layout
 	mv $(BUILD)/runs/$@.txt runs/$@.txt
 
 # trim with 30 mismatch samples at each corner, too long for CI; JOBS=N limits the cores, and the result is kept in runs/
+trim30: RUN = signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples 30 $(if $(JOBS),-j $(JOBS))
 trim30: netlists layout
-	@mkdir -p runs $(BUILD)/runs
-	{ echo "make $@: commit $$(git describe --always --dirty --abbrev=12)" && \
-	  signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples 30 $(if $(JOBS),-j $(JOBS)) --out $(BUILD)/trim30; } \
-		| tee $(BUILD)/runs/trim30.txt; \
-	status=$$?; mv $(BUILD)/runs/trim30.txt runs/trim30.txt; exit $$status
+	$(record_misses)
 
 # the trimmed centre at tt with the largest time step of 1.5 ns and then halved; the result is kept in runs/
 timestep: RUN = signoff sim $(CONFIG) trim --corner tt --samples 0 --at tmax=1.5e-9,0.75e-9 -j 2
@@ -162,12 +167,9 @@ layout-png: layout
 CROSSING_BENCHES := gmsweep headroom noise startup trim overrange tuning
 CROSSING_CORNERS := ss_cold_hv_rhigh,ss_cold_hv_rlow,ff_hot_lv_rhigh,ff_hot_lv_rlow
 CROSSING_JOBS ?= 3
+crossings: RUN = signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS)
 crossings: netlists layout
-	@mkdir -p runs $(BUILD)/runs
-	{ echo "make $@: commit $$(git describe --always --dirty --abbrev=12)" && \
-	  signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) \
-		--out $(BUILD)/crossings; } | tee $(BUILD)/runs/crossings.txt; \
-	status=$$?; mv $(BUILD)/runs/crossings.txt runs/crossings.txt; exit $$status
+	$(record_misses)
 
 clean:
 	rm -rf $(BUILD)

@@ -36,12 +36,13 @@ print ibias_volts > headroom_{side}_ibias.txt
 .endc"""
     bench.run(setup, f"headroom_{side}", bench.deck(setup, f"headroom_{side}", code=CODE, temp=setup.temp, vinp=vinp,
                                                     vinn=vinn, body=body))
+    sign = "-" if side == "minus" else "+"
     for index, (label, _, _, figure) in enumerate(DEVICES):
         margin = oppoint.headroom_mv(oppoint.read_show(setup.folder / f"headroom_{side}_{index:02d}.txt"))
-        print(f"point: {label} at {'-' if side == 'minus' else '+'}FS keeps {margin:.1f} mV")
+        print(f"point: {label} at {sign}FS keeps {margin:.1f} mV")
         worst[figure] = min(worst.get(figure, margin), margin)
     pin = wave.read_values(setup.folder / f"headroom_{side}_ibias.txt")["ibias_volts"]
-    print(f"point: IBIAS pin at {'-' if side == 'minus' else '+'}FS sits at {pin * 1e3:.1f} mV")
+    print(f"point: IBIAS pin at {sign}FS sits at {pin * 1e3:.1f} mV")
     worst["ibias_pin_mv"] = min(worst.get("ibias_pin_mv", pin * 1e3), pin * 1e3)
 
 for figure, margin in worst.items():
