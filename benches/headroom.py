@@ -4,14 +4,14 @@ CODE = 31
 
 # device, its model card, and the group it is judged in
 DEVICES = [
-    ("gm tail 1", "xdut.xgm.xmt1", "nfet_01v8", "headroom_mv"),
-    ("gm tail 2", "xdut.xgm.xmt2", "nfet_01v8", "headroom_mv"),
-    ("gm pair 1", "xdut.xgm.xm1", "nfet_01v8", "headroom_mv"),
-    ("gm pair 2", "xdut.xgm.xm2", "nfet_01v8", "headroom_mv"),
-    ("IB unit", "xdut.xgm.xmb1", "pfet_01v8_lvt", "headroom_mv"),
-    ("Id1 copy", "xdut.xgm.xmc1", "pfet_01v8_lvt", "headroom_mv"),
-    ("Id2 copy", "xdut.xgm.xmc2", "pfet_01v8_lvt", "headroom_mv"),
-    ("Id2 mirror out", "xdut.xgm.xmm2", "nfet_01v8", "headroom_mv"),
+    ("gm tail 1", "xdut.xgm.xmt1[0]", "nfet_01v8", "headroom_mv"),
+    ("gm tail 2", "xdut.xgm.xmt2[0]", "nfet_01v8", "headroom_mv"),
+    ("gm pair 1", "xdut.xgm.xm1[0]", "nfet_01v8", "headroom_mv"),
+    ("gm pair 2", "xdut.xgm.xm2[0]", "nfet_01v8", "headroom_mv"),
+    ("IB unit", "xdut.xgm.xmb1[0]", "pfet_01v8_lvt", "headroom_mv"),
+    ("Id1 copy", "xdut.xgm.xmc1[0]", "pfet_01v8_lvt", "headroom_mv"),
+    ("Id2 copy", "xdut.xgm.xmc2[0]", "pfet_01v8_lvt", "headroom_mv"),
+    ("Id2 mirror out", "xdut.xgm.xmm2[0]", "nfet_01v8", "headroom_mv"),
     ("Vbn copy", "xdut.xvco.x2.xmpq", "pfet_01v8_lvt", "headroom_mv"),
     ("DAC base", "xdut.xvco.x1.xmbase[0]", "nfet_01v8", "dac_headroom_mv"),
     ("DAC copy", "xdut.xvco.x1.xmcopy[0]", "nfet_01v8", "dac_headroom_mv"),
@@ -21,8 +21,9 @@ DEVICES = [
 
 setup = bench.Setup.from_environment()
 
-# an operating point needs no wiring capacitance, and the drawn VCO's devices keep their names only in its schematic
-setup = bench.with_schematic(setup, "fdsm_vco", setup.folder / "headroom_cells.spice")
+# an operating point needs no wiring capacitance, and drawn blocks keep their devices' names only in their schematics
+setup = bench.with_schematic(setup, "fdsm_vco", setup.folder / "headroom_vco.spice")
+setup = bench.with_schematic(setup, "fdsm_gm", setup.folder / "headroom_cells.spice")
 
 worst = {}
 for side, vinp, vinn in (("minus", 0.85, 1.15), ("plus", 1.15, 0.85)):

@@ -36,7 +36,7 @@ C {lab_pin.sym} 0 -430 0 1 {name=lRB0Fp lab=RB0_5}
 C {lab_pin.sym} 0 -370 0 1 {name=lRB0Fm lab=SB0}
 C {lab_pin.sym} -20 -400 0 0 {name=lRB0Fb lab=VSS}
 T {77k in six pieces of 12.9k, the piece of every mirror resistor, each with its own end resistance: 0.39 V at 5 uA halves the noise that the four IB units copy from the IBIAS diode and leaves 117 mV of IB headroom at +FS and code 31 (ff, 1.71 V, 85 C, high resistors)} 20 -1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -280 0 0 {name=MB0 W=32 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -280 0 0 {name=MB0[1:0] W=16 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 0 -310 0 1 {name=l4 lab=SB0}
 C {lab_pin.sym} -40 -280 0 0 {name=l5 lab=IBIAS}
 C {lab_pin.sym} 0 -250 0 1 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 0 -280 0 1 {name=l7 lab=VDDA}
-T {IBIAS diode, W/L 32/8: Vov 0.19 V at ss_cold, area for flicker} 20 -240 0 0 0.15 0.15 {}
+T {IBIAS diode, 2 units of 16/8, W/L 32/8 in all: Vov 0.19 V at ss_cold, area for flicker; units of 16 um, since a 32 um tall p-diffusion lies farther than 15 um from the n-well taps of its row} 20 -240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 300 -1000 0 0 {name=RB1A L=26.18 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -1030 0 1 {name=lRB1Ap lab=VDDA}
 C {lab_pin.sym} 300 -970 0 1 {name=lRB1Am lab=RB1_1}
@@ -69,7 +69,7 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 300 -400 0 0 {name=RB1F L=26.18 model=res_
 C {lab_pin.sym} 300 -430 0 1 {name=lRB1Fp lab=RB1_5}
 C {lab_pin.sym} 300 -370 0 1 {name=lRB1Fm lab=SB1}
 C {lab_pin.sym} 280 -400 0 0 {name=lRB1Fb lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -280 0 0 {name=MB1 W=32 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -280 0 0 {name=MB1[1:0] W=16 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -101,7 +101,7 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 500 -400 0 0 {name=RB2F L=26.18 model=res_
 C {lab_pin.sym} 500 -430 0 1 {name=lRB2Fp lab=RB2_5}
 C {lab_pin.sym} 500 -370 0 1 {name=lRB2Fm lab=SB2}
 C {lab_pin.sym} 480 -400 0 0 {name=lRB2Fb lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -280 0 0 {name=MB2 W=32 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -280 0 0 {name=MB2[1:0] W=16 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -133,7 +133,7 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 700 -400 0 0 {name=RB3F L=26.18 model=res_
 C {lab_pin.sym} 700 -430 0 1 {name=lRB3Fp lab=RB3_5}
 C {lab_pin.sym} 700 -370 0 1 {name=lRB3Fm lab=SB3}
 C {lab_pin.sym} 680 -400 0 0 {name=lRB3Fb lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 -280 0 0 {name=MB3 W=32 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 -280 0 0 {name=MB3[1:0] W=16 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -165,7 +165,7 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 900 -400 0 0 {name=RB4F L=26.18 model=res_
 C {lab_pin.sym} 900 -430 0 1 {name=lRB4Fp lab=RB4_5}
 C {lab_pin.sym} 900 -370 0 1 {name=lRB4Fm lab=SB4}
 C {lab_pin.sym} 880 -400 0 0 {name=lRB4Fb lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -280 0 0 {name=MB4 W=32 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -280 0 0 {name=MB4[1:0] W=16 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 900 -310 0 1 {name=l32 lab=SB4}
 C {lab_pin.sym} 860 -280 0 0 {name=l33 lab=IBIAS}
 C {lab_pin.sym} 900 -250 0 1 {name=l34 lab=IOUT}
 C {lab_pin.sym} 900 -280 0 1 {name=l35 lab=VDDA}
-T {IB = 20 uA: four separate copies of the 5 uA unit} 300 -220 0 0 0.15 0.15 {}
+T {IB = 20 uA: four separate copies of the 5 uA unit, each 2 units of 16/8 as MB0} 300 -220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1100 -1000 0 0 {name=RB5A L=26.18 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 -1030 0 1 {name=lRB5Ap lab=VDDA}
 C {lab_pin.sym} 1100 -970 0 1 {name=lRB5Am lab=RB5_1}
@@ -198,7 +198,7 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 1100 -400 0 0 {name=RB5F L=26.18 model=res
 C {lab_pin.sym} 1100 -430 0 1 {name=lRB5Fp lab=RB5_5}
 C {lab_pin.sym} 1100 -370 0 1 {name=lRB5Fm lab=SB5}
 C {lab_pin.sym} 1080 -400 0 0 {name=lRB5Fb lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -280 0 0 {name=MB5 W=32 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -280 0 0 {name=MB5[1:0] W=16 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -206,8 +206,8 @@ C {lab_pin.sym} 1100 -310 0 1 {name=l39 lab=SB5}
 C {lab_pin.sym} 1060 -280 0 0 {name=l40 lab=IBIAS}
 C {lab_pin.sym} 1100 -250 0 1 {name=l41 lab=NBT}
 C {lab_pin.sym} 1100 -280 0 1 {name=l42 lab=VDDA}
-T {5 uA into the tail reference} 1120 -240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 -100 0 0 {name=MT0 W=72 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {5 uA into the tail reference, 2 units of 16/8 as MB0} 1120 -240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 -100 0 0 {name=MT0[2:0] W=24 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -215,8 +215,8 @@ C {lab_pin.sym} 1100 -130 0 1 {name=l43 lab=NBT}
 C {lab_pin.sym} 1060 -100 0 0 {name=l44 lab=NBT}
 C {lab_pin.sym} 1100 -70 0 1 {name=l45 lab=ST0}
 C {lab_pin.sym} 1100 -100 0 1 {name=l46 lab=VSS}
-T {tail reference 72/12, three quarters of a tail: IT = 6.7 uA, so IB + 2 IT holds the ring with the inputs at the rails near 8.8 MHz at ff_hot} 1120 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 200 0 0 {name=M1 W=160 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {tail reference 3 units of 24/12, W/L 72/12 in all: the 3:4 ratio of identical units to each tail gives IT = 6.7 uA, so IB + 2 IT holds the ring with the inputs at the rails near 8.8 MHz at ff_hot} 1120 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 200 0 0 {name=M1[15:0] W=10 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -224,8 +224,8 @@ C {lab_pin.sym} 300 170 0 1 {name=l47 lab=D1}
 C {lab_pin.sym} 260 200 0 0 {name=l48 lab=INP}
 C {lab_pin.sym} 300 230 0 1 {name=l49 lab=S1}
 C {lab_pin.sym} 300 200 0 1 {name=l50 lab=VSS}
-T {pair W/L 160/4: weak inversion, low Vgs for the tail headroom at ss_cold, area for flicker} 320 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 200 0 0 {name=M2 W=160 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {pair 16 units of 10/4 a side, W/L 160/4 in all: weak inversion, low Vgs for the tail headroom at ss_cold, area for flicker; units for the common-centroid array} 320 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 200 0 0 {name=M2[15:0] W=10 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -250,7 +250,7 @@ C {lab_pin.sym} 800 270 0 1 {name=lRSDp lab=RS_3}
 C {lab_pin.sym} 800 330 0 1 {name=lRSDm lab=S2}
 C {lab_pin.sym} 780 300 0 0 {name=lRSDb lab=VSS}
 T {Rs 42.9k in four pieces of 10.7k, symmetric between S1 and S2: Reff = 1.22 Rs + 2/gm of 69k at tt and 74k at ss_cold, index 2 Vid/(Reff IB) = 0.43; it balances the deviation against the nonlinearity at ss_cold, where the ring compresses above 5 MHz} 420 370 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 440 0 0 {name=MT1 W=96 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 280 440 0 0 {name=MT1[3:0] W=24 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -258,8 +258,8 @@ C {lab_pin.sym} 300 410 0 1 {name=l58 lab=S1}
 C {lab_pin.sym} 260 440 0 0 {name=l59 lab=NBT}
 C {lab_pin.sym} 300 470 0 1 {name=l60 lab=ST1}
 C {lab_pin.sym} 300 440 0 1 {name=l61 lab=VSS}
-T {tail 6.7 uA, W/L 96/12: Vdsat near 0.1 V for headroom, area for flicker; its noise reaches the output almost whole} 320 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 440 0 0 {name=MT2 W=96 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {tail 6.7 uA, 4 units of 24/12 a side, W/L 96/12 in all: Vdsat near 0.1 V for headroom, area for flicker; its noise reaches the output almost whole; units for the common-centroid array} 320 480 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 440 0 0 {name=MT2[3:0] W=24 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -276,7 +276,7 @@ C {lab_pin.sym} 1400 -430 0 1 {name=lRL1Bp lab=RL1_1}
 C {lab_pin.sym} 1400 -370 0 1 {name=lRL1Bm lab=SL1}
 C {lab_pin.sym} 1380 -400 0 0 {name=lRL1Bb lab=VSS}
 T {25.7k in two pieces of 12.9k, as RL2, RC1, RC2, RM1 and RM2: 0.17 V at 6.7 uA, 0.28 V at +FS, what the load headroom at ss_cold allows} 1420 -620 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -280 0 0 {name=ML1 W=80 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -280 0 0 {name=ML1[3:0] W=20 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -284,7 +284,7 @@ C {lab_pin.sym} 1400 -310 0 1 {name=l69 lab=SL1}
 C {lab_pin.sym} 1360 -280 0 0 {name=l70 lab=D1}
 C {lab_pin.sym} 1400 -250 0 1 {name=l71 lab=D1}
 C {lab_pin.sym} 1400 -280 0 1 {name=l72 lab=VDDA}
-T {load W/L 80/1 lvt: Vsg 0.62 V at ss_cold keeps the pair saturated; L=1 because lvt Vth rises with L} 1420 -240 0 0 0.15 0.15 {}
+T {load 4 units of 20/1 lvt a side, W/L 80/1 in all: Vsg 0.62 V at ss_cold keeps the pair saturated; L=1 because lvt Vth rises with L; units for the common-centroid array} 1420 -240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1700 -520 0 0 {name=RL2A L=26.18 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 -550 0 1 {name=lRL2Ap lab=VDDA}
 C {lab_pin.sym} 1700 -490 0 1 {name=lRL2Am lab=RL2_1}
@@ -293,7 +293,7 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 1700 -400 0 0 {name=RL2B L=26.18 model=res
 C {lab_pin.sym} 1700 -430 0 1 {name=lRL2Bp lab=RL2_1}
 C {lab_pin.sym} 1700 -370 0 1 {name=lRL2Bm lab=SL2}
 C {lab_pin.sym} 1680 -400 0 0 {name=lRL2Bb lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -280 0 0 {name=ML2 W=80 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -280 0 0 {name=ML2[3:0] W=20 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -309,7 +309,7 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 2000 -400 0 0 {name=RC1B L=26.18 model=res
 C {lab_pin.sym} 2000 -430 0 1 {name=lRC1Bp lab=RC1_1}
 C {lab_pin.sym} 2000 -370 0 1 {name=lRC1Bm lab=SC1}
 C {lab_pin.sym} 1980 -400 0 0 {name=lRC1Bb lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 -280 0 0 {name=MC1 W=80 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 -280 0 0 {name=MC1[3:0] W=20 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -317,7 +317,7 @@ C {lab_pin.sym} 2000 -310 0 1 {name=l83 lab=SC1}
 C {lab_pin.sym} 1960 -280 0 0 {name=l84 lab=D1}
 C {lab_pin.sym} 2000 -250 0 1 {name=l85 lab=IOUT}
 C {lab_pin.sym} 2000 -280 0 1 {name=l86 lab=VDDA}
-T {copy of Id1 into the sum node, matched to ML1 and RL1} 2020 -240 0 0 0.15 0.15 {}
+T {copy of Id1 into the sum node, 4 units of 20/1 as ML1, matched to ML1 and RL1} 2020 -240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2300 -520 0 0 {name=RC2A L=26.18 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 -550 0 1 {name=lRC2Ap lab=VDDA}
 C {lab_pin.sym} 2300 -490 0 1 {name=lRC2Am lab=RC2_1}
@@ -326,7 +326,7 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 2300 -400 0 0 {name=RC2B L=26.18 model=res
 C {lab_pin.sym} 2300 -430 0 1 {name=lRC2Bp lab=RC2_1}
 C {lab_pin.sym} 2300 -370 0 1 {name=lRC2Bm lab=SC2}
 C {lab_pin.sym} 2280 -400 0 0 {name=lRC2Bb lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2280 -280 0 0 {name=MC2 W=80 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2280 -280 0 0 {name=MC2[3:0] W=20 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -334,8 +334,8 @@ C {lab_pin.sym} 2300 -310 0 1 {name=l90 lab=SC2}
 C {lab_pin.sym} 2260 -280 0 0 {name=l91 lab=D2}
 C {lab_pin.sym} 2300 -250 0 1 {name=l92 lab=M2}
 C {lab_pin.sym} 2300 -280 0 1 {name=l93 lab=VDDA}
-T {copy of Id2 into the subtracting mirror} 2320 -240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 100 0 0 {name=MM1 W=32 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {copy of Id2 into the subtracting mirror, 4 units of 20/1 as ML2} 2320 -240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 100 0 0 {name=MM1[3:0] W=8 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -343,7 +343,7 @@ C {lab_pin.sym} 2000 70 0 1 {name=l94 lab=M2}
 C {lab_pin.sym} 1960 100 0 0 {name=l95 lab=M2}
 C {lab_pin.sym} 2000 130 0 1 {name=l96 lab=SM1}
 C {lab_pin.sym} 2000 100 0 1 {name=l97 lab=VSS}
-T {W/L 32/8: area for flicker, diode below 0.95 V at ss_cold so MC2 stays saturated} 2020 140 0 0 0.15 0.15 {}
+T {4 units of 8/8, W/L 32/8 in all: area for flicker, diode below 0.95 V at ss_cold so MC2 stays saturated; units of 8 um, short enough for the one substrate tap strip of their row} 2020 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2000 220 0 0 {name=RM1A L=26.18 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 190 0 1 {name=lRM1Ap lab=SM1}
 C {lab_pin.sym} 2000 250 0 1 {name=lRM1Am lab=RM1_1}
@@ -353,7 +353,7 @@ C {lab_pin.sym} 2000 310 0 1 {name=lRM1Bp lab=RM1_1}
 C {lab_pin.sym} 2000 370 0 1 {name=lRM1Bm lab=VSS}
 C {lab_pin.sym} 1980 340 0 0 {name=lRM1Bb lab=VSS}
 T {25.7k in two pieces: 0.17 V at 6.7 uA} 2020 390 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2280 100 0 0 {name=MM2 W=32 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2280 100 0 0 {name=MM2[3:0] W=8 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -361,7 +361,7 @@ C {lab_pin.sym} 2300 70 0 1 {name=l101 lab=IOUT}
 C {lab_pin.sym} 2260 100 0 0 {name=l102 lab=M2}
 C {lab_pin.sym} 2300 130 0 1 {name=l103 lab=SM2}
 C {lab_pin.sym} 2300 100 0 1 {name=l104 lab=VSS}
-T {subtracts Id2 from the sum node} 2320 140 0 0 0.15 0.15 {}
+T {subtracts Id2 from the sum node, 4 units of 8/8 as MM1} 2320 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2300 220 0 0 {name=RM2A L=26.18 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 190 0 1 {name=lRM2Ap lab=SM2}
 C {lab_pin.sym} 2300 250 0 1 {name=lRM2Am lab=RM2_1}
@@ -370,16 +370,6 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 2300 340 0 0 {name=RM2B L=26.18 model=res_
 C {lab_pin.sym} 2300 310 0 1 {name=lRM2Bp lab=RM2_1}
 C {lab_pin.sym} 2300 370 0 1 {name=lRM2Bm lab=VSS}
 C {lab_pin.sym} 2280 340 0 0 {name=lRM2Bb lab=VSS}
-C {capa.sym} 1400 100 0 0 {name=CW1 value=10f}
-C {lab_pin.sym} 1400 70 0 1 {name=l108 lab=D1}
-C {lab_pin.sym} 1400 130 0 1 {name=l109 lab=VSS}
-C {capa.sym} 1600 100 0 0 {name=CW2 value=10f}
-C {lab_pin.sym} 1600 70 0 1 {name=l110 lab=D2}
-C {lab_pin.sym} 1600 130 0 1 {name=l111 lab=VSS}
-C {capa.sym} 1800 100 0 0 {name=CW3 value=10f}
-C {lab_pin.sym} 1800 70 0 1 {name=l112 lab=M2}
-C {lab_pin.sym} 1800 130 0 1 {name=l113 lab=VSS}
-T {estimated wire loads, until the block is drawn} 1400 160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1100 40 0 0 {name=RT0A L=3.22 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 10 0 1 {name=lRT0Ap lab=ST0}
 C {lab_pin.sym} 1100 70 0 1 {name=lRT0Am lab=RT0_1}
