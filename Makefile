@@ -148,19 +148,22 @@ record-power: RUN = signoff sim $(CONFIG) power --corner tt --at window_us=4,10 
 record-curves: RUN = signoff sim $(CONFIG) model agreement $(RECORD_CORNERS) --at vco_points=5,9 -j 3
 record-length: record-tuning record-system record-power record-curves
 
-# drawn fdsm_vco, redrawn on every call because it takes a second and a copied GDS can look newer than its script;
+# drawn blocks, redrawn on every call because it takes a second and a copied GDS can look newer than its script;
 # a script error leaves no GDS
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+DRAWN := fdsm_vco fdsm_gm
 
 layout:
 	@mkdir -p $(BUILD)/gds
-	rm -f $(BUILD)/gds/fdsm_vco.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fdsm_vco.tcl < /dev/null > $(BUILD)/layout.log 2>&1
-	@test -s $(BUILD)/gds/fdsm_vco.gds || { tail -20 $(BUILD)/layout.log; exit 1; }
+	for cell in $(DRAWN); do \
+	  rm -f $(BUILD)/gds/$$cell.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > $(BUILD)/layout_$$cell.log 2>&1; \
+	  test -s $(BUILD)/gds/$$cell.gds || { tail -20 $(BUILD)/layout_$$cell.log; exit 1; }; \
+	done
 
 layout-png: layout
-	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/fdsm_vco.gds doc/fdsm_vco_layout.png
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot.py $(BUILD)/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # each block's shortest bench at the crossings of signoff/crossings.toml, the trim with the 10 mismatch samples of its
 # row at each crossing; the result is kept in runs/, misses too

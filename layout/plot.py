@@ -1,4 +1,4 @@
-# Generates doc/fdsm_vco_layout.png from build/gds/fdsm_vco.gds with the kit's layer colours.
+# Generates doc/CELL_layout.png from build/gds/CELL.gds with the kit's layer colours (make layout-png).
 import os
 import sys
 
