@@ -120,3 +120,34 @@ def test_device_totals_sum_each_instance_in_power():
 def test_device_totals_without_devices_fail():
     with pytest.raises(ValueError):
         noise.device_totals({"inoise_total": 40e-6, "onoise_total": 1e-3})
+
+
+def test_block_noise_sums_its_devices_in_power():
+    devices = {"xdut.xgm.xm1": 3e-6, "xdut.xgm.xrsa": 4e-6, "xdut.xvco.xm3": 12e-6}
+    assert noise.block_noise(devices, "xdut.xgm.") == pytest.approx(5e-6, rel=1e-9)
+    assert noise.block_noise(devices, "xdut.xgm") == pytest.approx(5e-6, rel=1e-9)
+
+
+def test_block_noise_matches_whole_path_parts():
+    devices = {"xdut.xgm.xm1": 3e-6, "xdut.xgm2.xm1": 4e-6, "xdut.xgmx.xm1": 12e-6, "xgm.xm1": 7e-6}
+    assert set(noise.block_devices(devices, "xdut.xgm.")) == {"xdut.xgm.xm1"}
+    assert noise.block_noise(devices, "xdut.xgm.") == pytest.approx(3e-6, rel=1e-9)
+
+
+def test_block_noise_ignores_order():
+    pairs = [("xdut.xgm.xm1", 3e-6), ("xdut.xvco.xm3", 12e-6), ("xdut.xgm.xm2", 4e-6), ("xdut.xgm.x0", 12e-6)]
+    assert noise.block_noise(dict(pairs), "xdut.xgm.") == pytest.approx(13e-6, rel=1e-9)
+    assert noise.block_noise(dict(reversed(pairs)), "xdut.xgm.") == pytest.approx(13e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("devices, prefix", [
+    ({"xdut.xvco.xm3": 12e-6, "xdut.xgmx.xm1": 3e-6}, "xdut.xgm."),
+    ({}, "xdut.xgm."),
+    ({"xdut.xgm": 3e-6}, "xdut.xgm."),
+    ({"xdut.xgm.xm1": 3e-6}, ""),
+    ({"xdut.xgm.xm1": math.nan}, "xdut.xgm."),
+    ({"xdut.xgm.xm1": "garbled"}, "xdut.xgm."),
+])
+def test_block_noise_without_its_devices_fails(devices, prefix):
+    with pytest.raises(ValueError):
+        noise.block_noise(devices, prefix)

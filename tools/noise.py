@@ -45,6 +45,27 @@ def device_totals(values):
     return {instance: math.sqrt(total) for instance, total in power.items()}
 
 
+def block_devices(devices, prefix):
+    """The devices whose instance path lies under the block's path, such as xdut.xgm, matched part by part."""
+    block = [part for part in prefix.lower().split(".") if part]
+    if not block:
+        raise ValueError(f"block path {prefix!r} is empty")
+    members = {instance: volts for instance, volts in devices.items()
+               if instance.lower().split(".")[:len(block)] == block and len(instance.split(".")) > len(block)}
+    if not members:
+        raise ValueError(f"no device under {prefix} among {len(devices)} devices")
+    return members
+
+
+def block_noise(devices, prefix):
+    """Input-referred noise of one block: its devices' totals summed in power."""
+    members = block_devices(devices, prefix)
+    for instance, volts in members.items():
+        if not isinstance(volts, (int, float)) or not math.isfinite(volts) or volts < 0:
+            raise ValueError(f"noise of {instance} is {volts!r}")
+    return math.sqrt(sum(volts ** 2 for volts in members.values()))
+
+
 def power_sum(*volts):
     if not volts:
         raise ValueError("no noise levels to sum")
