@@ -330,14 +330,7 @@ proc route_rows {ports {tracks {}}} {
 
         # top channel
         set top_channel $channel
-        set index 0
-        foreach net $up_nets {
-            dict set buses $channel,$net [list [expr {$y - 0.5 - $index * $track}] 1e9 -1e9]
-            incr index
-        }
-        set y [expr {$y - 0.5 - [llength $up_nets] * $track - 0.6}]
-        dict set channel_column $channel $side
-        incr channel
+        set y [channel $up_nets $y 0.6]
 
         # tap strip above a pmos row, and above an nmos row too tall for its strip below (kind n2)
         set height [tcl::mathfunc::max {*}[lmap device $devices {expr {[lindex $device 2 3] - [lindex $device 2 1]}}]]
@@ -398,14 +391,7 @@ proc route_rows {ports {tracks {}}} {
         }
 
         # bottom channel
-        set index 0
-        foreach net $down_nets {
-            dict set buses $channel,$net [list [expr {$y - 0.5 - $index * $track}] 1e9 -1e9]
-            incr index
-        }
-        set y [expr {$y - 0.5 - [llength $down_nets] * $track - 0.3}]
-        dict set channel_column $channel $side
-        incr channel
+        set y [channel $down_nets $y 0.3]
     }
 
     # jumpers in metal1 across the gap between the facing ends of two pieces in series
@@ -510,6 +496,21 @@ proc route_rows {ports {tracks {}}} {
         }
         rect metal2 [expr {$low - 0.22}] [expr {$bus_y - $bus_w / 2.0}] [expr {$high + 0.22}] [expr {$bus_y + $bus_w / 2.0}]
     }
+}
+
+# a channel of one bus a net, in the column of the row being placed, from the height y down; returns the height
+# below it, with the space given after its last bus
+proc channel {nets y after} {
+    global track
+    upvar buses buses channel channel channel_column channel_column side side
+    set index 0
+    foreach net $nets {
+        dict set buses $channel,$net [list [expr {$y - 0.5 - $index * $track}] 1e9 -1e9]
+        incr index
+    }
+    dict set channel_column $channel $side
+    incr channel
+    return [expr {$y - 0.5 - [llength $nets] * $track - $after}]
 }
 
 proc trunk {net keys start limit extra_y} {
