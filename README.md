@@ -26,7 +26,8 @@ The transconductor's tails carry 6.7 uA each, so the sum current cannot exceed 1
 below fs/2 with the inputs at the rails. The trim DAC is built from one 4/16 nfet_01v8 unit, repeated 210 times as
 separate devices, and gives the ring (42 + code)/105 of its input current. fdsm_vco is drawn in Magic, with the DAC's
 units in one common-centroid array beside the ring, inside a ring of dummy units, and every group takes an equal share
-of each row of the array. The other blocks are schematics.
+of each row of the array. fdsm_gm is drawn too, with its input pair as a common-centroid array of identical units
+inside dummies and a guard ring. The buffer and the quantizer are schematics.
 
 The decimator (sinc2 with N = 8, then sinc4 with N = 32) turns the bitstream into 27-bit words at 78.125 kS/s, and the
 real-number model of the whole path is in model/. The production trim targets `make trim` and `make table` run on the
@@ -310,8 +311,8 @@ Other targets:
 | Target | What it does |
 |---|---|
 | netlists | writes the leaf netlists from xschem into build/netlist |
-| layout | draws fdsm_vco with layout/fdsm_vco.tcl in Magic into build/gds/fdsm_vco.gds |
-| layout-png | draws doc/fdsm_vco_layout.png from that GDS with the klayout module of $PYTHON_EXE |
+| layout | draws fdsm_vco and fdsm_gm with layout/fdsm_vco.tcl and layout/fdsm_gm.tcl in Magic into build/gds/ |
+| layout-png | draws doc/fdsm_vco_layout.png and doc/fdsm_gm_layout.png from those GDS files with the klayout module of $PYTHON_EXE |
 | sim | runs one bench at one corner (`make sim BENCH=tuning CORNER=ss_cold`) |
 | decimator | runs the decimator bench in Icarus Verilog |
 | flow | runs the decimator through the OpenROAD flow and times the result |
@@ -337,12 +338,12 @@ Other targets:
 | xschem/ | leaf schematics and symbols: fdsm_gm, fdsm_vco (fdsm_dac, fdsm_ring, fdsm_stage), fdsm_buf, fdsm_quant |
 | spice/ | fdsm_core, the hand-written top |
 | rtl/ | fdsm_decim, the decimator in SystemVerilog |
-| layout/ | the Magic script that draws fdsm_vco, and the script of its picture |
+| layout/ | the Magic scripts that draw fdsm_vco and fdsm_gm, the drawing primitives and row routing that they share (primitives.tcl), the DAC array's assignment, and the script of the pictures |
 | model/ | the real-number SystemVerilog model of the whole path |
 | flow/ | the decimator's OpenROAD flow configuration, constraints, timing repair hook and timing script |
 | benches/ | ngspice decks, command benches and the decimator's testbench |
 | tools/ | measurement code: waveforms, bitstream density, trim search, curve figures, noise, operating points, bench plumbing, block curves, model runs, spectra, correction table, the decimator's reference and Icarus runner, the flow's report readers, readers of recorded runs, the datasheet's table |
 | tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | fdsm.toml and vco.toml with their locked limits, crossings.toml, pending |
+| signoff/ | fdsm.toml, vco.toml and gm.toml with their locked limits, crossings.toml, pending |
 | doc/ | datasheet with its plots and their scripts (doc/plots/), design review table, design notes and the layout picture |
 | runs/ | recorded results of runs that are too long for CI |

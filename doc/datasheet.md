@@ -18,8 +18,8 @@ fdsm_decim filters Y with a sinc2 of N = 8 followed by a sinc4 of N = 32 and giv
 2^26 and the trimmed centre gives about 2^25. The ring's frequency is not a straight line of the input, and a 17-point
 correction table maps the words back to input volts.
 
-fdsm_vco is drawn in Magic and extracted. fdsm_gm, fdsm_buf and fdsm_quant are schematics, and fdsm_core is a netlist
-that joins the four blocks.
+fdsm_vco and fdsm_gm are drawn in Magic and extracted. fdsm_buf and fdsm_quant are schematics, and fdsm_core is a
+netlist that joins the four blocks.
 
 ## Pins
 
@@ -238,11 +238,25 @@ array of 7 rows by 30 units beside the ring, inside a ring of dummy units. Every
 (layout/dac_array.tcl), so that a gradient or an edge effect along the rows moves every group alike. The picture is
 drawn from the GDS by `make layout-png`.
 
+### Layout of fdsm_gm
+
+![Layout of fdsm_gm](fdsm_gm_layout.png)
+
+Figure 5 shows fdsm_gm as drawn by layout/fdsm_gm.tcl, 215.8 by 208.8 um, so that it stands beside fdsm_vco with its
+output IOUT on the right edge that faces the VCO's input. The inputs, IBIAS and the supplies leave on the left edge.
+From the top, the rows hold the IBIAS mirror with its copies and the load mirrors with their copies, the resistor
+pieces, the tails, and the input pair. Every group is made of identical units in common centroid: each IBIAS mirror
+device is two units of 16/8, the loads and their copies four units of 20/1 each, the NMOS mirror four units of 8/8 a
+side, and the tails 3, 4 and 4 units of 24/12. The input pair is 16 units of 10/4 a side, cross-coupled over two rows,
+with a row of dummies above and below, a dummy at each row end and a p+ guard ring around the array. The resistor
+pieces of the load, copy and NMOS mirrors, of the tails and of Rs are interleaved or placed in order between a dummy
+piece at each end.
+
 ### Output spectrum
 
 ![Output spectrum at tt before and after the correction table](fdsm_spectrum.png)
 
-Figure 5 shows the spectrum of 2^12 decimated words of a -1 dBFS sine at 1010.9 Hz, before and after the correction
+Figure 6 shows the spectrum of 2^12 decimated words of a -1 dBFS sine at 1010.9 Hz, before and after the correction
 table, each bin divided by the decimator's |H(f)|² and given relative to the tone. It comes from the real-number model
 at tt (`make spectrum`, recorded in runs/spectrum.txt), on block curves taken from the extracted fdsm_vco and the
 schematic transconductor at trim code 14, with the model's noise level of 28.8 uVrms (commit 6914d65). The SNDR in

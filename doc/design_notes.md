@@ -546,3 +546,31 @@ The CI run of 17e19b8 on a clean clone then took 22 min 59 s and 156.0 min of CP
 minutes to spare. The run of 58e0abf, whose code differs only in the apt line of .ci/run, took 20 min 17 s and
 140.2 min of CPU on the same quiet machine (runs/ci-profile.txt), so the same work varies by about 10 % from run to
 run here.
+
+# fdsm_gm drawn
+
+## Pin straps not joined to their trunks
+
+The first layout of fdsm_gm failed LVS with its ports VDDA, VSS, INP, INN and IBIAS joined to nothing, and DRC found
+metal3 under its minimum area (m3.6, met3.6) at each pin. Each pin's metal2 strap runs from the cell edge to the
+net's metal3 trunk at a track above the rows, and the trunk must reach that track. In a block of one column every net
+belongs to the first column, and only the trunks of the second column had been given their tracks, so each strap
+ended on a lone via. Every trunk now reaches the track of its pin, and DRC and LVS of fdsm_gm pass.
+
+## Latch-up tap distance in the tall rows
+
+Magic's DRC of the first fdsm_gm layout found 52 places of LU.3 (p-diffusion more than 15 um from an n-tap) and 38 of
+LU.2 (n-diffusion more than 15 um from a p-tap). The IBIAS mirror was six pfet_01v8_lvt of 32/8, 32.8 um tall between
+the row's n-tap strips, the tails were 24.6 um tall with a substrate tap strip below only, and the NMOS mirror's 16/8
+units stood 16.6 um tall in the resistor row. Each IBIAS mirror device became two units of 16/8, each NMOS mirror
+device four units of 8/8, and the tails' row gained a substrate tap strip above its devices. Every unit stays at a
+width of 7 um or more, in the model bin of the device it replaces.
+
+## Transconductor bench trimmed at code 0 on the schematic ring
+
+The first gm bench loaded fdsm_gm with the schematic of fdsm_vco, and at ff_hot its trim ended at code 0 with the ring
+at 5.06 MHz, because the schematic ring lacks the 38 to 56 fF of wiring on each ring node that the drawn VCO has. The
+noise bench of the whole path, on the extracted VCO, trims at code 10 there. The transconductor's noise moved little
+with it (17.503 against 17.504 uVrms at codes 0 and 10, schematic transconductor), but the bench no longer loaded the
+block as the product does. signoff/gm.toml now lists the drawn fdsm_vco beside fdsm_gm, so that the bench trims and
+loads the transconductor with the extracted VCO, and it trims at code 10 at ff_hot.
