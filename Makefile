@@ -139,11 +139,11 @@ timestep: netlists layout
 	$(record)
 
 # the shortened records against twice their length or more at the three corners: ring frequencies over 2, 3 and 10
-# periods after 0.15 and 0.3 us (tuning, with its trim), the system bench over 50 and 100 clocks, power averaged
+# periods after 0.15 and 0.3 us (tuning, with its trim), the system bench over 200 and 400 clocks, power averaged
 # over 4 and 10 us at tt, and the model's and the agreement's VCO curves of 5 and 9 points (9 kept)
 RECORD_CORNERS := --corner tt,ss_cold,ff_hot --samples 0
 record-tuning: RUN = signoff sim $(CONFIG) tuning $(RECORD_CORNERS) --at periods=2,3,10 --at settle_us=0.15,0.3 -j 4
-record-system: RUN = signoff sim $(CONFIG) system $(RECORD_CORNERS) --at clocks=50,100 -j 6
+record-system: RUN = signoff sim $(CONFIG) system $(RECORD_CORNERS) --at clocks=200,400 -j 6
 record-power: RUN = signoff sim $(CONFIG) power --corner tt --at window_us=4,10 -j 2
 record-curves: RUN = signoff sim $(CONFIG) model agreement $(RECORD_CORNERS) --at vco_points=5,9 -j 3
 record-length: record-tuning record-system record-power record-curves

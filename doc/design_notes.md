@@ -574,3 +574,17 @@ noise bench of the whole path, on the extracted VCO, trims at code 10 there. The
 with it (17.503 against 17.504 uVrms at codes 0 and 10, schematic transconductor), but the bench no longer loaded the
 block as the product does. signoff/gm.toml now lists the drawn fdsm_vco beside fdsm_gm, so that the bench trims and
 loads the transconductor with the extracted VCO, and it trims at code 10 at ff_hot.
+
+## Whole-circuit deviation read low at ss_cold over 50 clocks
+
+The CI run of 95e8dc0, the first on the extracted fdsm_gm, read the row function at 1.661 MHz at ss_cold against
+1.809 MHz on the schematic transconductor (58e0abf), while the tuning bench gave 1.772 MHz in both. The system bench
+read the zero-input point at 4.667 MHz over its 50 clocks, where the tuning bench times the ring at 4.882 MHz. At 0 C
+the ring trimmed at 27 C runs 120 kHz below fs/4, so the XOR's pattern of ones repeats about every 83 clocks, and a
+count slope over fewer clocks than a few such beats depends on where in the pattern the record falls. `make
+record-system` on 95e8dc0 read the three corners with 50 and 100 clocks: 2.184 and 2.160 MHz at tt, 1.661 and 1.827 MHz
+at ss_cold, 2.410 and 2.365 MHz at ff_hot, a move of 0.167 MHz at ss_cold against the 0.022 MHz that the record of
+1c1c577 had shown on the earlier circuit. At ss_cold, 200 clocks read 2.9931, 4.8696 and 6.6431 MHz at -FS, zero and
++FS against the tuning bench's 2.9944, 4.8823 and 6.6538 MHz, a deviation of 1.773 against 1.772 MHz
+(`signoff sim signoff/fdsm.toml system --corner ss_cold --at clocks=200`, run folder not kept). The system bench now
+reads 200 clocks a point, and `make record-system` compares 200 with 400.
