@@ -22,10 +22,18 @@ set nmos sky130_fd_pr__nfet_01v8
 set plvt sky130_fd_pr__pfet_01v8_lvt
 set poly sky130_fd_pr__res_high_po_0p69
 
+# running index of the units of a group, which names each instance
+set unit_count [dict create]
+
+proc next_unit {group} {
+    global unit_count
+    dict incr unit_count $group
+    return "${group}_[expr {[dict get $unit_count $group] - 1}]"
+}
+
 # units of one group by pattern letter: the letter's device, its gate, source and drain; "." is a dummy tied to the
 # rail, which ends every row of units
 proc units {pattern table generator w l rail} {
-    global unit_count
     set devices {}
     foreach letter [split $pattern ""] {
         if {$letter eq "."} {
@@ -35,19 +43,14 @@ proc units {pattern table generator w l rail} {
             lassign [dict get $table $letter] group gate source drain
             set nets [list $gate $source $drain]
         }
-        set index [expr {[dict exists $unit_count $group] ? [dict get $unit_count $group] : 0}]
-        dict set unit_count $group [expr {$index + 1}]
-        lappend devices [mos ${group}_$index $generator $w $l 1 {*}$nets]
+        lappend devices [mos [next_unit $group] $generator $w $l 1 {*}$nets]
     }
     return $devices
 }
-set unit_count [dict create]
 
 proc dummy_piece {length} {
-    global unit_count poly
-    set index [expr {[dict exists $unit_count RDUMMY] ? [dict get $unit_count RDUMMY] : 0}]
-    dict set unit_count RDUMMY [expr {$index + 1}]
-    return [res RDUMMY_$index $length VSS VSS $poly]
+    global poly
+    return [res [next_unit RDUMMY] $length VSS VSS $poly]
 }
 
 # pmos row: the IBIAS diode MB0, the four IB copies MB1 to MB4 and the tail feed MB5, two units each, then the loads
