@@ -30,7 +30,9 @@ First review
        at every corner). The devnoise bench holds a lone nfet_01v8 to the kit's flicker exponent EF = 0.84 (0.840) and
        to the area law (3.7 to 3.8 against 4), and a linear-region device to BSIM4's expression for the kit's NOIA
        (1.005 to 1.020, row flicker_magnitude). ``make crossings`` ran the noise bench at ff, 1.71 V, 85 C with high
-       resistors (runs/crossings.txt).
+       resistors (runs/crossings.txt). Since fdsm_gm is drawn, signoff/gm.toml holds the noise of the extracted
+       transconductor alone, loaded by the extracted VCO at its trimmed code, to 40 uVrms (row gm_input_noise): 16.91,
+       16.92 and 17.51 uVrms at tt, ss_cold and ff_hot in the CI run of 95e8dc0.
    * - 2
      - ideal_sqnr reads above its 70 dB bound on the decimated words.
      - high
@@ -246,4 +248,7 @@ Read from the netlists, the layout script, the recorded runs and a CI run of mai
        the load, copy, Id2 mirror and IB resistors, four 21.67 um pieces for Rs, and 3.22 um pieces for the tails in
        their 4:3 ratio (design notes, "Transconductor resistors at a width that cannot be drawn").
      - The rows reff, ib, input_noise, peak_deviation and nonlinearity at the three corners, and gmsweep, noise and
-       tuning at the crossings in runs/crossings.txt (Reff 60.2 to 81.7 kOhm).
+       tuning at the crossings in runs/crossings.txt (Reff 60.2 to 81.7 kOhm). fdsm_gm is drawn from the same pieces
+       (layout/fdsm_gm.tcl), and ``signoff run signoff/gm.toml`` passes DRC and LVS on them in the CI run of 95e8dc0.
+       Every transistor row now runs on the extracted block: Reff reads 69.4, 74.3 and 66.1 kOhm at tt, ss_cold and
+       ff_hot, as on the schematic, and ``make crossings`` on 38fd39e gave 60.2 to 81.7 kOhm at the crossings.

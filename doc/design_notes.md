@@ -582,9 +582,12 @@ The CI run of 95e8dc0, the first on the extracted fdsm_gm, read the row function
 read the zero-input point at 4.667 MHz over its 50 clocks, where the tuning bench times the ring at 4.882 MHz. At 0 C
 the ring trimmed at 27 C runs 120 kHz below fs/4, so the XOR's pattern of ones repeats about every 83 clocks, and a
 count slope over fewer clocks than a few such beats depends on where in the pattern the record falls. `make
-record-system` on 95e8dc0 read the three corners with 50 and 100 clocks: 2.184 and 2.160 MHz at tt, 1.661 and 1.827 MHz
+record-system` on 95e8dc0 read the three corners with 50 and 100 clocks (a record since replaced in runs/ by the one
+below): 2.184 and 2.160 MHz at tt, 1.661 and 1.827 MHz
 at ss_cold, 2.410 and 2.365 MHz at ff_hot, a move of 0.167 MHz at ss_cold against the 0.022 MHz that the record of
 1c1c577 had shown on the earlier circuit. At ss_cold, 200 clocks read 2.9931, 4.8696 and 6.6431 MHz at -FS, zero and
 +FS against the tuning bench's 2.9944, 4.8823 and 6.6538 MHz, a deviation of 1.773 against 1.772 MHz
 (`signoff sim signoff/fdsm.toml system --corner ss_cold --at clocks=200`, run folder not kept). The system bench now
-reads 200 clocks a point, and `make record-system` compares 200 with 400.
+reads 200 clocks a point, and `make record-system` compares 200 with 400 (runs/record-system.txt, commit d71467e):
+2.158 and 2.148 MHz at tt, 1.774 and 1.777 MHz at ss_cold, 2.379 and 2.379 MHz at ff_hot, moves of at most
+0.009 MHz.
