@@ -32,7 +32,7 @@ First review
        (1.005 to 1.020, row flicker_magnitude). ``make crossings`` ran the noise bench at ff, 1.71 V, 85 C with high
        resistors (runs/crossings.txt). Since fdsm_gm is drawn, signoff/gm.toml holds the noise of the extracted
        transconductor alone, loaded by the extracted VCO at its trimmed code, to 40 uVrms (row gm_input_noise): 16.91,
-       16.92 and 17.51 uVrms at tt, ss_cold and ff_hot in the CI run of 95e8dc0.
+       16.92 and 17.51 uVrms at tt, ss_cold and ff_hot in the CI run of 42d0688.
    * - 2
      - ideal_sqnr reads above its 70 dB bound on the decimated words.
      - high
@@ -194,7 +194,7 @@ Read from the netlists, the layout script, the recorded runs and a CI run of mai
        figures need.
      - high
      - One simulator at a time inside a bench. The trim search predicts its trials (two to four runs in place of six),
-       the system bench reads 50 clocks a point by the slope of the running count of Y, power averages 4 us, and the
+       the system bench reads 200 clocks a point by the slope of the running count of Y, power averages 4 us, and the
        start-up record ends at 11 us with the default charge tolerance (design notes, "Sign-off over its budget on a
        clean clone"). The ring benches keep one ngspice per bench process and time the ring node over two whole
        periods after 150 ns with a 1.5 ns largest step, and the model runs in Verilator (design notes, "Ring frequency
@@ -202,11 +202,14 @@ Read from the netlists, the layout script, the recorded runs and a CI run of mai
        took most of the ideal bench in Icarus").
      - ``make record-length`` (runs/record-tuning.txt, record-system.txt, record-power.txt and record-curves.txt) and
        ``make timestep`` (runs/timestep.txt) compare each cut with the longer record or the smaller step. The CI run
-       of 58e0abf on a clean clone of this 8-core machine, empty HOME and nothing else running, exited 0 in 20 min
-       17 s of wall time with 140.2 min of CPU, within the 30 minutes and 160 CPU minutes (17e19b8 before it: 22 min
-       59 s, 156.0 min); runs/ci-profile.txt holds its per-job profile (tools/profile.py). The repairs of findings 16 to 19 made each run dearer, and the run of
-       6d95b82 took 168.8 min of CPU until the system bench went to 50 clocks a point (design notes, "Sign-off over
-       its CPU budget after the noise and trim repairs").
+       of 42d0688 on a clean clone of this 8-core machine, empty HOME and nothing else running, exited 0 in 19 min
+       17 s of wall time with 112.1 min of CPU, within the 30 minutes and 160 CPU minutes; runs/ci-profile.txt holds
+       its per-job profile (tools/profile.py). ``make main`` on a fresh clone of 42d0688 took 5 min 12 s. The run of
+       6d95b82 took 168.8 min of CPU on an earlier, slower machine until the system bench went to 50 clocks a point
+       (design notes, "Sign-off over its CPU budget after the noise and trim repairs"). On the extracted fdsm_gm,
+       50 clocks read the zero-input point at ss_cold 0.215 MHz low, and ``make record-system`` on d71467e showed
+       that 200 clocks hold the deviation within 0.009 MHz of 400 (design notes, "Whole-circuit deviation read low
+       at ss_cold over 50 clocks").
    * - 16
      - Input noise keeps 1.5 % of margin at ff, 1.71 V, 85 C with high resistors (39.4 uVrms against 40). Run at the
        code of its own trim in place of code 12, the noise bench read 41.3 uVrms there and 40.0 uVrms at ss_cold.
@@ -249,6 +252,6 @@ Read from the netlists, the layout script, the recorded runs and a CI run of mai
        their 4:3 ratio (design notes, "Transconductor resistors at a width that cannot be drawn").
      - The rows reff, ib, input_noise, peak_deviation and nonlinearity at the three corners, and gmsweep, noise and
        tuning at the crossings in runs/crossings.txt (Reff 60.2 to 81.7 kOhm). fdsm_gm is drawn from the same pieces
-       (layout/fdsm_gm.tcl), and ``signoff run signoff/gm.toml`` passes DRC and LVS on them in the CI run of 95e8dc0.
+       (layout/fdsm_gm.tcl), and ``signoff run signoff/gm.toml`` passes DRC and LVS on them in the CI run of 42d0688.
        Every transistor row now runs on the extracted block: Reff reads 69.4, 74.3 and 66.1 kOhm at tt, ss_cold and
        ff_hot, as on the schematic, and ``make crossings`` on 38fd39e gave 60.2 to 81.7 kOhm at the crossings.

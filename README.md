@@ -93,84 +93,103 @@ check_antennas finds. A missing report or an unread number fails the bench.
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/fdsm.toml` in the CI run of commit 58e0abf on a clean clone. The
-transistor rows were simulated in ngspice with the kit's models, on the extracted layout of fdsm_vco with the schematic
-transconductor, buffer and quantizer. signoff labels these rows "on the schematic" because three of the four blocks
-are schematics. The model rows come from the real-number model on block curves taken from the same circuit at each
-corner, the decimator rows from Icarus Verilog and the flow rows from the routed decimator. The trim, deviation and
-nonlinearity rows have 10 mismatch samples where the table says so, the others are nominal.
+Every figure below was printed by `signoff run signoff/fdsm.toml` in the CI run of commit 42d0688 on a clean clone. The
+transistor rows were simulated in ngspice with the kit's models, on the extracted layouts of fdsm_gm and fdsm_vco with
+the schematic buffer and quantizer. signoff labels these rows "on the schematic" because two of the four blocks are
+schematics. The model rows come from the real-number model on block curves taken from the same circuit at each corner,
+the decimator rows from Icarus Verilog and the flow rows from the routed decimator. The trim, deviation and
+nonlinearity rows have 10 mismatch samples where the table says so, the others are nominal. For the rows that the
+transconductor's layout can move, the column "Schematic fdsm_gm" gives the same row in the CI run of 58e0abf, on the
+schematic transconductor with the extracted fdsm_vco. The mismatch samples differ between the two, because the
+transconductor's devices became separate units that draw their own mismatch.
 
-| Row | Limit | tt | ss_cold | ff_hot | Margin on the limit | Bench |
-|---|---|---|---|---|---|---|
-| Centre frequency after trim, 27 C, 10 samples | 4.9 to 5.1 MHz | 4.963 to 5.040 | 4.981 to 5.036 | 4.946 to 5.026 | 0.93 % of fc | trim |
-| Trim code found, 10 samples | 2 to 29 | 13 to 15 | 21 to 24 | 8 to 10 | 5 codes | trim |
-| Peak deviation at full scale | ≥ 1.6 MHz | 2.153 | 1.772 | 2.381 | 10.7 % | tuning |
-| Peak deviation, 10 samples | ≥ 1.6 MHz | | 1.737 to 1.799 | | 8.6 % | tuning |
-| Nonlinearity, 17 points | ≤ 3 % of span | 0.96 | 1.96 | 1.83 | 35 % | tuning |
-| Nonlinearity, 10 samples | ≤ 3 % of span | | 1.78 to 2.12 | | 29 % | tuning |
-| Input-referred noise, 20 Hz to 19 kHz, at the trimmed code | ≤ 40 uVrms | 25.3 | 25.6 | 26.2 | 35 % | noise |
-| The same, held 5 % inside the specification | ≤ 38 uVrms | 25.3 | 25.6 | 26.2 | 31 % | noise |
-| SNDR after the correction table (model) | ≥ 52 dB | 71.17 | 68.87 | 67.71 | 15.7 dB | model |
-| SNDR before the correction table (model, stretch) | printed | 42.46 | 36.36 | 37.07 | | model |
-| Power, analog path and quantizer | ≤ 250 uW | 179.8 | | | 28 % | power |
-| Model against the transistor curve, worst of 17 | ≤ 1 % of span | 0.025 | 0.089 | 0.052 | 91 % | agreement |
-| Ideal SQNR, farthest of twelve from 67 dB (model) | 64 to 70 dB | 75.24 (unmet) | | | | ideal |
-| Supply shift of the trimmed centre (stretch) | ≤ 1 % | 3.87 (unmet) | | | | supply |
-| Whole circuit, deviation from the bitstream | ≥ 1.6 MHz | 2.18 | 1.81 | 2.41 | 13.1 % | system |
-| Start-up at code 0 and -FS | ≤ 10 us | 3.12 | 3.45 | 2.85 | 66 % | startup |
-| Decimator: mismatched words and unknown outputs | 0 | 0 | | | | decimator |
-| Decimator: words compared | ≥ 1000 | 1096 | | | 9.6 % | decimator |
-| Flow: worst setup slack, slow and fast, 5 % derate | ≥ 0 ns | 15.04 | | | | flow |
-| Flow: worst hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.152 | | | | flow |
-| Flow: routing and antenna violations | 0 | 0 | | | | flow |
-| Largest step between adjacent trim codes | ≤ 3 % | 2.49 | 2.30 | 2.71 | 10 % | dac |
-| Smallest step between adjacent trim codes | ≥ 0 % | 1.40 | 1.29 | 1.56 | monotonic | dac |
-| Highest ring frequency, inputs at the rails | ≤ 9.5 MHz | 8.33 | 7.58 | 8.74 | 8.0 % | overrange |
-| Lowest ring frequency, inputs at the rails | ≥ 0.5 MHz | 1.61 | 1.79 | 1.44 | 188 % | overrange |
-| Smallest Vds - Vdsat, code 31, ±FS | ≥ 50 mV | | 134 | | 168 % | headroom |
-| Smallest Vds - Vdsat of the DAC, code 31, ±FS | ≥ 50 mV | | 97 | | 95 % | headroom |
-| Effective degeneration Reff | 60 to 85 kOhm | 69.4 | 74.3 | 66.1 | 10 % | gmsweep |
-| Starve-device noise of the ring, estimate | printed | 13.9 | 12.9 | 13.8 uVrms | | noise |
-| Transconductor and ring noise in power | printed | 28.8 | 28.7 | 29.6 uVrms | | noise |
-| Flicker of a lone nfet_01v8 over BSIM4 with the kit's NOIA | 0.9 to 1.1 | 1.012 | 1.020 | 1.005 | | devnoise |
+| Row | Limit | tt | ss_cold | ff_hot | Schematic fdsm_gm (tt, ss_cold, ff_hot) | Margin on the limit | Bench |
+|---|---|---|---|---|---|---|---|
+| Centre frequency after trim, 27 C, 10 samples | 4.9 to 5.1 MHz | 4.956 to 5.040 | 4.975 to 5.033 | 4.949 to 5.044 | 4.963 to 5.040, 4.981 to 5.036, 4.946 to 5.026 | 0.97 % of fc | trim |
+| Trim code found, 10 samples | 2 to 29 | 13 to 15 | 22 to 24 | 9 to 10 | 13 to 15, 21 to 24, 8 to 10 | 5 codes | trim |
+| Peak deviation at full scale | ≥ 1.6 MHz | 2.153 | 1.772 | 2.381 | 2.153, 1.772, 2.381 | 10.7 % | tuning |
+| Peak deviation, 10 samples | ≥ 1.6 MHz | | 1.750 to 1.782 | | 1.737 to 1.799 at ss_cold | 9.4 % | tuning |
+| Nonlinearity, 17 points | ≤ 3 % of span | 0.96 | 1.96 | 1.83 | 0.96, 1.96, 1.83 | 35 % | tuning |
+| Nonlinearity, 10 samples | ≤ 3 % of span | | 1.83 to 2.15 | | 1.78 to 2.12 at ss_cold | 28 % | tuning |
+| Input-referred noise, 20 Hz to 19 kHz, at the trimmed code | ≤ 40 uVrms | 25.3 | 25.6 | 26.2 | 25.3, 25.6, 26.2 | 35 % | noise |
+| The same, held 5 % inside the specification | ≤ 38 uVrms | 25.3 | 25.6 | 26.2 | 25.3, 25.6, 26.2 | 31 % | noise |
+| SNDR after the correction table (model) | ≥ 52 dB | 71.12 | 68.47 | 67.72 | | 15.7 dB | model |
+| SNDR before the correction table (model, stretch) | printed | 42.44 | 36.35 | 37.06 | | | model |
+| Power, analog path and quantizer | ≤ 250 uW | 179.7 | | | | 28 % | power |
+| Model against the transistor curve, worst of 17 | ≤ 1 % of span | 0.027 | 0.089 | 0.053 | | 91 % | agreement |
+| Ideal SQNR, farthest of twelve from 67 dB (model) | 64 to 70 dB | 75.24 (unmet) | | | | | ideal |
+| Supply shift of the trimmed centre (stretch) | ≤ 1 % | 3.87 (unmet) | | | | | supply |
+| Whole circuit, deviation from the bitstream, 200 clocks | ≥ 1.6 MHz | 2.158 | 1.773 | 2.379 | 2.18, 1.81, 2.41 (50 clocks) | 10.8 % | system |
+| Start-up at code 0 and -FS | ≤ 10 us | 3.12 | 3.45 | 2.84 | | 65 % | startup |
+| Decimator: mismatched words and unknown outputs | 0 | 0 | | | | | decimator |
+| Decimator: words compared | ≥ 1000 | 1096 | | | | 9.6 % | decimator |
+| Flow: worst setup slack, slow and fast, 5 % derate | ≥ 0 ns | 15.04 | | | | | flow |
+| Flow: worst hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.152 | | | | | flow |
+| Flow: routing and antenna violations | 0 | 0 | | | | | flow |
+| Largest step between adjacent trim codes | ≤ 3 % | 2.49 | 2.30 | 2.71 | | 10 % | dac |
+| Smallest step between adjacent trim codes | ≥ 0 % | 1.40 | 1.29 | 1.56 | | monotonic | dac |
+| Highest ring frequency, inputs at the rails | ≤ 9.5 MHz | 8.33 | 7.58 | 8.74 | | 8.0 % | overrange |
+| Lowest ring frequency, inputs at the rails | ≥ 0.5 MHz | 1.61 | 1.79 | 1.44 | | 188 % | overrange |
+| Smallest Vds - Vdsat, code 31, ±FS | ≥ 50 mV | | 134 | | | 168 % | headroom |
+| Smallest Vds - Vdsat of the DAC, code 31, ±FS | ≥ 50 mV | | 98 | | | 95 % | headroom |
+| Effective degeneration Reff | 60 to 85 kOhm | 69.4 | 74.3 | 66.1 | 69.4, 74.3, 66.1 | 10 % | gmsweep |
+| Starve-device noise of the ring, estimate | printed | 13.9 | 12.9 | 13.8 uVrms | | | noise |
+| Transconductor and ring noise in power | printed | 28.8 | 28.7 | 29.6 uVrms | | | noise |
+| Flicker of a lone nfet_01v8 over BSIM4 with the kit's NOIA | 0.9 to 1.1 | 1.012 | 1.020 | 1.005 | | | devnoise |
 
-The deviation on the bitstream is read from 50 clocks a point by the slope of the running count of Y, a least-squares
+The deviation on the bitstream is read from 200 clocks a point by the slope of the running count of Y, a least-squares
 line that also reads the fraction of a change that the pattern of ones shows (tools/bitstream.py). A density of the
-same clocks would be quantized to 200 kHz. Against 100 clocks the deviation moved by 0.024, 0.022 and 0.045 MHz at tt,
-ss_cold and ff_hot, less than a quarter of each row's margin (`make record-system`, runs/record-system.txt, commit
-1c1c577). The margin of the centre frequency is the
-distance of the worst sample from the nearer limit. The supply stretch row is unmet: the ring's frequency at a fixed
-current falls as 1/VDD, and no regulator is planned. The ideal SQNR row is unmet and on the pending list with its
-analysis and three recorded attempts, described under "Real-number model".
+same clocks would be quantized to 50 kHz. Against 400 clocks the deviation moved by 0.009, 0.003 and 0.0004 MHz at
+tt, ss_cold and ff_hot, well under a quarter of each row's margin (`make record-system`, runs/record-system.txt, commit
+d71467e). The 50 clocks that the bench read before are too few at ss_cold, where the zero-input ring runs 120 kHz
+below fs/4 and the pattern of ones repeats only every 83 clocks (design notes, "Whole-circuit deviation read low at
+ss_cold over 50 clocks"). The margin of the centre frequency is the distance of the worst sample from the nearer
+limit. The supply stretch row is unmet: a current-starved ring whose rail is VDDA moves with the supply, and a
+regulated rail for the ring is the next extension of the macro. The ideal SQNR row is unmet and on the pending list
+with its analysis and three recorded attempts, described under "Real-number model".
 
 The worst setup path of the flow is Y into its falling-edge flip-flop. The worst hold figure is the removal check of a
 sinc4 register against the release of the synchronised reset, at the fast corner.
 
-The same CI run caught every planted fault: the Id2 mirror fed from the wrong branch (row reff), the sinc2 section one
-bit short (row decimator_failures), the degeneration resistor RS drawn 31 um long in place of 131 um (row sndr) and, in
-signoff/vco.toml, a DAC group strap swapped in the layout (LVS). The degeneration fault reads 49.32, 48.46 and 51.17 dB
+The same CI run caught every planted fault: the Id2 copy's gate on D1 (row reff, 6831 kOhm at tt), the sinc2 section
+one bit short (row decimator_failures), the first piece of Rs ending on S2 (row sndr) and two layout faults, each
+refused by LVS: in signoff/vco.toml a DAC group strap swapped, and in signoff/gm.toml the sources of the M1 units strapped
+to RS_1, between the first and second piece of Rs. The two circuit faults carry their slip in the schematic and the
+layout of fdsm_gm alike, since the benches simulate the extracted block. The Rs fault reads 49.33, 48.41 and 51.19 dB
 after the table at tt, ss_cold and ff_hot.
 
-That CI run, on 8 cores with nothing else running and an empty HOME, exited 0 in 20 min 17 s with 140.2 min of CPU
-(138 min 33 s user, 1 min 36 s system), within the budget of 30 minutes and 160 CPU minutes. runs/ci-profile.txt holds
-its profile, written by tools/profile.py from signoff's run folders: each job's wall time and simulator runs. The rows
-of signoff/fdsm.toml took 17 min 35 s and its three planted faults 2 min 28 s after them, while signoff/vco.toml and
-signoff/crossings.toml ran beside it. Its longest jobs were the system bench (7 min 52 s at ss_cold, three clocked
-transients of 2.8 us) and the flow (7 min 15 s); every bench's time-out, 30 minutes by default, 30 for the flow and 60
-for the system bench, is more than twice its longest job. Of 9922 s of job time, the tuning bench took 1843 s, the
-trim searches 1632 s and those of the crossings 1245 s, the system bench 1342 s, the dac bench 680 s, the agreement
-bench 658 s and the model bench 531 s with its fault runs. The run of 17e19b8 before it, whose code differs only in
-the apt line of .ci/run, printed the same figures and verdicts in 22 min 59 s with 156.0 min of CPU. The run of
-6d95b82, with 100 clocks a point in the system bench and the ring's noise estimate in a bench of its own, took
-23 min 56 s and 168.8 min of CPU, over the budget (design notes, "Sign-off over its CPU budget after the noise and
-trim repairs"). The drawn VCO, the transconductor's resistor pieces and the crossing rows made each run dearer than in
-the run of 39cd40d (17 min 7 s, 118.7 min of CPU). `make main` on a fresh clone of 17e19b8 took 2 min 41 s on the same
-quiet machine.
+That CI run, on 8 cores with nothing else running and an empty HOME, exited 0 in 19 min 17 s with 112.1 min of CPU
+(110 min 16 s user, 1 min 48 s system, as /usr/bin/time gave them for the whole .ci/run), within the budget of
+30 minutes and 160 CPU minutes. runs/ci-profile.txt holds its profile, written by tools/profile.py from signoff's run
+folders: each job's wall time and simulator runs. The rows of signoff/fdsm.toml took 17 min 31 s and its three planted
+faults 1 min 35 s after them, while signoff/vco.toml, signoff/gm.toml and signoff/crossings.toml ran beside it. Its
+longest jobs were the system bench (13 min 22 s at ss_cold, three clocked transients of 10.3 us) and the flow
+(4 min 7 s); every bench's time-out, 30 minutes by default, 30 for the flow and 60 for the system bench, is more than
+twice its longest job. Of 8036 s of job time, the system bench took 2371 s, the trim searches 1261 s and those of the
+crossings 1015 s, the tuning bench 1084 s, the agreement bench 369 s, the dac bench 352 s and the model bench 292 s
+with its fault runs. This machine ran the same work about twice as fast as the one of the runs before: the CI run of
+95e8dc0, whose code differs from 42d0688 only in the system bench's 50 clocks a point and in documents, took
+10 min 20 s and 66.4 min of CPU here, where the run of 58e0abf, on the schematic transconductor, took 20 min 17 s and
+140.2 min of CPU on an earlier machine with the same 50 clocks. `make main` on a fresh clone of 42d0688 took 5 min 12 s
+on the same quiet machine.
 
 The drawn fdsm_vco alone is signed off by `signoff run signoff/vco.toml`: zero DRC errors in KLayout and Magic, an LVS
 match, extraction, and its row, the ring trimmed to 4.9 to 5.1 MHz at 27 C with 20 uA fed to its input. The same CI
 run trimmed it to 4.963 MHz at code 14 (tt), 5.001 MHz at code 23 (ss_cold) and 4.969 MHz at code 10 (ff_hot). The
 layout is shown in doc/fdsm_vco_layout.png.
+
+The drawn fdsm_gm is signed off by `signoff run signoff/gm.toml` in the same way, with its row gm_input_noise: the
+input-referred noise of fdsm_gm alone, 20 Hz to 19 kHz, at most 40 uVrms. The gm bench trims fdsm_core at 27 C, runs
+.noise of the core from INP at the corner's temperature, and sums in power the input-referred noise of the
+transconductor's devices alone. The configuration lists the drawn fdsm_vco beside fdsm_gm, so that the transconductor
+is loaded by the extracted VCO at the code that the noise bench also finds, and the VCO's DRC and LVS run there a
+second time. The same CI run read 16.91, 16.92 and 17.51 uVrms at codes 14, 23 and 10, of 25.27, 25.63 and 26.19
+uVrms for the whole path. fdsm_gm is 215.8 by 208.8 um (0.045 mm²), with 2.12 pF of extracted wiring, and its
+layout is shown in doc/fdsm_gm_layout.png: the input pair as 16 units of 10/4 a side, cross-coupled over two rows
+with dummies on every side and a p+ guard ring, every mirror and the tails as identical units in common-centroid
+rows, and the resistor pieces interleaved between dummy pieces. Its output IOUT leaves on the right edge, which will
+face fdsm_vco, and the block is 12.9 um lower than the VCO. layout/fdsm_gm.tcl and layout/fdsm_vco.tcl share their
+drawing primitives and row routing in layout/primitives.tcl.
 
 Runs too long for CI are kept in runs/. `make trim30` ran the trim bench with 30 mismatch samples a corner on the
 extracted VCO (runs/trim30.txt, commit 6194248): codes 13 to 15 at tt, 21 to 24 at ss_cold and 8 to 11 at ff_hot, with
@@ -180,11 +199,11 @@ time step of a ring run from 1.5 to 0.75 ns moves the trimmed centre at tt from 
 (runs/timestep.txt, extracted VCO, commit d7f494b, on the DAC law (45 + code)/114 that came before).
 
 `make crossings` runs each block's shortest bench at ss, 1.89 V, 0 C and at ff, 1.71 V, 85 C, each with the passives
-high and low, and the trim with 10 mismatch samples at each (runs/crossings.txt, commit bf635d8, extracted VCO). Three
-cases found there are rows of signoff/crossings.toml. The first run found the ring's Vbn copy 2.8 mV above saturation
-at ff, 1.71 V, 85 C with high resistors, which the 8 kOhm Vbn degeneration mended (row headroom_crossing, 65.0 mV now).
+high and low, and the trim with 10 mismatch samples at each (runs/crossings.txt, commit 38fd39e, on the extracted
+fdsm_gm and fdsm_vco). Three cases found there are rows of signoff/crossings.toml. The first run found the ring's Vbn copy 2.8 mV above saturation
+at ff, 1.71 V, 85 C with high resistors, which the 8 kOhm Vbn degeneration mended (row headroom_crossing, 64.9 mV now).
 The trim range came within one code of its end at ss, 1.89 V, 0 C with high resistors, until the DAC law became
-(42 + code)/105 (row trim_code_crossing, codes 23 to 26 there and 4 to 5 at ff, 1.71 V, 85 C with low resistors). The
+(42 + code)/105 (row trim_code_crossing, codes 24 to 26 there and 4 to 5 at ff, 1.71 V, 85 C with low resistors). The
 input noise reached 41.3 uVrms at ff, 1.71 V, 85 C with high resistors once the noise bench ran at the trimmed code,
 until the group mirrors were degenerated and the transconductor's flicker cut (row input_noise_crossing, at most
 38 uVrms, 29.3 uVrms now). Every other block met its rows at every crossing: Reff 60.2 to 81.7 kOhm, the ring at
@@ -258,7 +277,7 @@ The ideal bench reports as sqnr_db the one of its twelve results farthest from 6
 lower one. The start phases cover half a period because Y depends on the phase modulo half a period.
 
 The model's rows are in the Results table above. The model bench prints the SNDR of the captures from word 8 and
-from word 16 (design-review finding 6), and in the CI run of 58e0abf they agree within 0.01 dB at every corner. The
+from word 16 (design-review finding 6), and in the CI run of 42d0688 they agree within 0.01 dB at every corner. The
 model's noise level there is 28.8, 28.7 and 29.6 uVrms at tt, ss_cold and ff_hot.
 
 The twelve ideal results of that run span 69.26 to 75.24 dB with a median of 72.32 dB, against 67.3 dB from equation 2
