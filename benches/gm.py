@@ -1,30 +1,21 @@
 import dataclasses
 import math
-import os
-from pathlib import Path
 
 from tools import bench, curve, noise
 
-# the buffer and the quantizer that load the ring stay schematics, so the bench includes them itself
-LOADS = ["fdsm_buf", "fdsm_quant"]
-CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 BLOCK = "xdut.xgm."
 
 
 def loaded(setup):
     """The setup with the drawn transconductor and VCO, the schematics that load the ring and the kit's cells in one
     netlist."""
-    if not CELLS.exists():
-        raise ValueError(f"{CELLS} does not exist")
-    parts = [setup.netlist.read_text()]
-    for cell in LOADS:
-        schematic = bench.live_subcircuit(bench.ROOT / "build" / "netlist" / f"{cell}.spice", setup.folder / f"{cell}.part")
-        parts.append(schematic.read_text())
-    parts.append(f'.include "{CELLS}"')
+    # the buffer and the quantizer stay schematics, so the bench includes them itself
+    parts = [setup.netlist.read_text()] + [path.read_text() for path in bench.ring_loads(setup.folder)]
+    parts.append(f'.include "{bench.standard_cells()}"')
     text = "\n".join(parts) + "\n"
 
     # every block exactly once
-    for cell in ["fdsm_gm", "fdsm_vco"] + LOADS:
+    for cell in ("fdsm_gm", "fdsm_vco") + bench.RING_LOADS:
         bench.subcircuit(text, cell)
     target = setup.folder / "loaded.spice"
     target.write_text(text)

@@ -1,12 +1,6 @@
-import os
-from pathlib import Path
-
 from tools import bench
 
 IIN = 20e-6
-# the buffer and the quantizer that load the ring stay schematics, so the bench includes them itself
-LOADS = ["fdsm_buf", "fdsm_quant"]
-CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
 
 def deck(setup, title, code, loads):
@@ -52,11 +46,9 @@ def ring_frequency(setup, code, loads, guess):
 
 def main():
     setup = bench.Setup.from_environment()
-    if not CELLS.exists():
-        raise ValueError(f"{CELLS} does not exist")
-    loads = [bench.live_subcircuit(bench.ROOT / "build" / "netlist" / f"{cell}.spice", setup.folder / f"{cell}.spice")
-             for cell in LOADS]
-    result = bench.guided_trim(lambda code, guess: ring_frequency(setup, code, loads + [CELLS], guess))
+    # the buffer and the quantizer that load the ring stay schematics, so the bench includes them itself
+    loads = bench.ring_loads(setup.folder) + [bench.standard_cells()]
+    result = bench.guided_trim(lambda code, guess: ring_frequency(setup, code, loads, guess))
     for code, frequency in result.trials:
         print(f"trial: code {code:2d} gives {frequency / 1e6:.4f} MHz")
     bench.say("code", result.code)

@@ -203,6 +203,24 @@ def with_schematic(setup, cell, target, schematic=None):
     return dataclasses.replace(setup, netlist=Path(target))
 
 
+# the buffer and the quantizer that load the ring, schematics in every configuration, and the kit's standard cells
+# that the quantizer instantiates
+RING_LOADS = ("fdsm_buf", "fdsm_quant")
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+
+
+def ring_loads(folder):
+    """The schematics of the ring's loads, made includable in the folder."""
+    return [live_subcircuit(ROOT / "build" / "netlist" / f"{cell}.spice", Path(folder) / f"{cell}.spice")
+            for cell in RING_LOADS]
+
+
+def standard_cells():
+    if not STANDARD_CELLS.exists():
+        raise ValueError(f"{STANDARD_CELLS} does not exist")
+    return STANDARD_CELLS
+
+
 def live_subcircuit(source, target):
     """Copy an xschem netlist of a top-level schematic with its commented .subckt and .ends lines made live."""
     try:
