@@ -11,7 +11,8 @@ SHELL := bash
 .DELETE_ON_ERROR:
 
 .PHONY: all setup netlists main test sim signoff decimator flow trim table tuning dac spectrum ideal-attempts datasheet trim-range \
-	trim30 timestep record-length record-tuning record-system record-power record-curves crossings clean layout layout-png
+	trim30 timestep record-length record-tuning record-system record-power record-curves supply-split crossings clean layout \
+	layout-png
 
 all: netlists
 
@@ -88,7 +89,11 @@ runs/ideal-attempt-2.txt: RUNS = 1
 runs/ideal-attempt-3.txt: RUN = $(IDEAL) --at words=4096,16384 --at tone_hz=900,1125 -j 4
 runs/ideal-attempt-3.txt: RUNS = 4
 
-trim table tuning dac spectrum record-tuning record-system record-power record-curves: netlists layout
+# the supply shift of the trimmed centre at tt split between the transconductor, the DAC and the ring, each on its own
+# supply, on their schematics
+supply-split: RUN = signoff sim $(CONFIG) supply --corner tt --samples 0 --at split=1
+
+trim table tuning dac spectrum record-tuning record-system record-power record-curves supply-split: netlists layout
 	$(record)
 
 # the row misses in every attempt, which fails signoff sim, so a record is kept once each of its runs gave its figure

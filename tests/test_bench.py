@@ -53,6 +53,63 @@ def test_deck_drives_code_and_inputs(tmp_path):
     assert ".temp 27.0" in text
 
 
+def test_deck_keeps_the_shunt_and_the_plain_core_by_default(tmp_path):
+    setup = bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
+    text = bench.deck(setup, "check", code=12, temp=27.0)
+    assert "ribias ibias 0 10meg" in text
+    assert f'.include "{bench.CORE}"' in text
+    assert "trim0 y fdsm_core" in text
+
+
+def test_deck_drives_further_supplies_and_leaves_out_the_shunt(tmp_path):
+    setup = bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
+    text = bench.deck(setup, "check", code=12, temp=27.0, shunt=False, supplies={"vdda_gm": 1.71, "vdda_ring": 1.89},
+                      core=tmp_path / "split.spice")
+    assert "ribias" not in text
+    assert "vdda_gm vdda_gm 0 dc 1.71" in text
+    assert "vdda_ring vdda_ring 0 dc 1.89" in text
+    assert "vdda vdda 0 dc 1.8" in text
+    assert "trim0 y vdda_gm vdda_ring fdsm_core" in text
+    assert f'.include "{tmp_path / "split.spice"}"' in text
+    assert str(bench.CORE) not in text
+
+
+@pytest.mark.parametrize("supplies", [{"vdda": 1.71}, {"vinp": 1.71}, {"gm": 1.71}, {"vdda gm": 1.71},
+                                      {"vdda_gm": 0.0}, {"vdda_gm": float("nan")}, {"vdda_gm": "1.71"}])
+def test_deck_refuses_a_bad_supply(tmp_path, supplies):
+    setup = bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
+    with pytest.raises(ValueError):
+        bench.deck(setup, "check", code=12, temp=27.0, supplies=supplies)
+
+
+BLOCK = """.subckt pair VDD VSS IN OUT
+X1 VDD VSS IN MID half
+X2 VDD VSS MID OUT half w=2
+.ends"""
+
+
+def test_rewired_changes_one_instance_and_adds_pins_and_lines():
+    text = bench.rewired(BLOCK, ["VDD2"], {"x2": ("vdd vss mid out", "VDD2 VSS MID_OUT OUT")}, ["vmid MID MID_OUT dc 0"])
+    assert text.splitlines() == [".subckt pair VDD VSS IN OUT VDD2", "X1 VDD VSS IN MID half",
+                                 "X2 VDD2 VSS MID_OUT OUT half w=2", "vmid MID MID_OUT dc 0", ".ends"]
+
+
+@pytest.mark.parametrize("instances", [{"X3": ("VDD VSS MID OUT", "VDD2 VSS MID OUT")},
+                                       {"X2": ("VDD VSS MID", "VDD2 VSS MID")},
+                                       {"X2": ("VSS VDD MID OUT", "VSS VDD2 MID OUT")}])
+def test_rewired_refuses_an_instance_it_does_not_find_as_given(instances):
+    with pytest.raises(ValueError):
+        bench.rewired(BLOCK, [], instances, [])
+
+
+def test_rewired_refuses_a_continued_instance_and_a_broken_block():
+    continued = BLOCK.replace("X2 VDD VSS MID OUT half w=2", "X2 VDD VSS MID OUT half\n+ w=2")
+    with pytest.raises(ValueError):
+        bench.rewired(continued, [], {"X2": ("VDD VSS MID OUT", "VDD2 VSS MID OUT")}, [])
+    with pytest.raises(ValueError):
+        bench.rewired(BLOCK.rsplit("\n", 1)[0], ["VDD2"], {}, [])
+
+
 def _signoff_environment(monkeypatch, tmp_path, **extra):
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("* empty\n")
@@ -241,6 +298,42 @@ def test_ring_frequency_without_a_guess_keeps_the_long_record(monkeypatch, tmp_p
     setup = bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
     bench.ring_frequency(setup, "check", code=12, temp=27.0)
     assert stops == [pytest.approx(bench.RING_SETTLE + 4.5e-6)]
+
+
+def test_ring_averages_take_the_currents_over_the_timed_periods(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_record(setup, name, stop, vectors, deck_text):
+        decks.append(deck_text)
+        time = np.arange(0.0, stop - bench.END_GUARD, 1e-9)
+        ring = np.where(np.sin(2 * np.pi * 5e6 * time + 0.3) > 0, 1.8, 0.0)
+
+        # 4 uA before the settle time, then 2 uA with a ripple at the ring frequency
+        current = np.where(time < bench.RING_SETTLE, 4e-6, 2e-6 + 0.5e-6 * np.sin(2 * np.pi * 5e6 * time))
+        return {"time": time, vectors[0]: ring, "i(vsum)": current, "i(vdac)": -current}
+
+    monkeypatch.setattr(bench, "ring_record", fake_record)
+    setup = bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
+    frequency, currents = bench.ring_averages(setup, "check", ("i(vsum)", "i(vdac)"), guess=4.5e6, code=12, temp=27.0)
+    assert frequency == pytest.approx(5e6, rel=1e-3)
+    assert currents["i(vsum)"] == pytest.approx(2e-6, rel=1e-3)
+    assert currents["i(vdac)"] == pytest.approx(-2e-6, rel=1e-3)
+    assert ".save v(xdut.ring) i(vsum) i(vdac)" in decks[0]
+
+
+def test_ring_averages_refuse_a_vector_the_record_lacks(monkeypatch, tmp_path):
+    _fake_ring(monkeypatch, 5e6)
+    setup = bench.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
+    with pytest.raises(ValueError, match="i\\(vsum\\)"):
+        bench.ring_averages(setup, "check", ("i(vsum)",), guess=4.5e6, code=12, temp=27.0)
+
+
+def test_window_averages_keep_the_window():
+    time = np.linspace(0.0, 4.0, 401)
+    trace = {"time": time, "i(vsum)": np.where(time < 1.0, 10.0, 3.0)}
+    assert bench.window_averages(trace, ["I(vsum)"], 1.5, 3.5) == {"I(vsum)": pytest.approx(3.0)}
+    with pytest.raises(ValueError):
+        bench.window_averages({"i(vsum)": time}, ["i(vsum)"], 1.5, 3.5)
 
 
 def test_centre_trim_sizes_each_record_from_the_last(monkeypatch, tmp_path):

@@ -115,8 +115,22 @@ def trim_levels(code, vdd):
     return [vdd * ((int(code) >> bit) & 1) for bit in (4, 3, 2, 1, 0)]
 
 
-def deck(setup, title, *, code, temp, vdd=None, vinp=None, vinn=None, vid=0.0, ibias=None, clock=False, ac=False, body=""):
-    """A bench around fdsm_core: inputs through 1 kOhm and 1 pF a side, IBIAS sunk with 10 MOhm beside it, Y into a dfxtp_1."""
+def deck(setup, title, *, code, temp, vdd=None, vinp=None, vinn=None, vid=0.0, ibias=None, clock=False, ac=False,
+         shunt=True, supplies=None, core=CORE, body=""):
+    """A bench around fdsm_core: inputs through 1 kOhm and 1 pF a side, IBIAS sunk with 10 MOhm beside it, Y into a dfxtp_1.
+
+    Without the shunt the 10 MOhm is left out. Supplies maps further supply nodes to their volts, for a core given in
+    place of fdsm_core that takes them as pins after Y; each node is driven by a source of its own name.
+    """
+    supplies = dict(supplies or {})
+    for node, volts in supplies.items():
+        if not re.fullmatch(r"vdd\w+", node) or node in ("vdda", "vddd"):
+            raise ValueError(f"supply node {node!r} must start with vdd and differ from vdda and vddd")
+        if not (isinstance(volts, (int, float)) and math.isfinite(volts) and volts > 0):
+            raise ValueError(f"supply {node} of {volts!r} V must be positive and finite")
+    supply_sources = "".join(f"\n{node} {node} 0 dc {volts}" for node, volts in supplies.items())
+    supply_pins = "".join(f" {node}" for node in supplies)
+    shunt_resistor = "\nribias ibias 0 10meg" if shunt else ""
     vdd = setup.vdd if vdd is None else vdd
     ibias = setup.ibias if ibias is None else ibias
     vinp = COMMON_MODE + vid / 2 if vinp is None else vinp
@@ -130,12 +144,12 @@ def deck(setup, title, *, code, temp, vdd=None, vinp=None, vinn=None, vid=0.0, i
     return f"""* {title}
 .include "{setup.header}"
 .include "{setup.netlist}"
-.include "{CORE}"
+.include "{core}"
 .temp {temp}
 
 * supplies
 vdda vdda 0 dc {vdd}
-vddd vddd 0 dc {vdd}
+vddd vddd 0 dc {vdd}{supply_sources}
 
 * inputs
 vinp inp_drive 0 dc {vinp}{" ac 1" if ac else ""}
@@ -144,15 +158,14 @@ cinp inp 0 1p
 vinn inn_drive 0 dc {vinn}
 rinn inn_drive inn 1k
 cinn inn 0 1p
-iibias ibias 0 dc {ibias}
-ribias ibias 0 10meg
+iibias ibias 0 dc {ibias}{shunt_resistor}
 
 * trim pins and clock
 {trims}
 {clock_source}
 rclk clk_drive clk 50
 
-xdut vdda vddd 0 inp inn ibias clk trim4 trim3 trim2 trim1 trim0 y fdsm_core
+xdut vdda vddd 0 inp inn ibias clk trim4 trim3 trim2 trim1 trim0 y{supply_pins} fdsm_core
 xload clk y 0 0 vddd vddd y_sampled sky130_fd_sc_hd__dfxtp_1
 
 {body}
@@ -182,6 +195,35 @@ def rename(block, name):
     header[1] = name
     footer = ".ends " + name
     return "\n".join([" ".join(header)] + words[1:-1] + [footer])
+
+
+def rewired(block, pins=(), instances=None, lines=()):
+    """A subcircuit block with pins added to its header, the nodes of instances changed and lines added before its .ends.
+
+    Instances maps an instance name to the nodes it holds and the nodes it takes instead, each a string of words; an
+    instance must hold exactly those nodes, on one line.
+    """
+    text = block.splitlines()
+    if len(text) < 2 or text[0].split()[:1] != [".subckt"] or text[-1].split()[:1] != [".ends"]:
+        raise ValueError("a subcircuit block runs from its .subckt line to its .ends line")
+    text[0] = " ".join(text[0].split() + list(pins))
+
+    for name, (held, taken) in (instances or {}).items():
+        found = [index for index, line in enumerate(text) if line.split()[:1] and line.split()[0].lower() == name.lower()]
+        if len(found) != 1:
+            raise ValueError(f"{len(found)} instances named {name}, need exactly 1")
+        index = found[0]
+        if index + 1 < len(text) and text[index + 1].startswith("+"):
+            raise ValueError(f"instance {name} continues on a second line")
+        words = text[index].split()
+        parameters = [position for position, word in enumerate(words) if "=" in word]
+        cell = (parameters[0] if parameters else len(words)) - 1
+        nodes = words[1:cell]
+        if [node.lower() for node in nodes] != [node.lower() for node in held.split()]:
+            raise ValueError(f"instance {name} holds the nodes {' '.join(nodes)}, not {held}")
+        text[index] = " ".join([words[0]] + taken.split() + words[cell:])
+
+    return "\n".join(text[:-1] + list(lines) + text[-1:])
 
 
 def inner_net(setup, instance, cell, path):
@@ -353,14 +395,23 @@ def ring_window(setup, trace, vdd, node=RING_NODE):
     return wave.whole_periods(trace["time"], trace[f"v({node})"], vdd / 2, setup.settle, setup.periods)
 
 
-def timed_ring(setup, name, text, vdd, stop, retries=RECORD_RETRIES, node=RING_NODE):
+def window_averages(trace, vectors, first, last):
+    """Time averages of saved vectors from the first to the last instant, each of which the trace must hold."""
+    missing = [vector for vector in vectors if vector.lower() not in trace]
+    if "time" not in trace or missing:
+        raise ValueError(f"the record holds no {', '.join(missing or ['time'])}")
+    return {vector: wave.average(trace["time"], trace[vector.lower()], first, last) for vector in vectors}
+
+
+def timed_ring_averages(setup, name, text, vdd, stop, vectors, retries=RECORD_RETRIES, node=RING_NODE):
     """Ring frequency at the node of a deck without .control, over exactly the setup's whole periods after the settle
-    time; a record that holds fewer is run again twice as long, at most the given number of times."""
+    time, and the averages of further saved vectors over the same periods; a record that holds fewer periods is run
+    again twice as long, at most the given number of times."""
     while True:
-        trace = ring_record(setup, name, stop, [f"v({node})"], text)
+        trace = ring_record(setup, name, stop, [f"v({node})"] + list(vectors), text)
         try:
             first, last = ring_window(setup, trace, vdd, node)
-            return setup.periods / (last - first)
+            return setup.periods / (last - first), window_averages(trace, vectors, first, last)
         except wave.ShortRecord:
             if retries == 0:
                 raise
@@ -368,9 +419,14 @@ def timed_ring(setup, name, text, vdd, stop, retries=RECORD_RETRIES, node=RING_N
         stop = setup.settle + 2 * (stop - setup.settle)
 
 
-def ring_frequency(setup, name, *, stop=None, guess=None, **conditions):
+def timed_ring(setup, name, text, vdd, stop, retries=RECORD_RETRIES, node=RING_NODE):
+    """Ring frequency at the node of a deck without .control, as timed_ring_averages gives it."""
+    return timed_ring_averages(setup, name, text, vdd, stop, (), retries, node)[0]
+
+
+def ring_averages(setup, name, vectors, *, stop=None, guess=None, **conditions):
     """Ring frequency of fdsm_core timed at the ring node, over exactly the setup's whole periods after the settle
-    time.
+    time, and the averages of further vectors, such as the current of a 0 V source, over the same periods.
 
     Without a stop, the record is sized from a guess at or below the frequency expected, and is run again twice as
     long, at most twice, while it holds fewer whole periods.
@@ -379,8 +435,14 @@ def ring_frequency(setup, name, *, stop=None, guess=None, **conditions):
     retries = 0 if stop is not None else RECORD_RETRIES
     if stop is None:
         stop = record_stop(setup.settle, guess, setup.periods) if guess is not None else setup.settle + DEFAULT_RECORD
-    body = f"{TRANSIENT_SOLVER}\n.ic v({RING_NODE})=0\n.save v({RING_NODE})"
-    return timed_ring(setup, name, deck(setup, name, **conditions, body=body), vdd, stop, retries)
+    saves = " ".join([f"v({RING_NODE})"] + list(vectors))
+    body = f"{TRANSIENT_SOLVER}\n.ic v({RING_NODE})=0\n.save {saves}"
+    return timed_ring_averages(setup, name, deck(setup, name, **conditions, body=body), vdd, stop, vectors, retries)
+
+
+def ring_frequency(setup, name, *, stop=None, guess=None, **conditions):
+    """Ring frequency of fdsm_core as ring_averages gives it."""
+    return ring_averages(setup, name, (), stop=stop, guess=guess, **conditions)[0]
 
 
 def input_noise(setup, name, code):

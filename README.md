@@ -342,6 +342,7 @@ Other targets:
 | record-length | runs tuning, system and power with their shortened records and with records twice as long or more, kept in runs/record-tuning.txt, runs/record-system.txt and runs/record-power.txt, and record-curves |
 | record-curves | runs the model and agreement benches with VCO curves of 5 and 9 points, kept in runs/record-curves.txt |
 | crossings | runs each block's shortest bench at the four crossings, kept in runs/crossings.txt |
+| supply-split | splits the supply shift of the trimmed centre at tt between the transconductor, the DAC and the ring on their schematics, kept in runs/supply-split.txt |
 | trim | production centre trim at tt, kept in runs/trim.txt |
 | table | production correction table at tt, 17 inputs through the quantizer and fdsm_decim, kept in runs/table.txt; TABLE_JOBS=N sets the parallel ngspice runs (3) |
 | tuning | tuning curves at tt, ss_cold and ff_hot, kept in runs/tuning.txt |
