@@ -591,3 +591,34 @@ at ss_cold, 2.410 and 2.365 MHz at ff_hot, a move of 0.167 MHz at ss_cold agains
 reads 200 clocks a point, and `make record-system` compares 200 with 400 (runs/record-system.txt, commit d71467e):
 2.158 and 2.148 MHz at tt, 1.774 and 1.777 MHz at ss_cold, 2.379 and 2.379 MHz at ff_hot, moves of at most
 0.009 MHz.
+
+# Supply shift
+
+## Ring supply carries the shift of the trimmed centre
+
+The supply row is missed at tt (3.87 %), and the 10 MOhm beside the bench's IBIAS source had been estimated at about
+0.36 % of it. `make supply-split` (runs/supply-split.txt, commit 712fcc3) trims at 1.80 V and 27 C on the extracted
+VCO, then runs the core at that code on the schematics of fdsm_gm and fdsm_vco. The supplies of the transconductor, the
+DAC and the ring are separated and moved one at a time and together, while the buffer, the quantizer and the trim pins
+stay at 1.80 V. ISUM and IDAC are read through 0 V sources, averaged over the timed periods. Each share is the shift
+from the schematic core at 1.80 V, which runs at 6.2271 MHz at code 14 against 5.0045 MHz on the extracted VCO because
+the schematic ring has no wiring capacitance.
+
+| Supply moved | 1.71 V | 1.89 V |
+|---|---|---|
+| Transconductor | -0.23 % | +0.21 % |
+| IBIAS shunt, part of the transconductor | -0.19 % | +0.18 % |
+| DAC | -0.12 % | +0.10 % |
+| Ring | +3.59 % | -4.41 % |
+| Sum of the three | +3.24 % | -4.09 % |
+| All three together | +3.26 % | -4.08 % |
+| Every supply of the core | +3.26 % | -4.07 % |
+| Every supply, extracted VCO | +3.04 % | -3.87 % |
+
+The ring carries the shift. Its supply alone moved IDAC by less than 0.04 %, so the ring slows at the higher supply
+with a constant bias current. The transconductor and the DAC move their output currents, and the frequency with them,
+by about 0.2 and 0.1 % in the other direction. Most of the transconductor's share is the shunt, whose current follows
+the IBIAS pin. Without the shunt the transconductor moved the centre by -0.04 and +0.03 %, and the
+shunt's share over the whole supply range is 0.37 %. The parts interact by less than 0.02 % (the sum against all
+three together), and the buffer, the quantizer and the trim pins add less than 0.01 %. A regulated rail must therefore
+feed the ring, while the transconductor and the DAC can stay on VDDA.
