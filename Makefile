@@ -1,7 +1,13 @@
+# the kit and the flow for every tool that make starts, since Magic's start-up file falls back to a kit under HOME
+# when PDK_ROOT is not in the environment
 PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT PDK FLOW_HOME
+
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
-CELLS := fdsm_gm fdsm_vco fdsm_buf fdsm_quant
+CELLS := fdsm_gm fdsm_vco fdsm_buf fdsm_quant fdsm_reg
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONFIG := signoff/fdsm.toml
 CORNER ?= tt
@@ -11,7 +17,7 @@ SHELL := bash
 .DELETE_ON_ERROR:
 
 .PHONY: all setup netlists main test sim signoff decimator flow trim table tuning dac spectrum ideal-attempts datasheet trim-range \
-	trim30 timestep record-length record-tuning record-system record-power record-curves supply-split crossings clean layout \
+	trim30 timestep record-length record-tuning record-system record-power record-curves supply-split supply crossings clean layout \
 	layout-png
 
 all: netlists
@@ -89,11 +95,14 @@ runs/ideal-attempt-2.txt: RUNS = 1
 runs/ideal-attempt-3.txt: RUN = $(IDEAL) --at words=4096,16384 --at tone_hz=900,1125 -j 4
 runs/ideal-attempt-3.txt: RUNS = 4
 
-# the supply shift of the trimmed centre at tt split between the transconductor, the DAC and the ring, each on its own
-# supply, on their schematics
+# the supply shift of the trimmed centre at tt split between the transconductor, the DAC and the ring's regulator,
+# each on its own supply, on their schematics
 supply-split: RUN = signoff sim $(CONFIG) supply --corner tt --samples 0 --at split=1
 
-trim table tuning dac spectrum record-tuning record-system record-power record-curves supply-split: netlists layout
+# the trimmed centre across the supply at 27 C at the three corners' process and passives, 10 mismatch samples each
+supply: RUN = signoff sim $(CONFIG) supply --corner tt,ss_cold,ff_hot --samples 10 -j 3
+
+trim table tuning dac spectrum record-tuning record-system record-power record-curves supply-split supply: netlists layout
 	$(record)
 
 # the row misses in every attempt, which fails signoff sim, so a record is kept once each of its runs gave its figure
@@ -173,7 +182,7 @@ layout-png: layout
 # each block's shortest bench at the crossings of signoff/crossings.toml, the trim with the 10 mismatch samples of its
 # row at each crossing; the result is kept in runs/, misses too
 CROSSING_BENCHES := gmsweep headroom noise startup trim overrange tuning
-CROSSING_CORNERS := ss_cold_hv_rhigh,ss_cold_hv_rlow,ff_hot_lv_rhigh,ff_hot_lv_rlow
+CROSSING_CORNERS := ss_cold_hv_rhigh,ss_cold_hv_rlow,ff_hot_lv_rhigh,ff_hot_lv_rlow,sf_cold_lv_rhigh
 CROSSING_JOBS ?= 3
 crossings: RUN = signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS)
 crossings: netlists layout

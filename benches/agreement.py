@@ -2,7 +2,7 @@ import numpy as np
 
 from tools import bench, blocks, curve, decim, model, table
 
-CELLS = ("fdsm_gm", "fdsm_vco", "fdsm_buf", "fdsm_quant")
+CELLS = ("fdsm_gm", "fdsm_vco", "fdsm_buf", "fdsm_quant", "fdsm_reg")
 WORDS = 128
 
 setup = bench.Setup.from_environment()

@@ -9,7 +9,7 @@ BLOCK = "xdut.xgm."
 def loaded(setup):
     """The setup with the drawn transconductor and VCO, the schematics that load the ring and the kit's cells in one
     netlist."""
-    # the buffer and the quantizer stay schematics, so the bench includes them itself
+    # the buffer, the quantizer and the regulator stay schematics, so the bench includes them itself
     parts = [setup.netlist.read_text()] + [path.read_text() for path in bench.ring_loads(setup.folder)]
     parts.append(f'.include "{bench.standard_cells()}"')
     text = "\n".join(parts) + "\n"

@@ -12,7 +12,7 @@ rinp inp_drive inp 1k
 einn inn_drive 0 value={1.0 - v(vid)/2}
 rinn inn_drive inn 1k
 
-* the VCO at code 12 is the load; vsum reads the sum current on its way
+* the VCO at code 12 on its regulated rail is the load; vsum reads the sum current on its way
 vtrim4 trim4 0 dc 0
 vtrim3 trim3 0 dc {vdd}
 vtrim2 trim2 0 dc {vdd}
@@ -20,7 +20,8 @@ vtrim1 trim1 0 dc 0
 vtrim0 trim0 0 dc 0
 xgm vdda 0 inp inn ibias isum fdsm_gm
 vsum isum iin 0
-xvco vdda 0 iin trim4 trim3 trim2 trim1 trim0 ring fdsm_vco
+xreg vdda 0 ibias vr fdsm_reg
+xvco vdda 0 iin trim4 trim3 trim2 trim1 trim0 ring vr fdsm_vco
 
 * one point past +FS, so that the measure at +0.3 V lies inside the sweep
 .dc vid -0.3 0.3375 0.0375

@@ -17,6 +17,14 @@ DEVICES = [
     ("DAC copy", "xdut.xvco.x1.xmcopy[0]", "nfet_01v8", "dac_headroom_mv"),
     ("DAC turnaround", "xdut.xvco.x1.xmpg2", "pfet_01v8_lvt", "dac_headroom_mv"),
     ("DAC 16-unit group", "xdut.xvco.x1.xmg4[0]", "nfet_01v8", "dac_headroom_mv"),
+    ("VR tail copy", "xdut.xreg.xmtb[0]", "pfet_01v8_lvt", "headroom_mv"),
+    ("VR amplifier tail", "xdut.xreg.xmtt", "nfet_01v8", "headroom_mv"),
+    ("VR amplifier pair", "xdut.xreg.xm1", "nfet_01v8_lvt", "headroom_mv"),
+    # with high resistors at 1.71 V the rail's set point lies above the supply: VR then sits in dropout just under
+    # VDDA, where the reference copy and the amplifier's output device leave saturation by design, so their margin is
+    # printed apart from the rows
+    ("VR reference copy", "xdut.xreg.xmr[0]", "pfet_01v8_lvt", "regulator_headroom_mv"),
+    ("VR amplifier output", "xdut.xreg.xm2", "nfet_01v8_lvt", "regulator_headroom_mv"),
 ]
 
 setup = bench.Setup.from_environment()

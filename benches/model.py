@@ -1,6 +1,6 @@
 from tools import bench, blocks, decim, model, spectrum, table
 
-CELLS = ("fdsm_gm", "fdsm_vco", "fdsm_buf", "fdsm_quant")
+CELLS = ("fdsm_gm", "fdsm_vco", "fdsm_buf", "fdsm_quant", "fdsm_reg")
 WORDS = 2 ** 12
 TABLE_WORDS = 128
 # the second capture starts this many words after reset, to show that the first one has settled

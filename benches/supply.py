@@ -9,7 +9,7 @@ HIGH = 1.89
 
 # parts of the split core by the supply node that feeds each, in the order of the core's added pins
 PARTS = {"gm": "vdda_gm", "dac": "vdda_dac", "ring": "vdda_ring"}
-LABELS = {"gm": "transconductor", "dac": "DAC", "ring": "ring"}
+LABELS = {"gm": "transconductor", "dac": "DAC", "ring": "ring's regulator"}
 ISUM = "i(v.xdut.visum)"
 IDAC = "i(v.xdut.xvco.vidac)"
 TRIM_PINS = "TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0]"
@@ -28,17 +28,18 @@ def shift_pct(frequency, reference):
 
 
 def split_vco(block):
-    """fdsm_vco with the ring on a supply pin of its own after OUT, and IDAC through a 0 V source into the DAC."""
-    ring = {"X2": ("VDDA VSS IDAC OUT", "VDDA_RING VSS RING_BIAS OUT")}
-    return bench.rewired(block, ["VDDA_RING"], ring, ["vidac RING_BIAS IDAC dc 0"])
+    """fdsm_vco with IDAC through a 0 V source into the DAC."""
+    ring = {"X2": ("VR VSS IDAC OUT", "VR VSS RING_BIAS OUT")}
+    return bench.rewired(block, [], ring, ["vidac RING_BIAS IDAC dc 0"])
 
 
 def split_core():
-    """fdsm_core with the transconductor, the DAC and the ring on supply pins of their own after Y, and ISUM through a
-    0 V source into the VCO."""
+    """fdsm_core with the transconductor, the DAC and the ring's regulator on supply pins of their own after Y, and ISUM
+    through a 0 V source into the VCO."""
     pins = [node.upper() for node in PARTS.values()]
     blocks = {"xgm": ("VDDA VSS INP INN IBIAS ISUM", "VDDA_GM VSS INP INN IBIAS GM_OUT"),
-              "xvco": (f"VDDA VSS ISUM {TRIM_PINS} RING", f"VDDA_DAC VSS ISUM {TRIM_PINS} RING VDDA_RING")}
+              "xvco": (f"VDDA VSS ISUM {TRIM_PINS} RING VR", f"VDDA_DAC VSS ISUM {TRIM_PINS} RING VR"),
+              "xreg": ("VDDA VSS IBIAS VR", "VDDA_RING VSS IBIAS VR")}
     return bench.rewired(bench.subcircuit(bench.CORE.read_text(), "fdsm_core"), pins, blocks,
                          ["", "* ISUM monitor", "visum GM_OUT ISUM dc 0"])
 

@@ -1,6 +1,8 @@
 from tools import bench
 
 IIN = 20e-6
+# the regulated rail at its level with the typical resistors; the core's benches run the ring from fdsm_reg itself
+VR = 1.55
 
 
 def deck(setup, title, code, loads):
@@ -14,6 +16,7 @@ def deck(setup, title, code, loads):
 .temp {setup.temp}
 
 vdda vdda 0 dc {setup.vdd}
+vr vr 0 dc {VR}
 
 * input current with its source impedance
 iin vdda iin dc {IIN}
@@ -22,8 +25,8 @@ rin vdda iin 10meg
 * trim pins
 {trims}
 
-xvco vdda 0 iin trim4 trim3 trim2 trim1 trim0 ring fdsm_vco
-xbuf vdda 0 ring d fdsm_buf
+xvco vdda 0 iin trim4 trim3 trim2 trim1 trim0 ring vr fdsm_vco
+xbuf vdda 0 ring d vr fdsm_buf
 xquant vdda 0 0 d y fdsm_quant
 
 * estimated wire loads to the buffer and the quantizer, as in fdsm_core
@@ -46,7 +49,7 @@ def ring_frequency(setup, code, loads, guess):
 
 def main():
     setup = bench.Setup.from_environment()
-    # the buffer and the quantizer that load the ring stay schematics, so the bench includes them itself
+    # the buffer, the quantizer and the regulator stay schematics, so the bench includes them itself
     loads = bench.ring_loads(setup.folder) + [bench.standard_cells()]
     result = bench.guided_trim(lambda code, guess: ring_frequency(setup, code, loads, guess))
     for code, frequency in result.trials:

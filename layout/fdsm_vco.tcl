@@ -7,10 +7,13 @@ set rbase_segments 2
 set rcopy_l 108.4
 set rcopy_segments 5
 set group_r_l 47.2
+set turnaround_w 8
+set turnaround_l 12
+set turnaround_fingers 1
 set turnaround_r_l 23.6
-set ring_r_l 23.6
+set ring_r_l 15.7
 set ring_rn_l 15.9
-set load_cap_side 9.8
+set load_cap_side 10.45
 source layout/dac_array.tcl
 
 source layout/primitives.tcl
@@ -22,6 +25,7 @@ set stage_in {OUT n1 n2 n3 n4}
 set stage_out {n1 n2 n3 n4 OUT}
 
 set nmos sky130_fd_pr__nfet_01v8
+set nlvt sky130_fd_pr__nfet_01v8_lvt
 set pmos sky130_fd_pr__pfet_01v8
 set plvt sky130_fd_pr__pfet_01v8_lvt
 
@@ -32,20 +36,20 @@ for {set k 0} {$k < 5} {incr k} {
 }
 row metal $devices
 
-# pmos row: turnaround, starve devices with the Vbp diode and the Vbn copy among them, switches
-set devices [list [mos MPG $plvt 6 12 1 pg spg pg] [mos MPG2 $plvt 6 12 1 pg spg2 ng]]
+# ring pmos row on VR: starve devices with the Vbp diode and the Vbn copy among them, switches
+set devices {}
 for {set k 0} {$k < 5} {incr k} {
     set s [expr {$k + 1}]
-    lappend devices [mos MPS$s $plvt 24 1.5 1 idac rps$s sp$s]
+    lappend devices [mos MPS$s $plvt 24 1.5 2 idac rps$s sp$s]
     lappend devices [mos MPI$s $pmos 2 0.15 1 [lindex $stage_in $k] sp$s [lindex $stage_out $k]]
     if {$k == 1} {
-        lappend devices [mos MPD $plvt 24 3 2 idac rpd idac]
+        lappend devices [mos MPD $plvt 24 3 4 idac rpd idac]
     }
     if {$k == 2} {
-        lappend devices [mos MPQ $plvt 24 3 2 idac rpq vbn]
+        lappend devices [mos MPQ $plvt 24 3 4 idac rpq vbn]
     }
 }
-row p $devices
+row p $devices VR
 
 # nmos row: DAC output switches, ring switches and starve devices, then the Vbn diode
 set devices [list [mos MSB $nmos 1 0.15 1 VDDA db idac]]
@@ -55,9 +59,9 @@ for {set bit 0} {$bit < 5} {incr bit} {
 for {set k 0} {$k < 5} {incr k} {
     set s [expr {$k + 1}]
     lappend devices [mos MNI$s $nmos 1 0.15 1 [lindex $stage_in $k] sn$s [lindex $stage_out $k]]
-    lappend devices [mos MNS$s $nmos 4 4 1 vbn rns$s sn$s]
+    lappend devices [mos MNS$s $nlvt 8 2 1 vbn rns$s sn$s]
 }
-lappend devices [mos MND $nmos 10 20 2 vbn rnd vbn]
+lappend devices [mos MND $nlvt 10 10 4 vbn rnd vbn]
 row n $devices
 
 # poly resistors
@@ -66,10 +70,10 @@ lappend devices {*}[segments RBASE $rbase_l $rbase_segments sbase VSS]
 lappend devices {*}[segments RCOPY $rcopy_l $rcopy_segments scopy VSS]
 for {set k 0} {$k < 5} {incr k} {
     set s [expr {$k + 1}]
-    lappend devices [res RP$s $ring_r_l VDDA rps$s]
+    lappend devices [res RP$s $ring_r_l VR rps$s]
     if {$k == 1} {
-        lappend devices [res RPD $ring_r_l VDDA rpd]
-        lappend devices [res RPQ $ring_r_l VDDA rpq]
+        lappend devices [res RPD $ring_r_l VR rpd]
+        lappend devices [res RPQ $ring_r_l VR rpq]
     }
     lappend devices [res RN$s $ring_rn_l rns$s VSS]
     if {$k == 2} {
@@ -86,6 +90,13 @@ foreach {bit pieces} {3 2 2 4 1 8 0 16} {
     lappend devices {*}[segments RG$bit [expr {$pieces * $group_r_l}] $pieces sg$bit VSS $piece]
 }
 row n $devices
+
+# DAC turnaround above the array, in an n-well on VDDA. Its sources are on VDDA and must stay out of the VR well to
+# avoid a forward-biased junction there.
+set column 1
+set devices [list [mos MPG $plvt $turnaround_w $turnaround_l $turnaround_fingers pg spg pg]]
+lappend devices [mos MPG2 $plvt $turnaround_w $turnaround_l $turnaround_fingers pg spg2 ng]
+row p $devices VDDA
 
 # DAC array: one unit device, common centroid, every group spread evenly over the rows, a ring of dummies
 set slot_of [dac_assign $dac_groups $dac_rows $dac_columns]
@@ -118,7 +129,6 @@ foreach {group count gate drain source} $dac_groups {
     dict set nets_of $group [list $gate $drain $source]
 }
 set unit_count [dict create]
-set column 1
 for {set r -1} {$r <= $dac_rows} {incr r} {
     set devices {}
     for {set c -1} {$c <= $dac_columns} {incr c} {
@@ -135,8 +145,8 @@ for {set r -1} {$r <= $dac_rows} {incr r} {
     row n $devices
 }
 
-set ports {VDDA VSS iin TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] OUT}
+set ports {VDDA VSS iin TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] OUT VR}
 route_rows $ports
-label_trunks $ports {VDDA VSS IIN TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] OUT}
+label_trunks $ports {VDDA VSS IIN TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] OUT VR}
 write_cell fdsm_vco
 quit -noprompt

@@ -182,17 +182,20 @@ proc tap {diffusion contact x1 x2 tap_y bus_channel net direction} {
 
 # rows: each device is a name, a cell and its pins; rows are stacked downwards with a channel of buses above and
 # below, in one column or, after `set column 1`, in a second column to the right; a row is of kind p (pmos in an
-# n-well), n, n2 (nmos too tall for one tap strip), metal, or guard (begin or end of a guard ring)
+# n-well, tied to the well net given, VDDA by default), n, n2 (nmos too tall for one tap strip), metal, or guard
+# (begin or end of a guard ring)
 set rows {}
 set row_kind {}
 set row_column {}
+set row_well {}
 set column 0
 
-proc row {kind devices} {
-    global rows row_kind row_column column
+proc row {kind devices {well VDDA}} {
+    global rows row_kind row_column row_well column
     lappend rows $devices
     lappend row_kind $kind
     lappend row_column $column
+    lappend row_well $well
 }
 
 proc mos {name generator w l nf gate source drain} {
@@ -238,17 +241,17 @@ proc segments {name length count from to {generator sky130_fd_pr__res_high_po_0p
 # metal3 trunks joining the buses of a net, and a p+ guard ring where a row of kind guard opens and closes a group;
 # the trunk of a net in tracks also reaches up to the height given there, above the rows
 proc route_rows {ports {tracks {}}} {
-    global rows row_kind row_column jumper_nets track bus_w trunk_pitch device_gap
+    global rows row_kind row_column row_well jumper_nets track bus_w trunk_pitch device_gap
     global buses taken metal3_blocks trunk_x_of channels_of right_edge
 
     # nets of each column; the trunks of the nets that both columns share run in the gap between them
     set column_nets {}
-    foreach kind $row_kind side $row_column {
+    foreach kind $row_kind side $row_column well $row_well {
         while {[llength $column_nets] <= $side} {
             lappend column_nets VSS
         }
-        if {$kind eq "p" && "VDDA" ni [lindex $column_nets $side]} {
-            lset column_nets $side [list VDDA {*}[lindex $column_nets $side]]
+        if {$kind eq "p" && $well ni [lindex $column_nets $side]} {
+            lset column_nets $side [list $well {*}[lindex $column_nets $side]]
         }
     }
     foreach devices $rows kind $row_kind side $row_column {
@@ -276,7 +279,7 @@ proc route_rows {ports {tracks {}}} {
     set current_column 0
     set gap_start 0.0
     set guard {}
-    foreach devices $rows kind $row_kind side $row_column {
+    foreach devices $rows kind $row_kind side $row_column well $row_well {
         if {$side != $current_column} {
             set gap_start [expr {$right_edge + 2.0}]
             set x0 [expr {$gap_start + $gap_width}]
@@ -314,11 +317,11 @@ proc route_rows {ports {tracks {}}} {
             }
         }
         if {$kind eq "p"} {
-            if {"VDDA" ni $up_nets} {
-                lappend up_nets VDDA
+            if {$well ni $up_nets} {
+                lappend up_nets $well
             }
-            if {"VDDA" ni $down_nets} {
-                lappend down_nets VDDA
+            if {$well ni $down_nets} {
+                lappend down_nets $well
             }
         }
         if {$kind in {n n2} && "VSS" ni $down_nets} {
@@ -371,8 +374,8 @@ proc route_rows {ports {tracks {}}} {
         # wells and taps: n-well taps above and below a pmos row, substrate taps below the others
         if {$kind eq "p"} {
             rect nwell [expr {$x0 - 1.5}] [expr {$bottom - 1.8}] [expr {$row_right + 1.5}] [expr {$strip_top + 0.2}]
-            lappend stubs [tap nsd nsc $x0 $row_right [expr {$strip_top - 0.7}] $top_channel VDDA up]
-            lappend stubs [tap nsd nsc $x0 $row_right [expr {$bottom - 0.9}] $channel VDDA down]
+            lappend stubs [tap nsd nsc $x0 $row_right [expr {$strip_top - 0.7}] $top_channel $well up]
+            lappend stubs [tap nsd nsc $x0 $row_right [expr {$bottom - 0.9}] $channel $well down]
             set y [expr {$y - 1.8}]
         }
         if {$kind eq "n2"} {

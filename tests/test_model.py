@@ -237,12 +237,14 @@ def test_word_frequency_is_half_the_density_times_fs():
     assert decim.ring_frequency(2 ** 26, bench.CLOCK_HZ) == pytest.approx(10e6)
 
 
-def test_fed_core_keeps_every_block_but_the_transconductor():
+def test_fed_core_takes_the_transconductor_off_isum():
     lines = blocks.fed_core().splitlines()
-    assert lines[0].split() == [".subckt", "fdsm_core_fed", "VDDA", "VDDD", "VSS", "ISUM", "CLK", "TRIM[4]", "TRIM[3]",
-                                "TRIM[2]", "TRIM[1]", "TRIM[0]", "Y"]
-    instances = [line.split()[0].lower() for line in lines if line[:1].lower() in ("x", "c")]
-    assert instances == ["xvco", "xbuf", "xquant", "cisum", "cring", "cd", "cy"]
+    assert lines[0].split() == [".subckt", "fdsm_core_fed", "VDDA", "VDDD", "VSS", "ISUM", "INP", "INN", "IBIAS", "CLK",
+                                "TRIM[4]", "TRIM[3]", "TRIM[2]", "TRIM[1]", "TRIM[0]", "Y"]
+    instances = [line.split()[0].lower() for line in lines if line[:1].lower() in ("x", "c", "v")]
+    assert instances == ["xgm", "xreg", "xvco", "xbuf", "xquant", "cisum", "cvr", "cring", "cd", "cy", "vgm_held"]
+    transconductor = lines[1].split()
+    assert transconductor[-2] == "GM_HELD" and "ISUM" not in transconductor
     assert lines[-1] == ".ends fdsm_core_fed"
 
 

@@ -151,3 +151,18 @@ def test_block_noise_ignores_order():
 def test_block_noise_without_its_devices_fails(devices, prefix):
     with pytest.raises(ValueError):
         noise.block_noise(devices, prefix)
+
+
+def test_rail_noise_refers_through_the_two_slopes():
+    # 100 uV on a rail of -0.5 MHz/V against an input of 7 MHz/V is 7.14 uV at the input
+    assert noise.rail_input_noise(100e-6, -0.5e6, 7e6) == pytest.approx(7.142857e-6)
+    assert noise.rail_input_noise(100e-6, 0.5e6, -7e6) == pytest.approx(7.142857e-6)
+    assert noise.rail_input_noise(100e-6, 1e6, 7e6) == pytest.approx(2 * noise.rail_input_noise(100e-6, 0.5e6, 7e6))
+    assert noise.rail_input_noise(0.0, 1e6, 7e6) == 0.0
+
+
+@pytest.mark.parametrize("rail, slope, gain", [(-1e-6, 1e6, 7e6), (float("nan"), 1e6, 7e6), (1e-6, None, 7e6),
+                                                (1e-6, 1e6, 0.0), (1e-6, 1e6, float("inf")), (1e-6, True, 7e6)])
+def test_rail_noise_refuses_bad_input(rail, slope, gain):
+    with pytest.raises((ValueError, TypeError)):
+        noise.rail_input_noise(rail, slope, gain)

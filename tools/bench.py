@@ -245,9 +245,9 @@ def with_schematic(setup, cell, target, schematic=None):
     return dataclasses.replace(setup, netlist=Path(target))
 
 
-# the buffer and the quantizer that load the ring, schematics in every configuration, and the kit's standard cells
-# that the quantizer instantiates
-RING_LOADS = ("fdsm_buf", "fdsm_quant")
+# the buffer, the quantizer and the rail regulator, schematics in every configuration that draws the ring, and the
+# kit's standard cells that the quantizer instantiates
+RING_LOADS = ("fdsm_buf", "fdsm_quant", "fdsm_reg")
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
 
@@ -446,13 +446,17 @@ def ring_frequency(setup, name, *, stop=None, guess=None, **conditions):
 
 
 def input_noise(setup, name, code):
-    """.noise of the core from INP to Vbn minus Vbp, which move the ring current alike, 20 Hz to 19 kHz.
+    """.noise of the core from INP to Vbn plus the starve pmos's Vsg (VR minus Vbp), which move the ring current
+    alike, 20 Hz to 19 kHz.
 
     Returns the input-referred total in Vrms and every noise vector of the integrated plot by name.
     """
     vbn = inner_net(setup, "xdut.xvco", "fdsm_vco", "x2.vbn")
-    body = f""".control
-noise v({vbn}, xdut.xvco.idac) vinp dec 20 20 19k 1
+    # two linear controlled sources sum the gate drives, since .noise takes one node pair as its output
+    body = f"""estarve_n starve_n 0 {vbn} xdut.xvco.idac 1
+estarve starve starve_n xdut.vr 0 1
+.control
+noise v(starve) vinp dec 20 20 19k 1
 let vn_volts = inoise_total
 print vn_volts > {name}_total.txt
 print all > {name}_devices.txt
@@ -460,6 +464,21 @@ print all > {name}_devices.txt
     run(setup, name, deck(setup, name, code=code, temp=setup.temp, ac=True, body=body))
     total = wave.read_values(setup.folder / f"{name}_total.txt")["vn_volts"]
     return total, wave.read_values(setup.folder / f"{name}_devices.txt")
+
+
+def rail_noise(setup, name, code):
+    """The level of the regulated rail VR and its noise from 20 Hz to 19 kHz, in Vrms at VR from every device."""
+    body = f""".control
+op
+let vr_level = v(xdut.vr)
+print vr_level > {name}_level.txt
+noise v(xdut.vr) vinp dec 20 20 19k 1
+let vr_volts = onoise_total
+print vr_volts > {name}_total.txt
+.endc"""
+    run(setup, name, deck(setup, name, code=code, temp=setup.temp, ac=True, body=body))
+    return (wave.read_values(setup.folder / f"{name}_level.txt")["vr_level"],
+            wave.read_values(setup.folder / f"{name}_total.txt")["vr_volts"])
 
 
 def guided_trim(frequency_of):

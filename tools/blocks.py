@@ -29,8 +29,8 @@ def dac_ratio(code):
 
 
 def loaded_transconductor(setup, title, code, control):
-    """fdsm_gm driven by a differential source vid and loaded by fdsm_vco at the code, its output current read by
-    the 0 V source vsum in series with the VCO input, as the gmsweep bench reads it."""
+    """fdsm_gm driven by a differential source vid and loaded by fdsm_vco at the code on its regulated rail, its output
+    current read by the 0 V source vsum in series with the VCO input, as the gmsweep bench reads it."""
     return f"""* {title}
 .include "{setup.header}"
 .include "{setup.netlist}"
@@ -47,7 +47,8 @@ ribias ibias 0 10meg
 {trim_sources(code, setup.vdd)}
 xgm vdda 0 inp inn ibias isum fdsm_gm
 vsum isum iin 0
-xvco vdda 0 iin trim4 trim3 trim2 trim1 trim0 ring fdsm_vco
+xreg vdda 0 ibias vr fdsm_reg
+xvco vdda 0 iin trim4 trim3 trim2 trim1 trim0 ring vr fdsm_vco
 
 .control
 {control}
@@ -80,25 +81,31 @@ wrdata {name}.txt v(vid) i(vsum)"""
 
 
 def fed_core():
-    """fdsm_core with the transconductor removed, so that its ISUM node becomes a port fed from outside."""
+    """fdsm_core with the transconductor's output taken off ISUM, so that ISUM becomes a port fed from outside.
+
+    The transconductor stays, its output held by a 0.9 V source, because its IBIAS diode biases the ring's regulator.
+    """
     block = bench.subcircuit(bench.CORE.read_text(), "fdsm_core")
     lines = block.splitlines()
     header = lines[0].split()
     transconductor = [line for line in lines[1:] if line.split()[:1] and line.split()[0].lower() == "xgm"]
     if len(transconductor) != 1 or transconductor[0].split()[-2].upper() != "ISUM":
         raise ValueError(f"{bench.CORE} has no single xgm instance driving ISUM")
-    kept = [line for line in lines[1:-1] if line is not transconductor[0]]
-    ports = [port for port in header[2:] if port.upper() not in ("INP", "INN", "IBIAS")]
+    words = transconductor[0].split()
+    held = " ".join(words[:-2] + ["GM_HELD", words[-1]])
+    kept = [held if line is transconductor[0] else line for line in lines[1:-1]]
+    ports = header[2:]
     ports.insert(ports.index("VSS") + 1, "ISUM")
-    return "\n".join([".subckt fdsm_core_fed " + " ".join(ports)] + kept + [".ends fdsm_core_fed"])
+    return "\n".join([".subckt fdsm_core_fed " + " ".join(ports)] + kept + ["vgm_held GM_HELD VSS dc 0.9",
+                                                                             ".ends fdsm_core_fed"])
 
 
 def vco_point(setup, name, code, amps, guess):
     """Ring frequency at the ring node and the current measured in series with the VCO input pin, both over the
     setup's whole periods after the settle time.
 
-    A current source from VDDA feeds the pin through a 0 V source. The VCO, buffer, quantizer and wire loads are
-    those of fdsm_core, with the clock stopped as in the tuning bench.
+    A current source from VDDA feeds the pin through a 0 V source. The VCO, its regulator, the buffer, quantizer and
+    wire loads are those of fdsm_core, with the clock stopped as in the tuning bench and the inputs at common mode.
     """
     stop = bench.record_stop(setup.settle, GUESS_SHARE * guess, setup.periods)
     deck = f"""* VCO point fed from a current source
@@ -111,10 +118,14 @@ vdda vdda 0 dc {setup.vdd}
 vddd vddd 0 dc {setup.vdd}
 ifeed vdda feed dc {amps:.9e}
 vpin feed isum 0
+vinp inp 0 dc {bench.COMMON_MODE}
+vinn inn 0 dc {bench.COMMON_MODE}
+iibias ibias 0 dc {setup.ibias}
+ribias ibias 0 10meg
 {trim_sources(code, setup.vdd)}
 vclk clk 0 dc 0
 
-xdut vdda vddd 0 isum clk trim4 trim3 trim2 trim1 trim0 y fdsm_core_fed
+xdut vdda vddd 0 isum inp inn ibias clk trim4 trim3 trim2 trim1 trim0 y fdsm_core_fed
 xload clk y 0 0 vddd vddd y_sampled sky130_fd_sc_hd__dfxtp_1
 
 {bench.TRANSIENT_SOLVER}
@@ -167,22 +178,24 @@ def ring_noise(setup, name, code):
     control = f"""dc vid -{step} {step} {step}
 let slope_siemens = (i(vsum)[2] - i(vsum)[0]) / {2 * step}
 let isum_amps = i(vsum)[1]
-print slope_siemens isum_amps > {name}_slope.txt"""
+let rail_volts = v(vr)[1]
+print slope_siemens isum_amps rail_volts > {name}_slope.txt"""
     slope = loaded_transconductor(setup, "transconductor slope into the VCO", code, control)
     bench.run(setup, f"{name}_slope", slope)
     values = wave.read_values(setup.folder / f"{name}_slope.txt")
     ring_amps = ratio * values["isum_amps"]
     ring_slope = ratio * values["slope_siemens"]
+    rail = values["rail_volts"]
 
-    # lone starve devices of one stage at the ring current, each with its switch on
+    # lone starve devices of one stage at the ring current on the regulated rail, each with its switch on
     stage = bench.rename(bench.subcircuit(STAGE_NETLIST.read_text(), "fdsm_stage"), "lone_stage")
     lone = f"""* lone starve devices at the ring current
 .include "{setup.header}"
 .temp {setup.temp}
 {stage}
 
-vdda vdda 0 dc {setup.vdd}
-vmid mid 0 dc {setup.vdd / 2}
+vdda vdda 0 dc {rail}
+vmid mid 0 dc {rail / 2}
 vbp bp 0 dc 0 ac 1
 xpmos vdda 0 0 yp bp 0 lone_stage
 vyp yp mid 0
@@ -193,11 +206,11 @@ vyn mid yn 0
 hn outn 0 vyn 1
 
 .control
-dc vbp 0 {setup.vdd} 0.002
+dc vbp 0 {rail} 0.002
 meas dc vbp_volts when i(vyp)={ring_amps:.6e}
 print vbp_volts > {name}_vbp.txt
 alter vbp dc = $&vbp_volts
-dc vbn 0 {setup.vdd} 0.002
+dc vbn 0 {rail} 0.002
 meas dc vbn_volts when i(vyn)={ring_amps:.6e}
 print vbn_volts > {name}_vbn.txt
 alter vbn dc = $&vbn_volts

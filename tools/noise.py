@@ -108,3 +108,17 @@ def flicker_linear(drain_amps, overdrive, gate_farads, length, temp_c, noia=NOIA
     noise_length = length - 2 * lintnoi
     return (CHARGE * thermal * _positive(noia, "noia") * drain_amps ** 2 * length ** 2
             / (1e10 * noise_length ** 2 * gate_farads * (overdrive + 2 * thermal / CHARGE) * (carriers + nstar)))
+
+
+def rail_input_noise(rail_volts, rail_slope, input_slope):
+    """Noise on a supply rail referred to the input through the ring's sensitivity to that rail (Hz per volt) over
+    its sensitivity to the input (Hz per volt)."""
+    rail_volts = float(rail_volts)
+    if not math.isfinite(rail_volts) or rail_volts < 0:
+        raise ValueError(f"rail noise {rail_volts} must be a finite number of at least 0")
+    for value, name in ((rail_slope, "rail_slope"), (input_slope, "input_slope")):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name} is {value!r}, not a finite number")
+    if input_slope == 0:
+        raise ValueError("the ring does not follow the input")
+    return rail_volts * abs(rail_slope / input_slope)

@@ -7,21 +7,24 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -40 80 -40 {}
-L 4 -80 40 80 40 {}
-L 4 -80 -40 -80 40 {}
-L 4 80 -40 80 40 {}
-L 4 -100 -20 -80 -20 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=VDDA dir=inout}
-T {VDDA} -75 -27 0 0 0.12 0.12 {}
-L 4 -100 0 -80 0 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VSS dir=inout}
-T {VSS} -75 -7 0 0 0.12 0.12 {}
-L 4 -100 20 -80 20 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=A dir=in}
-T {A} -75 13 0 0 0.12 0.12 {}
-L 4 100 -20 80 -20 {}
-B 5 97.5 -22.5 102.5 -17.5 {name=Y dir=out}
-T {Y} 40 -27 0 0 0.12 0.12 {}
-T {@symname} -60 -65 0 0 0.25 0.25 {}
-T {@name} -60 45 0 0 0.2 0.2 {}
+L 4 -80 -70 80 -70 {}
+L 4 -80 70 80 70 {}
+L 4 -80 -70 -80 70 {}
+L 4 80 -70 80 70 {}
+L 4 -100 -50 -80 -50 {}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=VDDA dir=inout}
+T {VDDA} -75 -57 0 0 0.12 0.12 {}
+L 4 -100 -30 -80 -30 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=VSS dir=inout}
+T {VSS} -75 -37 0 0 0.12 0.12 {}
+L 4 -100 -10 -80 -10 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=A dir=in}
+T {A} -75 -17 0 0 0.12 0.12 {}
+L 4 100 -50 80 -50 {}
+B 5 97.5 -52.5 102.5 -47.5 {name=Y dir=out}
+T {Y} 40 -57 0 0 0.12 0.12 {}
+L 4 100 -30 80 -30 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=VR dir=inout}
+T {VR} 40 -37 0 0 0.12 0.12 {}
+T {@symname} -60 -95 0 0 0.25 0.25 {}
+T {@name} -60 75 0 0 0.2 0.2 {}

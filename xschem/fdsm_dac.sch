@@ -178,7 +178,7 @@ C {lab_pin.sym} 2120 -130 0 1 {name=l19s lab=DG4}
 C {lab_pin.sym} 2120 -160 0 1 {name=l19b lab=VSS}
 T {binary groups of 1, 2, 4, 8 and 16 units, each unit its own instance for its own mismatch draw} 900 40 0 0 0.15 0.15 {}
 T {switches W/L 1/0.15: under 5 mV at 2.8 uA} 900 -120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -600 0 0 {name=MPG W=6 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -600 0 0 {name=MPG W=8 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -186,7 +186,7 @@ C {lab_pin.sym} 600 -630 0 1 {name=l6s lab=SPG}
 C {lab_pin.sym} 560 -600 0 0 {name=l6g lab=PG}
 C {lab_pin.sym} 600 -570 0 1 {name=l6d lab=PG}
 C {lab_pin.sym} 600 -600 0 1 {name=l6b lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -600 0 0 {name=MPG2 W=6 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -600 0 0 {name=MPG2 W=8 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -194,7 +194,7 @@ C {lab_pin.sym} 900 -630 0 1 {name=l7s lab=SPG2}
 C {lab_pin.sym} 860 -600 0 0 {name=l7g lab=PG}
 C {lab_pin.sym} 900 -570 0 1 {name=l7d lab=NG}
 C {lab_pin.sym} 900 -600 0 1 {name=l7b lab=VDDA}
-T {turnaround 6/12 lvt, each on one 24.4k piece (0.35 x 23.6): 0.1 V at code 31 and +FS is what the DAC copy's headroom at ss_cold leaves, and the area at the same W/L halves the flicker} 620 -660 0 0 0.15 0.15 {}
+T {turnaround 8/12 lvt, each on one 24.4k piece (0.35 x 23.6) whose 0.1 V at code 31 and +FS lowers its noise; W = 8 takes 62 mV off the diode's Vsg at sf, 1.71 V, 0 C, where the slow pfet_01v8_lvt left the DAC copy 47.5 mV above saturation at W = 6} 620 -660 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 720 -300 0 0 {name=RREF2 L=47.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 -330 0 1 {name=lRREF2p lab=SREF2}
 C {lab_pin.sym} 720 -270 0 1 {name=lRREF2m lab=VSS}

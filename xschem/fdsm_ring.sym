@@ -12,8 +12,8 @@ L 4 -80 40 80 40 {}
 L 4 -80 -40 -80 40 {}
 L 4 80 -40 80 40 {}
 L 4 -100 -20 -80 -20 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=VDDA dir=inout}
-T {VDDA} -75 -27 0 0 0.12 0.12 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=VR dir=inout}
+T {VR} -75 -27 0 0 0.12 0.12 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VSS dir=inout}
 T {VSS} -75 -7 0 0 0.12 0.12 {}

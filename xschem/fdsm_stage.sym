@@ -12,8 +12,8 @@ L 4 -80 60 80 60 {}
 L 4 -80 -60 -80 60 {}
 L 4 80 -60 80 60 {}
 L 4 -100 -40 -80 -40 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=VDDA dir=inout}
-T {VDDA} -75 -47 0 0 0.12 0.12 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=VR dir=inout}
+T {VR} -75 -47 0 0 0.12 0.12 {}
 L 4 -100 -20 -80 -20 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=VSS dir=inout}
 T {VSS} -75 -27 0 0 0.12 0.12 {}

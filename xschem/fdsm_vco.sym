@@ -38,5 +38,8 @@ T {TRIM[0]} -75 63 0 0 0.12 0.12 {}
 L 4 100 -70 80 -70 {}
 B 5 97.5 -72.5 102.5 -67.5 {name=OUT dir=out}
 T {OUT} 40 -77 0 0 0.12 0.12 {}
+L 4 100 -50 80 -50 {}
+B 5 97.5 -52.5 102.5 -47.5 {name=VR dir=inout}
+T {VR} 50 -57 0 0 0.12 0.12 {}
 T {@symname} -60 -115 0 0 0.25 0.25 {}
 T {@name} -60 95 0 0 0.2 0.2 {}

@@ -9,16 +9,20 @@ last sample. The ring accumulates phase, so the quantization noise is shaped to 
 
 Because the DAC multiplies the whole control current, one trim code sets the centre frequency and leaves the
 modulation index at 2·Vid/(Reff·IB), which depends on the degenerated pair alone and not on the ring's capacitance,
-threshold or supply.
+threshold or supply. The ring and its starve bias run on a regulated rail VR (fdsm_reg), so that the trimmed centre
+does not follow VDDA.
 
 ```
             IBIAS 5 uA        TRIM[4:0]                          CLK 20 MHz
                 |                 |                                   |
  INP --+   +----v-----+  IB+dI  +-v---------------+   +--------+   +--v---------+
        +-->| fdsm_gm  |-------->| fdsm_vco        |-->|fdsm_buf|-->| fdsm_quant |--> Y
- INN --+   +----------+         | DAC x k(code),  |   +--------+   | 2 DFF, XOR |
-                                | Vbp/Vbn, ring   |                +------------+
-                                +-----------------+
+ INN --+   +----+-----+         | DAC x k(code),  |   +---^----+   | 2 DFF, XOR |
+                |               | Vbp/Vbn, ring   |       |        +------------+
+                | IBIAS    VR   +--------^--------+       |
+                |    +----------+        |                |
+                +--->| fdsm_reg |--------+----------------+
+                     +----------+
             |<-------------------- fdsm_core (transistors) -------------------->|
 ```
 
@@ -27,7 +31,7 @@ below fs/2 with the inputs at the rails. The trim DAC is built from one 4/16 nfe
 separate devices, and gives the ring (42 + code)/105 of its input current. fdsm_vco is drawn in Magic, with the DAC's
 units in one common-centroid array beside the ring, inside a ring of dummy units, and every group takes an equal share
 of each row of the array. fdsm_gm is drawn too, with its input pair as a common-centroid array of identical units
-inside dummies and a guard ring. The buffer and the quantizer are schematics.
+inside dummies and a guard ring. The rail regulator, the buffer and the quantizer are schematics.
 
 The decimator (sinc2 with N = 8, then sinc4 with N = 32) turns the bitstream into 27-bit words at 78.125 kS/s, and the
 real-number model of the whole path is in model/. The production trim targets `make trim` and `make table` run on the
@@ -316,6 +320,12 @@ numpy, pytest and matplotlib, and `signoff`, the project's sign-off command. `si
 every row of the locked specification at every corner. Its last line gives the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
+The Makefile gives PDK_ROOT (/opt/pdk), PDK (sky130A) and FLOW_HOME (/opt/orfs/flow) their defaults where the
+environment has none, and exports them to every tool that it starts. Magic's start-up file otherwise looks for a kit
+under HOME. `make main` therefore runs from an empty environment with only PATH, HOME and TERM set: `env -i
+PATH=$PATH HOME=$(mktemp -d) TERM=dumb make main` on a fresh clone with these exports passed in 5 min 8 s, with the ring
+still on VDDA.
+
 ## Use
 
 On a fresh machine with the kit and the tools above, two commands do all the set-up:
@@ -341,7 +351,7 @@ Other targets:
 | timestep | trims tt with the 1.5 ns largest step and with half of it, kept in runs/timestep.txt |
 | record-length | runs tuning, system and power with their shortened records and with records twice as long or more, kept in runs/record-tuning.txt, runs/record-system.txt and runs/record-power.txt, and record-curves |
 | record-curves | runs the model and agreement benches with VCO curves of 5 and 9 points, kept in runs/record-curves.txt |
-| crossings | runs each block's shortest bench at the four crossings, kept in runs/crossings.txt |
+| crossings | runs each block's shortest bench at the five crossings, kept in runs/crossings.txt |
 | supply-split | splits the supply shift of the trimmed centre at tt between the transconductor, the DAC and the ring on their schematics, kept in runs/supply-split.txt |
 | trim | production centre trim at tt, kept in runs/trim.txt |
 | table | production correction table at tt, 17 inputs through the quantizer and fdsm_decim, kept in runs/table.txt; TABLE_JOBS=N sets the parallel ngspice runs (3) |
@@ -355,7 +365,7 @@ Other targets:
 
 | Folder | Content |
 |---|---|
-| xschem/ | leaf schematics and symbols: fdsm_gm, fdsm_vco (fdsm_dac, fdsm_ring, fdsm_stage), fdsm_buf, fdsm_quant |
+| xschem/ | leaf schematics and symbols: fdsm_gm, fdsm_reg, fdsm_vco (fdsm_dac, fdsm_ring, fdsm_stage), fdsm_buf, fdsm_quant |
 | spice/ | fdsm_core, the hand-written top |
 | rtl/ | fdsm_decim, the decimator in SystemVerilog |
 | layout/ | the Magic scripts that draw fdsm_vco and fdsm_gm, the drawing primitives and row routing that they share (primitives.tcl), the DAC array's assignment, and the script of the pictures |

@@ -13,13 +13,20 @@ fdsm_quant sample it at 20 MHz. Their XOR gives the bitstream Y, which is high w
 clock. The density of ones in Y is therefore 2·f_ring/fs, and the quantization noise is shaped to first order because
 the ring accumulates phase.
 
+The ring and its starve bias run on a rail VR of their own, which a regulator (fdsm_reg) makes from VDDA: an error
+amplifier compares VR, through a 6:10 divider, with a copy of IBIAS in a res_high_po resistor and drives a
+pfet_01v8_lvt pass device, with a Miller capacitor and a 7.2 pF MIM decoupling capacitor. VR is 1.55 V with typical
+resistors and follows the resistor corner, as the bench's IBIAS does not. With high resistors at 1.71 V its set point
+lies above the supply, and VR then sits about 40 mV under VDDA, where the ring runs as it would from VDDA. The buffer
+takes the ring's tap on VR and restores it to VDDA levels with a cross-coupled level shifter.
+
 fdsm_decim filters Y with a sinc2 of N = 8 followed by a sinc4 of N = 32 and gives one 27-bit word every 256 clocks
 (78.125 kS/s). A word reads the mean ring frequency as f_ring = DATA/2^26 · fs/2, so a Y that is always high gives
 2^26 and the trimmed centre gives about 2^25. The ring's frequency is not a straight line of the input, and a 17-point
 correction table maps the words back to input volts.
 
-fdsm_vco and fdsm_gm are drawn in Magic and extracted. fdsm_buf and fdsm_quant are schematics, and fdsm_core is a
-netlist that joins the four blocks.
+fdsm_vco and fdsm_gm are drawn in Magic and extracted. fdsm_reg, fdsm_buf and fdsm_quant are schematics, and
+fdsm_core is a netlist that joins the five blocks.
 
 ## Pins
 
@@ -31,7 +38,7 @@ netlist that joins the four blocks.
 | VDDD | supply | same as VDDA | quantizer, joined to VDDA outside the macro |
 | VSS | ground | 0 V | common ground |
 | INP, INN | input | 1.0 V common mode, ±0.3 V differential full scale | monitor input |
-| IBIAS | input | 5 uA drawn out of the pin, pin at 0.38 to 0.91 V | bias reference |
+| IBIAS | input | 5 uA drawn out of the pin, pin at 0.32 to 0.91 V | bias reference |
 | CLK | input | CMOS, 20 MHz | sampling clock |
 | TRIM[4:0] | input | static CMOS | trim code, 0 to 31 |
 | Y | output | CMOS | bitstream, launched by the rising edge of CLK |
@@ -62,9 +69,22 @@ because the filters are still filling. In simulation the cascade settles from th
 | Trim code | found at 27 C by the centre trim |
 
 The IBIAS pin is the drain of a degenerated pfet diode to VDDA, so its voltage follows the supply and the threshold.
-The headroom bench reads it at 0.377 V at ss_cold, 0.625 V at tt and 0.913 V at ff_hot (`signoff sim
-signoff/fdsm.toml headroom --corner ss_cold,ff_hot,tt` on commit 885c81f, schematic transconductor). The bias source
-must keep its 5 uA with 0.377 V across it.
+The headroom bench reads it at code 31 and ±FS at every corner and crossing of the sign-off, and it lies between
+0.318 and 0.913 V (`signoff sim` of the headroom bench at each corner and crossing on the schematic transconductor,
+with the ring still on VDDA, run folders not kept; the regulated rail's reference copies add only gates to the pin).
+The lowest voltage is found at sf, because the kit's sf corner gives pfet_01v8_lvt its highest threshold. The bias source must keep its
+5 uA with 0.318 V across it.
+
+| Corner | Process | VDDA | Temperature | Resistors and capacitors | IBIAS pin |
+|---|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | nominal | 0.625 V |
+| ss_cold | ss | 1.71 V | 0 C | high | 0.376 V |
+| ff_hot | ff | 1.89 V | 85 C | low | 0.913 V |
+| ss_cold_hv_rhigh | ss | 1.89 V | 0 C | high | 0.554 V |
+| ss_cold_hv_rlow | ss | 1.89 V | 0 C | low | 0.681 V |
+| ff_hot_lv_rhigh | ff | 1.71 V | 85 C | high | 0.599 V |
+| ff_hot_lv_rlow | ff | 1.71 V | 85 C | low | 0.735 V |
+| sf_cold_lv_rhigh | sf | 1.71 V | 0 C | high | 0.318 V |
 
 The results below are given at three corners of the kit.
 

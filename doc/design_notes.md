@@ -622,3 +622,77 @@ the IBIAS pin. Without the shunt the transconductor moved the centre by -0.04 an
 shunt's share over the whole supply range is 0.37 %. The parts interact by less than 0.02 % (the sum against all
 three together), and the buffer, the quantizer and the trim pins add less than 0.01 %. A regulated rail must therefore
 feed the ring, while the transconductor and the DAC can stay on VDDA.
+
+# Skewed process crossing
+
+## DAC copy short of headroom at the sf crossing
+
+At sf, 1.71 V, 0 C with high resistors and capacitors, code 31 and +FS, the headroom bench showed the DAC copy MCOPY
+47.5 mV above saturation against 50 mV, where ss_cold leaves it 97.5 mV. In the kit's parameter files the sf corner
+raises the threshold of pfet_01v8_lvt by 0.149 V and lowers its mobility by 10 %, against 0.09 V and 7 % at ss. The
+6/12 turnaround diode MPG then needed 1.198 V of Vsg at 4.25 uA, and the copy's drain sat at 0.396 V over a source at
+0.256 V. MPG and MPG2 became 8/12 on the same 24.4 kOhm pieces, which takes 62 mV off that Vsg. The copy now keeps
+109.5 mV at the crossing and 160.6 mV at ss_cold, and the crossing is the row dac_headroom_crossing of
+signoff/crossings.toml. At tt the noise bench moved from 25.27 to 25.29 uVrms (the turnaround and its pieces from 4.71
+to 4.82 uVrms) and the dac bench's largest step from 2.489 to 2.491 % (`signoff sim` of each bench at tt on the
+extracted VCO with the ring on VDDA, before and after the change, run folders not kept). A turnaround piece shortened to 0.35 by 18 um also
+met the margin (77.9 mV in a probe deck) and was not taken, because less degeneration raises the turnaround's noise.
+
+# Regulated ring rail
+
+The figures in this section come from the schematics unless they say otherwise. The exploratory runs named "not
+kept" were made while the rail was designed, with fdsm_reg's devices in a scratch netlist and the ring's rail
+first held by a source; their folders were not kept.
+
+## Error amplifier with diode loads held VR poorly
+
+The first regulator copied its error amplifier's diode load into the pass device, so that the pass gate followed
+VDDA with a low-impedance node. With the ring's operating point as load, the loop gain was about 10 dB, and VR moved
+from 1.498 to 1.591 V between code 31 at +FS and code 0 at -FS at tt (runs not kept). The ring's starve devices sit
+at its switching level in an operating point and load VR with a few kOhm. The amplifier now has a current-mirror
+load, whose output still follows VDDA, and a Miller capacitor from the pass gate to VR. The loop gain is 37 to 46 dB
+at tt and ff_hot (23 to 26 dB at ss_cold, close to dropout).
+
+## Larger rail capacitor cost phase margin
+
+With the Miller capacitor, the second pole is the pass device's transconductance over the rail capacitor, so a
+larger capacitor moved it down. A 20 pF rail capacitor with a 0.8 pF Miller capacitor gave 32 degrees at tt, code 0
+and -FS, and 10 pF with 1.6 pF gave 62 degrees (runs not kept). The drawn values are 7.2 pF (60 by 60 um) and
+2.3 pF (34 by 34 um), with a margin of 78 degrees or more (row regulator_phase_margin).
+
+## Ring bias short of headroom on the lower rail
+
+With the ring and its Vbp and Vbn branches moved from VDDA to a rail held by a source, the Vbn copy MPQ and the DAC
+base needed about 1.6 and 1.5 V of rail at ss_cold, code 31 and +FS, for 50 mV above saturation: at 1.4 V they
+kept -100 and -48 mV (runs not kept). The Vbn diode MND was nfet_01v8 20/20, whose Vgs near 0.95 V at 20 uA took
+most of MPQ's room. It is now nfet_01v8_lvt 40/10, the stages' MNS lvt 8/2 at the same W/L, the Vbp diode and its
+copy are 96/3 with the stages' starve devices 48/1.5, and the pmos degeneration is 8k in place of 12k. At 1.3 V, ss,
+0 C and low resistors, MPQ, the 16-unit group and the DAC base then keep 213, 112 and 76 mV.
+
+## VR follows the resistor corner
+
+The regulator's reference is a copy of IBIAS in a res_high_po resistor, so VR follows the resistor corner while the
+bench's IBIAS does not: 1.55 V with typical resistors at 27 C, and up to 14 % higher or lower at the resistor corners
+plus 3 % at 85 C. With high resistors at 1.71 V (ss_cold, and the crossing ff_hot_lv_rhigh) the set point lies above
+the supply, and VR sits in dropout about 40 mV under VDDA, where the ring runs as it did from VDDA. There the
+reference copy and the amplifier's output device leave saturation by design, and the headroom bench prints them as
+regulator_headroom_mv apart from the rows. A lower set point would keep the regulator out of dropout there, but the
+low-resistor crossings then leave the DAC base short: at ss_cold_hv_rlow, VR of 1.305 V leaves it 45 mV at code 31
+and +FS on the schematics (`signoff sim` of signoff/crossings.toml's headroom at that crossing, run folder not kept).
+
+## Trim re-centred on the regulated rail
+
+The ring runs about 10 % faster on the regulated rail than on VDDA. On the drawn VCO with 10.3 um load capacitors,
+the trim searches read codes 13 at tt, 25 at ss_cold and 2 at ff_hot and at the fast crossing (`signoff sim` of the
+trim at those corners with no mismatch sample, run folders not kept). The load capacitors are now 10.45 um, and with
+10 mismatch samples the codes are 14 to 15 at tt, 26 to 28 at ss_cold, 3 to 4 at ff_hot, 26 to 27 at ss, 1.89 V, 0 C
+with high resistors and 3 to 4 at ff, 1.71 V, 85 C with low resistors, on the extracted VCO.
+
+## Ring's sensitivity to its rail in the noise bench
+
+The noise bench's output was Vbn minus Vbp, which move the ring current alike. On the rail the pmos starve devices
+see VR minus Vbp, so the output is now Vbn plus VR minus Vbp, and VR's own noise, which moves the ring's swing at a
+constant current, is referred to the input through the ring's slopes against VR and against Vid. The first version
+moved VR through the regulator's reference, which failed at ff_hot_lv_rhigh where the regulator sits in dropout: VR
+moved 0.14 mV for a step of 60 mV. The bench now holds VR with a source 30 mV above and below its operating level.
+At tt the rail adds 5.0 uVrms to 25.6 uVrms (schematics, runs not kept).
