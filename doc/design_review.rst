@@ -255,3 +255,50 @@ Read from the netlists, the layout script, the recorded runs and a CI run of mai
        (layout/fdsm_gm.tcl), and ``signoff run signoff/gm.toml`` passes DRC and LVS on them in the CI run of 42d0688.
        Every transistor row now runs on the extracted block: Reff reads 69.4, 74.3 and 66.1 kOhm at tt, ss_cold and
        ff_hot, as on the schematic, and ``make crossings`` on 38fd39e gave 60.2 to 81.7 kOhm at the crossings.
+
+Review of the extensions
+------------------------
+
+Read from the plan's extensions, the netlists and recorded runs of main after the sign-off was brought within its
+budget, a CI run of main on a clean clone, and runs at skewed corners that the benches did not hold. Findings 24 to 28
+concern the power-down and the second-order mode, and are answered where those parts are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 20
+     - At sf, 0 C, 1.71 V with high resistors and capacitors, the DAC copy kept 47.5 mV above saturation at code 31 and
+       +FS, against 50 mV.
+     - high
+     - The turnaround MPG and MPG2 became 8/12 on the same resistor pieces, which takes 62 mV off the diode's Vsg (design
+       notes, "DAC copy short of headroom at the sf crossing").
+     - The crossing sf_cold_lv_rhigh and its row dac_headroom_crossing in signoff/crossings.toml, run in every CI.
+   * - 21
+     - ``make main`` failed from an empty environment: Magic's start-up file looked for the kit under HOME.
+     - medium
+     - The Makefile sets PDK_ROOT, PDK and FLOW_HOME where the environment has none and exports them.
+     - ``env -i PATH=$PATH HOME=$(mktemp -d) TERM=dumb make main`` on a fresh clone with the exports passed in 5 min
+       8 s, with the ring still on VDDA. It has not been run again on the regulated rail.
+   * - 22
+     - A source follower cannot make the ring's rail: with its bulk at VSS its gate would need about 2.3 V.
+     - high
+     - fdsm_reg makes VR with a pfet_01v8_lvt pass device, a mirror-loaded error amplifier with a 2.3 pF Miller
+       capacitor, a copy of IBIAS in a resistor as reference and a 7.2 pF MIM capacitor (design notes, "Regulated ring
+       rail").
+     - Row regulator_phase_margin (at least 60 degrees with the ring as load, at code 0 and -FS, code 16 and code 31
+       and +FS) at the three corners; the start-up row runs with the regulator; the noise rows hold the rail's noise
+       referred through the ring's slope against VR.
+   * - 23
+     - On a lower rail the ring runs faster and the fast corners would trim below code 0.
+     - high
+     - The ring's load capacitors became 10.47 um, and the trim codes lie within 3 to 28 at the corners and the slow
+       and fast crossings with 10 samples, one code inside each end (design notes, "Trim re-centred on the regulated
+       rail").
+     - Rows trim_code and trim_code_crossing with 10 samples in every CI run. The trim, crossings, trim-range and
+       trim30 records must be made again (signoff/pending).

@@ -13,7 +13,7 @@ set turnaround_fingers 1
 set turnaround_r_l 23.6
 set ring_r_l 15.7
 set ring_rn_l 15.9
-set load_cap_side 10.45
+set load_cap_side 10.47
 source layout/dac_array.tcl
 
 source layout/primitives.tcl

@@ -56,7 +56,7 @@ C {lab_pin.sym} 0 370 0 1 {name=lRNp lab=RNS}
 C {lab_pin.sym} 0 430 0 1 {name=lRNm lab=VSS}
 C {lab_pin.sym} -20 400 0 0 {name=lRNb lab=VSS}
 T {8k, matched to the Vbn diode's} 20 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=CL model=cap_mim_m3_1 W=10.45 L=10.45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=CL model=cap_mim_m3_1 W=10.47 L=10.47 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 70 0 1 {name=lclp lab=Y}
 C {lab_pin.sym} 300 130 0 1 {name=lclm lab=VSS}
-T {MIM 10.45 x 10.45, about 230 fF: with the drawn wiring on each ring node it sets 5 MHz near mid-code on the regulated rail, where the ring runs about 10 % faster than on VDDA} 320 140 0 0 0.15 0.15 {}
+T {MIM 10.47 x 10.47, about 230 fF: with the drawn wiring on each ring node it sets 5 MHz near mid-code on the regulated rail, where the ring runs about 10 % faster than on VDDA} 320 140 0 0 0.15 0.15 {}

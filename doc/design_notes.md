@@ -684,9 +684,14 @@ and +FS on the schematics (`signoff sim` of signoff/crossings.toml's headroom at
 
 The ring runs about 10 % faster on the regulated rail than on VDDA. On the drawn VCO with 10.3 um load capacitors,
 the trim searches read codes 13 at tt, 25 at ss_cold and 2 at ff_hot and at the fast crossing (`signoff sim` of the
-trim at those corners with no mismatch sample, run folders not kept). The load capacitors are now 10.45 um, and with
-10 mismatch samples the codes are 14 to 15 at tt, 26 to 28 at ss_cold, 3 to 4 at ff_hot, 26 to 27 at ss, 1.89 V, 0 C
-with high resistors and 3 to 4 at ff, 1.71 V, 85 C with low resistors, on the extracted VCO.
+trim at those corners with no mismatch sample, run folders not kept). With 10.45 um and 10 mismatch samples the codes
+were 14 to 15 at tt, 26 to 28 at ss_cold and 3 to 4 at ff_hot, but the 8/12 turnaround of the DAC then lowered them
+by about one code, and the CI run of 453df15 read 2 at ff_hot. With 10.47 um the codes are 14 to 16 at tt, 26 to 28 at
+ss_cold, 3 to 4 at ff_hot, 26 to 28 at ss, 1.89 V, 0 C with high resistors and 3 to 4 at ff, 1.71 V, 85 C with low
+resistors, on the extracted VCO (`signoff sim` of the trim rows with 10 samples, run folders not kept; 10.49 and
+10.52 um read up to 29). The corners and mismatch now use 26 of the 28 codes from 2 to 29, against 23 with the ring
+on VDDA, because VR follows the resistor corner and the rail leaves the fast corners faster. A wider range would need
+a smaller DAC base than the 42 units of today.
 
 ## Ring's sensitivity to its rail in the noise bench
 
