@@ -97,49 +97,50 @@ check_antennas finds. A missing report or an unread number fails the bench.
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/fdsm.toml` in the CI run of commit 42d0688 on a clean clone. The
+Every figure below was printed by `signoff run signoff/fdsm.toml` in the CI run of commit 68baebc on a clean clone. The
 transistor rows were simulated in ngspice with the kit's models, on the extracted layouts of fdsm_gm and fdsm_vco with
-the schematic buffer and quantizer. signoff labels these rows "on the schematic" because two of the four blocks are
-schematics. The model rows come from the real-number model on block curves taken from the same circuit at each corner,
-the decimator rows from Icarus Verilog and the flow rows from the routed decimator. The trim, deviation and
-nonlinearity rows have 10 mismatch samples where the table says so, the others are nominal. For the rows that the
-transconductor's layout can move, the column "Schematic fdsm_gm" gives the same row in the CI run of 58e0abf, on the
-schematic transconductor with the extracted fdsm_vco. The mismatch samples differ between the two, because the
-transconductor's devices became separate units that draw their own mismatch.
+the schematic regulator, buffer and quantizer. signoff labels these rows "on the schematic" because three of the five
+blocks are schematics. The model rows come from the real-number model on block curves taken from the same circuit at
+each corner, the decimator rows from Icarus Verilog and the flow rows from the routed decimator. The trim, deviation
+and nonlinearity rows have 10 mismatch samples where the table says so, the others are nominal. The column "Ring on
+VDDA" gives the same row in the CI run of 42d0688, before the ring moved to its regulated rail.
 
-| Row | Limit | tt | ss_cold | ff_hot | Schematic fdsm_gm (tt, ss_cold, ff_hot) | Margin on the limit | Bench |
+| Row | Limit | tt | ss_cold | ff_hot | Ring on VDDA (tt, ss_cold, ff_hot) | Margin on the limit | Bench |
 |---|---|---|---|---|---|---|---|
-| Centre frequency after trim, 27 C, 10 samples | 4.9 to 5.1 MHz | 4.956 to 5.040 | 4.975 to 5.033 | 4.949 to 5.044 | 4.963 to 5.040, 4.981 to 5.036, 4.946 to 5.026 | 0.97 % of fc | trim |
-| Trim code found, 10 samples | 2 to 29 | 13 to 15 | 22 to 24 | 9 to 10 | 13 to 15, 21 to 24, 8 to 10 | 5 codes | trim |
-| Peak deviation at full scale | ≥ 1.6 MHz | 2.153 | 1.772 | 2.381 | 2.153, 1.772, 2.381 | 10.7 % | tuning |
-| Peak deviation, 10 samples | ≥ 1.6 MHz | | 1.750 to 1.782 | | 1.737 to 1.799 at ss_cold | 9.4 % | tuning |
-| Nonlinearity, 17 points | ≤ 3 % of span | 0.96 | 1.96 | 1.83 | 0.96, 1.96, 1.83 | 35 % | tuning |
-| Nonlinearity, 10 samples | ≤ 3 % of span | | 1.83 to 2.15 | | 1.78 to 2.12 at ss_cold | 28 % | tuning |
-| Input-referred noise, 20 Hz to 19 kHz, at the trimmed code | ≤ 40 uVrms | 25.3 | 25.6 | 26.2 | 25.3, 25.6, 26.2 | 35 % | noise |
-| The same, held 5 % inside the specification | ≤ 38 uVrms | 25.3 | 25.6 | 26.2 | 25.3, 25.6, 26.2 | 31 % | noise |
-| SNDR after the correction table (model) | ≥ 52 dB | 71.12 | 68.47 | 67.72 | | 15.7 dB | model |
-| SNDR before the correction table (model, stretch) | printed | 42.44 | 36.35 | 37.06 | | | model |
-| Power, analog path and quantizer | ≤ 250 uW | 179.7 | | | | 28 % | power |
-| Model against the transistor curve, worst of 17 | ≤ 1 % of span | 0.027 | 0.089 | 0.053 | | 91 % | agreement |
-| Ideal SQNR, farthest of twelve from 67 dB (model) | 64 to 70 dB | 75.24 (unmet) | | | | | ideal |
-| Supply shift of the trimmed centre (stretch) | ≤ 1 % | 3.87 (unmet) | | | | | supply |
-| Whole circuit, deviation from the bitstream, 200 clocks | ≥ 1.6 MHz | 2.158 | 1.773 | 2.379 | 2.18, 1.81, 2.41 (50 clocks) | 10.8 % | system |
-| Start-up at code 0 and -FS | ≤ 10 us | 3.12 | 3.45 | 2.84 | | 65 % | startup |
-| Decimator: mismatched words and unknown outputs | 0 | 0 | | | | | decimator |
-| Decimator: words compared | ≥ 1000 | 1096 | | | | 9.6 % | decimator |
-| Flow: worst setup slack, slow and fast, 5 % derate | ≥ 0 ns | 15.04 | | | | | flow |
-| Flow: worst hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.152 | | | | | flow |
-| Flow: routing and antenna violations | 0 | 0 | | | | | flow |
-| Largest step between adjacent trim codes | ≤ 3 % | 2.49 | 2.30 | 2.71 | | 10 % | dac |
-| Smallest step between adjacent trim codes | ≥ 0 % | 1.40 | 1.29 | 1.56 | | monotonic | dac |
-| Highest ring frequency, inputs at the rails | ≤ 9.5 MHz | 8.33 | 7.58 | 8.74 | | 8.0 % | overrange |
-| Lowest ring frequency, inputs at the rails | ≥ 0.5 MHz | 1.61 | 1.79 | 1.44 | | 188 % | overrange |
-| Smallest Vds - Vdsat, code 31, ±FS | ≥ 50 mV | | 134 | | | 168 % | headroom |
-| Smallest Vds - Vdsat of the DAC, code 31, ±FS | ≥ 50 mV | | 98 | | | 95 % | headroom |
+| Centre frequency after trim, 27 C, 10 samples | 4.9 to 5.1 MHz | 4.976 to 5.044 | 4.965 to 5.022 | 4.945 to 5.051 | 4.956 to 5.040, 4.975 to 5.033, 4.949 to 5.044 | 0.90 % of fc | trim |
+| Trim code found, 10 samples | 2 to 29 | 14 to 16 | 26 to 28 | 3 to 4 | 13 to 15, 22 to 24, 9 to 10 | 1 code | trim |
+| Peak deviation at full scale | ≥ 1.6 MHz | 2.154 | 1.949 | 2.392 | 2.153, 1.772, 2.381 | 21.8 % | tuning |
+| Peak deviation, 10 samples | ≥ 1.6 MHz | | 1.929 to 1.954 | | 1.750 to 1.782 at ss_cold | 20.5 % | tuning |
+| Nonlinearity, 17 points | ≤ 3 % of span | 0.75 | 0.54 | 1.03 | 0.96, 1.96, 1.83 | 66 % | tuning |
+| Nonlinearity, 10 samples | ≤ 3 % of span | | 0.53 to 0.58 | | 1.83 to 2.15 at ss_cold | 81 % | tuning |
+| Input-referred noise, 20 Hz to 19 kHz, at the trimmed code | ≤ 40 uVrms | 25.5 | 25.9 | 29.1 | 25.3, 25.6, 26.2 | 27 % | noise |
+| The same, held 5 % inside the specification | ≤ 38 uVrms | 25.5 | 25.9 | 29.1 | 25.3, 25.6, 26.2 | 23 % | noise |
+| The rail's share of it, referred through the ring's slope against VR | printed | 3.1 | 0.3 | 11.8 | | | noise |
+| SNDR after the correction table (model) | ≥ 52 dB | 71.37 | 71.60 | 70.14 | 71.12, 68.47, 67.72 | 18.1 dB | model |
+| SNDR before the correction table (model, stretch) | printed | 44.06 | 46.09 | 40.66 | 42.44, 36.35, 37.06 | | model |
+| Power, analog path and quantizer | ≤ 250 uW | 208.5 | | | 179.7 | 17 % | power |
+| Regulator current from VDDA, of which handed on to VR | printed | 50.7, 33.6 uA | | | | | power |
+| Model against the transistor curve, worst of 17 | ≤ 1 % of span | 0.013 | 0.011 | 0.037 | 0.027, 0.089, 0.053 | 96 % | agreement |
+| Ideal SQNR, farthest of twelve from 67 dB (model) | 64 to 70 dB | 75.24 (unmet) | | | 75.24 | | ideal |
+| Supply shift of the trimmed centre (stretch) | ≤ 1 % | 0.24 | | | 3.87 (unmet) | 76 % | supply |
+| Regulator phase margin, ring as load, worst of three loads | ≥ 60 degrees | 77.9 | 99.7 | 81.5 | | 30 % | stability |
+| Whole circuit, deviation from the bitstream, 200 clocks | ≥ 1.6 MHz | 2.154 | 1.947 | 2.394 | 2.158, 1.773, 2.379 | 21.7 % | system |
+| Start-up at code 0 and -FS | ≤ 10 us | 3.01 | 3.30 | 2.97 | 3.12, 3.45, 2.84 | 67 % | startup |
+| Decimator: mismatched words and unknown outputs | 0 | 0 | | | 0 | | decimator |
+| Decimator: words compared | ≥ 1000 | 1096 | | | 1096 | 9.6 % | decimator |
+| Flow: worst setup slack, slow and fast, 5 % derate | ≥ 0 ns | 15.04 | | | 15.04 | | flow |
+| Flow: worst hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.152 | | | 0.152 | | flow |
+| Flow: routing and antenna violations | 0 | 0 | | | 0 | | flow |
+| Largest step between adjacent trim codes | ≤ 3 % | 2.45 | 2.43 | 2.57 | 2.49, 2.30, 2.71 | 14 % | dac |
+| Smallest step between adjacent trim codes | ≥ 0 % | 1.40 | 1.39 | 1.42 | 1.40, 1.29, 1.56 | monotonic | dac |
+| Highest ring frequency, inputs at the rails | ≤ 9.5 MHz | 8.38 | 7.97 | 8.72 | 8.33, 7.58, 8.74 | 8.3 % | overrange |
+| Lowest ring frequency, inputs at the rails | ≥ 0.5 MHz | 1.65 | 1.69 | 1.51 | 1.61, 1.79, 1.44 | 202 % | overrange |
+| Smallest Vds - Vdsat, code 31, ±FS | ≥ 50 mV | | 138 | | 134 at ss_cold | 176 % | headroom |
+| Smallest Vds - Vdsat of the DAC, code 31, ±FS | ≥ 50 mV | | 161 | | 98 at ss_cold | 221 % | headroom |
 | Effective degeneration Reff | 60 to 85 kOhm | 69.4 | 74.3 | 66.1 | 69.4, 74.3, 66.1 | 10 % | gmsweep |
-| Starve-device noise of the ring, estimate | printed | 13.9 | 12.9 | 13.8 uVrms | | | noise |
-| Transconductor and ring noise in power | printed | 28.8 | 28.7 | 29.6 uVrms | | | noise |
-| Flicker of a lone nfet_01v8 over BSIM4 with the kit's NOIA | 0.9 to 1.1 | 1.012 | 1.020 | 1.005 | | | devnoise |
+| Starve-device noise of the ring, estimate | printed | 8.1 | 7.4 | 9.2 uVrms | 13.9, 12.9, 13.8 | | noise |
+| Transconductor and ring noise in power | printed | 26.7 | 26.9 | 30.6 uVrms | 28.8, 28.7, 29.6 | | noise |
+| Flicker of a lone nfet_01v8 over BSIM4 with the kit's NOIA | 0.9 to 1.1 | 1.012 | 1.020 | 1.005 | 1.012, 1.020, 1.005 | | devnoise |
 
 The deviation on the bitstream is read from 200 clocks a point by the slope of the running count of Y, a least-squares
 line that also reads the fraction of a change that the pattern of ones shows (tools/bitstream.py). A density of the
@@ -148,8 +149,8 @@ tt, ss_cold and ff_hot, well under a quarter of each row's margin (`make record-
 d71467e). The 50 clocks that the bench read before are too few at ss_cold, where the zero-input ring runs 120 kHz
 below fs/4 and the pattern of ones repeats only every 83 clocks (design notes, "Whole-circuit deviation read low at
 ss_cold over 50 clocks"). The margin of the centre frequency is the distance of the worst sample from the nearer
-limit. The supply stretch row is unmet: a current-starved ring whose rail is VDDA moves with the supply, and a
-regulated rail for the ring is the next extension of the macro. The ideal SQNR row is unmet and on the pending list
+limit. The supply stretch row is met on the regulated rail: the trimmed centre moves 0.24 % across 1.71 to 1.89 V at tt,
+where it moved 3.87 % with the ring on VDDA (design notes, "Supply shift"). The ideal SQNR row is unmet and on the pending list
 with its analysis and three recorded attempts, described under "Real-number model".
 
 The worst setup path of the flow is Y into its falling-edge flip-flop. The worst hold figure is the removal check of a
@@ -159,28 +160,23 @@ The same CI run caught every planted fault: the Id2 copy's gate on D1 (row reff,
 one bit short (row decimator_failures), the first piece of Rs ending on S2 (row sndr) and two layout faults, each
 refused by LVS: in signoff/vco.toml a DAC group strap swapped, and in signoff/gm.toml the sources of the M1 units strapped
 to RS_1, between the first and second piece of Rs. The two circuit faults carry their slip in the schematic and the
-layout of fdsm_gm alike, since the benches simulate the extracted block. The Rs fault reads 49.33, 48.41 and 51.19 dB
+layout of fdsm_gm alike, since the benches simulate the extracted block. The Rs fault reads 49.29, 48.49 and 51.19 dB
 after the table at tt, ss_cold and ff_hot.
 
-That CI run, on 8 cores with nothing else running and an empty HOME, exited 0 in 19 min 17 s with 112.1 min of CPU
-(110 min 16 s user, 1 min 48 s system, as /usr/bin/time gave them for the whole .ci/run), within the budget of
+That CI run, on 8 cores with nothing else running and an empty HOME, exited 0 in 21 min 55 s with 120.9 min of CPU
+(119 min 5 s user, 1 min 51 s system, as /usr/bin/time gave them for the whole .ci/run), within the budget of
 30 minutes and 160 CPU minutes. runs/ci-profile.txt holds its profile, written by tools/profile.py from signoff's run
-folders: each job's wall time and simulator runs. The rows of signoff/fdsm.toml took 17 min 31 s and its three planted
-faults 1 min 35 s after them, while signoff/vco.toml, signoff/gm.toml and signoff/crossings.toml ran beside it. Its
-longest jobs were the system bench (13 min 22 s at ss_cold, three clocked transients of 10.3 us) and the flow
-(4 min 7 s); every bench's time-out, 30 minutes by default, 30 for the flow and 60 for the system bench, is more than
-twice its longest job. Of 8036 s of job time, the system bench took 2371 s, the trim searches 1261 s and those of the
-crossings 1015 s, the tuning bench 1084 s, the agreement bench 369 s, the dac bench 352 s and the model bench 292 s
-with its fault runs. This machine ran the same work about twice as fast as the one of the runs before: the CI run of
-95e8dc0, whose code differs from 42d0688 only in the system bench's 50 clocks a point and in documents, took
-10 min 20 s and 66.4 min of CPU here, where the run of 58e0abf, on the schematic transconductor, took 20 min 17 s and
-140.2 min of CPU on an earlier machine with the same 50 clocks. `make main` on a fresh clone of 42d0688 took 5 min 12 s
-on the same quiet machine.
+folders: each job's wall time and simulator runs. Its longest jobs were the system bench (15 min 9 s at ss_cold, three
+clocked transients of 10.3 us) and the flow (4 min 17 s); every bench's time-out, 30 minutes by default, 30 for the
+flow and 60 for the system bench, is more than twice its longest job. Of 8494 s of job time, the system bench took
+2659 s, the tuning bench 1195 s, the trim searches 1096 s, the model bench 429 s and the start-up bench 273 s. The CI
+run of 42d0688, with the ring on VDDA, took 19 min 17 s and 112.1 min of CPU on the same machine. `make main` on a fresh
+clone of 42d0688 took 5 min 12 s on the same quiet machine; it has not been timed again on the regulated rail.
 
 The drawn fdsm_vco alone is signed off by `signoff run signoff/vco.toml`: zero DRC errors in KLayout and Magic, an LVS
 match, extraction, and its row, the ring trimmed to 4.9 to 5.1 MHz at 27 C with 20 uA fed to its input. The same CI
-run trimmed it to 4.963 MHz at code 14 (tt), 5.001 MHz at code 23 (ss_cold) and 4.969 MHz at code 10 (ff_hot). The
-layout is shown in doc/fdsm_vco_layout.png.
+run trimmed it to 4.990 MHz at code 15 (tt), 4.985 MHz at code 27 (ss_cold) and 4.995 MHz at code 6 (ff_hot), with VR
+held at 1.55 V. The layout is shown in doc/fdsm_vco_layout.png.
 
 The drawn fdsm_gm is signed off by `signoff run signoff/gm.toml` in the same way, with its row gm_input_noise: the
 input-referred noise of fdsm_gm alone, 20 Hz to 19 kHz, at most 40 uVrms. The gm bench trims fdsm_core at 27 C, runs
