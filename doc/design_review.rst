@@ -300,5 +300,7 @@ concern the power-down and the second-order mode, and are answered where those p
      - The ring's load capacitors became 10.47 um, and the trim codes lie within 3 to 28 at the corners and the slow
        and fast crossings with 10 samples, one code inside each end (design notes, "Trim re-centred on the regulated
        rail").
-     - Rows trim_code and trim_code_crossing with 10 samples in every CI run. The trim, crossings, trim-range and
-       trim30 records must be made again (signoff/pending).
+     - Rows trim_code and trim_code_crossing with 10 samples in every CI run. ``make trim30`` and ``make crossings`` on
+       68baebc read codes 3 to 29 (runs/trim30.txt, runs/crossings.txt). ``make trim-range`` on 68baebc no longer
+       covers IBIAS 10 % off at ss_cold and ff_hot, and the crossing at ss, 1.89 V, 0 C with low resistors misses the
+       DAC headroom and nonlinearity limits on the low rail; both stand in signoff/pending.

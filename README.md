@@ -192,23 +192,25 @@ face fdsm_vco, and the block is 12.9 um lower than the VCO. layout/fdsm_gm.tcl a
 drawing primitives and row routing in layout/primitives.tcl.
 
 Runs too long for CI are kept in runs/. `make trim30` ran the trim bench with 30 mismatch samples a corner on the
-extracted VCO (runs/trim30.txt, commit 6194248): codes 13 to 15 at tt, 21 to 24 at ss_cold and 8 to 11 at ff_hot, with
-every sample inside 4.946 to 5.051 MHz. `make trim-range` trims the three corners with IBIAS 10 % low and high, 10
+extracted VCO (runs/trim30.txt, commit 68baebc): codes 14 to 16 at tt, 26 to 29 at ss_cold and 3 to 5 at ff_hot, with
+every sample inside 4.945 to 5.051 MHz. `make supply` ran the supply bench with 10 mismatch samples at tt, ss and ff,
+each at 27 C (runs/supply.txt, commit 68baebc): the trimmed centre moves by 0.234 to 0.253 % at tt, 0.217 to 0.234 %
+at ss and 0.223 to 0.240 % at ff across 1.71 to 1.89 V. `make trim-range` trims the three corners with IBIAS 10 % low and high, 10
 samples each (runs/trim-range.txt), and the datasheet lists its codes. `make timestep` shows that halving the largest
-time step of a ring run from 1.5 to 0.75 ns moves the trimmed centre at tt from 5.0305 to 5.0325 MHz, 0.04 %
-(runs/timestep.txt, extracted VCO, commit d7f494b, on the DAC law (45 + code)/114 that came before).
+time step of a ring run from 1.5 to 0.75 ns moves the trimmed centre at tt from 5.0316 to 5.0328 MHz, 0.02 %
+(runs/timestep.txt, extracted VCO, commit 68baebc).
 
 `make crossings` runs each block's shortest bench at ss, 1.89 V, 0 C and at ff, 1.71 V, 85 C, each with the passives
-high and low, and the trim with 10 mismatch samples at each (runs/crossings.txt, commit 38fd39e, on the extracted
-fdsm_gm and fdsm_vco). Three cases found there are rows of signoff/crossings.toml. The first run found the ring's Vbn copy 2.8 mV above saturation
-at ff, 1.71 V, 85 C with high resistors, which the 8 kOhm Vbn degeneration mended (row headroom_crossing, 64.9 mV now).
-The trim range came within one code of its end at ss, 1.89 V, 0 C with high resistors, until the DAC law became
-(42 + code)/105 (row trim_code_crossing, codes 24 to 26 there and 4 to 5 at ff, 1.71 V, 85 C with low resistors). The
-input noise reached 41.3 uVrms at ff, 1.71 V, 85 C with high resistors once the noise bench ran at the trimmed code,
-until the group mirrors were degenerated and the transconductor's flicker cut (row input_noise_crossing, at most
-38 uVrms, 29.3 uVrms now). Every other block met its rows at every crossing: Reff 60.2 to 81.7 kOhm, the ring at
-1.51 to 8.58 MHz with the inputs at the rails, start-up within 3.45 us, and a deviation of at least 1.90 MHz with at
-most 1.45 % nonlinearity.
+high and low, at sf, 1.71 V, 0 C with the passives high, and the trim with 10 mismatch samples at each
+(runs/crossings.txt, commit 68baebc, on the extracted fdsm_gm and fdsm_vco). Four cases found there are rows of
+signoff/crossings.toml: the ring's Vbn copy at ff, 1.71 V, 85 C with high resistors (row headroom_crossing, 111.7 mV
+now), the trim range at the slow and fast crossings (row trim_code_crossing, codes 26 to 28 and 3 to 4 now), the input
+noise at the crossings (row input_noise_crossing, at most 29.6 uVrms now) and the DAC copy at sf (row
+dac_headroom_crossing, 109.5 mV now). On the regulated rail the record shows two misses at ss, 1.89 V, 0 C with low
+resistors, where VR is lowest (1.30 V): the DAC base keeps 45.3 mV above saturation at code 31 and +FS, and the tuning
+curve bends to a nonlinearity of 5.52 % of span against 3 %. Neither crossing is a row, and both stand in
+signoff/pending. Every other block met its rows at every crossing: Reff 60.2 to 81.7 kOhm, the ring at 1.53 to
+8.87 MHz with the inputs at the rails, start-up within 3.49 us, and a deviation of at least 1.86 MHz.
 
 ## Real-number model
 
@@ -348,6 +350,7 @@ Other targets:
 | record-length | runs tuning, system and power with their shortened records and with records twice as long or more, kept in runs/record-tuning.txt, runs/record-system.txt and runs/record-power.txt, and record-curves |
 | record-curves | runs the model and agreement benches with VCO curves of 5 and 9 points, kept in runs/record-curves.txt |
 | crossings | runs each block's shortest bench at the five crossings, kept in runs/crossings.txt |
+| supply | trims tt, ss_cold and ff_hot at 1.8 V and reads the centre at 1.71 and 1.89 V, 27 C, with 10 mismatch samples, kept in runs/supply.txt |
 | supply-split | splits the supply shift of the trimmed centre at tt between the transconductor, the DAC and the ring on their schematics, kept in runs/supply-split.txt |
 | trim | production centre trim at tt, kept in runs/trim.txt |
 | table | production correction table at tt, 17 inputs through the quantizer and fdsm_decim, kept in runs/table.txt; TABLE_JOBS=N sets the parallel ngspice runs (3) |

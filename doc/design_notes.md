@@ -701,3 +701,24 @@ constant current, is referred to the input through the ring's slopes against VR 
 moved VR through the regulator's reference, which failed at ff_hot_lv_rhigh where the regulator sits in dropout: VR
 moved 0.14 mV for a step of 60 mV. The bench now holds VR with a source 30 mV above and below its operating level.
 At tt the rail adds 5.0 uVrms to 25.6 uVrms (schematics, runs not kept).
+
+## Vbn copy at the fs crossing
+
+A probe at fs, 1.71 V, 85 C with high resistors and capacitors, a crossing that signoff/crossings.toml does not hold,
+read the Vbn copy MPQ 20.4 mV above saturation at code 31 and +FS with the ring on VDDA, against the 50 mV of the
+headroom rows (a scratch deck, not kept). The kit's fs corner slows the nfet, which raised the Vbn diode's Vgs. With
+the lvt Vbn diode of the regulated rail the smallest margin of the judged devices there is 68.8 mV (`signoff sim` of
+the headroom bench with that crossing added to a scratch copy of signoff/crossings.toml on 68baebc, schematic, run
+folder not kept). The regulator sits in dropout there, as at ff_hot_lv_rhigh.
+
+## Low rail at the low-resistor crossing
+
+`make crossings` on 68baebc (runs/crossings.txt) met every row of signoff/crossings.toml, but at ss, 1.89 V, 0 C
+with low resistors, a crossing that those rows judge only for trim and noise, it read two misses. VR is lowest there,
+1.30 V, because the regulator's reference is a copy of IBIAS in a resistor. The DAC base keeps 45.3 mV above
+saturation at code 31 and +FS against the 50 mV of the DAC headroom row, and the tuning curve bends near +FS, where the
+starve devices run short of rail, to 5.52 % of span against the 3 % of the nonlinearity row (1.45 % or less at every
+crossing with the ring on VDDA). The same spread of VR widens the trim's use of the code range, so `make trim-range`
+on 68baebc (runs/trim-range.txt) no longer covers IBIAS 10 % off at ss_cold and ff_hot. Both stand in signoff/pending.
+A reference that follows the resistor corner less, a higher set point at the low resistors, or a DAC with a smaller
+base and less degeneration in the ring bias are the candidates for the repair.
