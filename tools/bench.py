@@ -23,7 +23,7 @@ TRIM_TEMP = 27.0
 TMAX = 1.5e-9
 CLOCKED_TMAX = 1e-9
 # a ring frequency is timed over exactly two whole periods from the first rising edge after the settle time, which
-# at the three corners gave the tuning bench's figures of ten periods within 0.0005 MHz and 0.01 % of span
+# at the three corners gave the tuning bench's figures of ten periods within 0.003 MHz and 0.014 % of span
 # (runs/record-tuning.txt); its record holds 1.1 periods of its guess more, since that edge can come up to a period
 # late, and ends END_GUARD after them, where the last steps are cut short to meet the end
 RING_PERIODS = 2

@@ -256,8 +256,9 @@ current source feeds fdsm_core without its transconductor (the VCO with fdsm_buf
 the ring frequency is timed at the ring node as in the tuning bench. Each point is keyed to the current read by a
 0 V source in series with the VCO pin, because a shunt at the pin takes part of the source's current, and that current
 is averaged over the timed periods. `make record-curves` ran the model and agreement benches with 5 and with 9 VCO
-points at the three corners (runs/record-curves.txt, commit d99ca61): with 5 points the agreement at ss_cold read
-0.33 % of span against 0.089 %, a move of more than a quarter of its margin, so the curve keeps 9 points. Each timing
+points at the three corners. With the ring on VDDA (commit d99ca61) 5 points read the agreement at ss_cold at
+0.33 % of span against 0.089 %, a move of more than a quarter of its margin, so the curve keeps 9 points. On the
+regulated rail (runs/record-curves.txt, commit 68baebc) 5 points read at most 0.077 % against 0.037 % at ff_hot. Each timing
 transient holds 3.1 periods of a frequency guess after the 150 ns settle time and is timed over two whole periods, as
 every ring bench in tools/bench.py does. A VCO point guesses 0.8 of the trimmed centre scaled by its feed current, and
 a whole-path point 0.9 of the model's frequency there, run again twice as long if it holds fewer than two whole
