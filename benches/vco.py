@@ -2,7 +2,7 @@ from tools import bench
 
 IIN = 20e-6
 # the regulated rail at its level with the typical resistors; the core's benches run the ring from fdsm_reg itself
-VR = 1.55
+VR = 1.58
 
 
 def deck(setup, title, code, loads):

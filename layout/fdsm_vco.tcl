@@ -41,7 +41,7 @@ set devices {}
 for {set k 0} {$k < 5} {incr k} {
     set s [expr {$k + 1}]
     lappend devices [mos MPS$s $plvt 24 1.5 2 idac rps$s sp$s]
-    lappend devices [mos MPI$s $pmos 2 0.15 1 [lindex $stage_in $k] sp$s [lindex $stage_out $k]]
+    lappend devices [mos MPI$s $pmos 6 0.15 1 [lindex $stage_in $k] sp$s [lindex $stage_out $k]]
     if {$k == 1} {
         lappend devices [mos MPD $plvt 24 3 4 idac rpd idac]
     }

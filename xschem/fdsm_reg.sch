@@ -179,12 +179,8 @@ C {lab_pin.sym} 2000 -230 0 1 {name=l99 lab=RF_4}
 C {lab_pin.sym} 1980 -260 0 0 {name=l100 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -180 0 0 {name=RF5 L=47.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -210 0 1 {name=l101 lab=RF_4}
-C {lab_pin.sym} 2000 -150 0 1 {name=l102 lab=RF_5}
+C {lab_pin.sym} 2000 -150 0 1 {name=l102 lab=FB}
 C {lab_pin.sym} 1980 -180 0 0 {name=l103 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -100 0 0 {name=RF6 L=47.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 -130 0 1 {name=l104 lab=RF_5}
-C {lab_pin.sym} 2000 -70 0 1 {name=l105 lab=FB}
-C {lab_pin.sym} 1980 -100 0 0 {name=l106 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2300 -500 0 0 {name=RD1 L=47.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 -530 0 1 {name=l107 lab=FB}
 C {lab_pin.sym} 2300 -470 0 1 {name=l108 lab=RD_1}
@@ -215,17 +211,9 @@ C {lab_pin.sym} 2300 10 0 1 {name=l126 lab=RD_7}
 C {lab_pin.sym} 2280 -20 0 0 {name=l127 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2300 60 0 0 {name=RD8 L=47.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 30 0 1 {name=l128 lab=RD_7}
-C {lab_pin.sym} 2300 90 0 1 {name=l129 lab=RD_8}
+C {lab_pin.sym} 2300 90 0 1 {name=l129 lab=VSS}
 C {lab_pin.sym} 2280 60 0 0 {name=l130 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2300 140 0 0 {name=RD9 L=47.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2300 110 0 1 {name=l131 lab=RD_8}
-C {lab_pin.sym} 2300 170 0 1 {name=l132 lab=RD_9}
-C {lab_pin.sym} 2280 140 0 0 {name=l133 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2300 220 0 0 {name=RD10 L=47.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2300 190 0 1 {name=l134 lab=RD_9}
-C {lab_pin.sym} 2300 250 0 1 {name=l135 lab=VSS}
-C {lab_pin.sym} 2280 220 0 0 {name=l136 lab=VSS}
-T {divider 6:10 of the RREF piece: VR = 1.6 VREF, 1.55 V at the typical resistors, 2 uA} 2000 -560 0 0 0.15 0.15 {}
+T {divider 5:8 of the RREF piece: VR = 1.625 VREF, 1.58 V at the typical resistors, 2.5 uA; 6:10 (1.55 V) left the DAC base short of headroom at ss, 1.89 V, 0 C with low resistors} 2000 -560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 400 0 0 {name=CFF model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 370 0 1 {name=l137 lab=FB}
 C {lab_pin.sym} 2000 430 0 1 {name=l138 lab=VR}

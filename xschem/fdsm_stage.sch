@@ -25,7 +25,7 @@ C {lab_pin.sym} -40 -80 0 0 {name=l1g lab=VBP}
 C {lab_pin.sym} 0 -110 0 1 {name=l1s lab=RPS}
 C {lab_pin.sym} 0 -80 0 1 {name=l1b lab=VR}
 T {starve 48/1.5 lvt: the Vbp diode's W/L in a small drain, since a large drain shares its charge with the load and runs the ring fast} 20 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -20 40 0 0 {name=MPI W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -20 40 0 0 {name=MPI W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 0 70 0 1 {name=l2d lab=Y}
 C {lab_pin.sym} -40 40 0 0 {name=l2g lab=A}
 C {lab_pin.sym} 0 10 0 1 {name=l2s lab=SP}
 C {lab_pin.sym} 0 40 0 1 {name=l2b lab=VR}
-T {switches near minimum: little charge beside the load} 20 50 0 0 0.15 0.15 {}
+T {switches at minimum length, little charge beside the load; the pmos is 6 wide, since at 2 it kept too little Vsg near +FS on the rail at ss, 0 C with low resistors and bent the tuning curve, and stays pfet_01v8, whose drive rising with VR offsets the swing, so the ring follows its rail less than with lvt} 20 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -20 160 0 0 {name=MNI W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
