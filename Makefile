@@ -131,15 +131,17 @@ datasheet: setup
 	$(PLOT) doc/plots/spectrum.py $(SPECTRUM_RUN) doc/fdsm_spectrum.png
 	python3 -m tools.datasheet $(VALUES)
 
-# trim range at the three corners with IBIAS 10 % low and high, 10 mismatch samples each; a sample that misses the
-# centre frequency is recorded too, once each of the 60 runs has given its code
-TRIM_RANGE := signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples 10 --at ibias=4.5e-6,5.5e-6 -j 3
+# trim range at the three corners with IBIAS 5 and 10 % low and high, 10 mismatch samples each, for the IBIAS tolerance
+# that the trim covers at each corner; a sample that misses the centre frequency is recorded too, once each of the 120
+# runs has given its code
+TRIM_RANGE := signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples 10 \
+	--at ibias=4.5e-6,4.75e-6,5.25e-6,5.5e-6 -j 3
 trim-range: netlists layout
 	@mkdir -p runs $(BUILD)/runs
 	{ echo "make $@: $(TRIM_RANGE) --out $(BUILD)/$@, commit $$(git describe --always --dirty --abbrev=12)"; \
 	  $(TRIM_RANGE) --out $(BUILD)/$@; tail -n +1 $$(find $(BUILD)/$@/spec -name command.log | sort); \
 	} | tee $(BUILD)/runs/$@.txt
-	test "$$(grep -c '^code = ' $(BUILD)/runs/$@.txt)" = 60
+	test "$$(grep -c '^code = ' $(BUILD)/runs/$@.txt)" = 120
 	mv $(BUILD)/runs/$@.txt runs/$@.txt
 
 # trim with 30 mismatch samples at each corner, too long for CI; JOBS=N limits the cores, and the result is kept in runs/

@@ -722,3 +722,37 @@ crossing with the ring on VDDA). The same spread of VR widens the trim's use of 
 on 68baebc (runs/trim-range.txt) no longer covers IBIAS 10 % off at ss_cold and ff_hot. Both stand in signoff/pending.
 A reference that follows the resistor corner less, a higher set point at the low resistors, or a DAC with a smaller
 base and less degeneration in the ring bias are the candidates for the repair.
+
+## Low rail repaired: a higher set point and a wider inverter pmos
+
+The two misses of the low-resistor crossing have different causes. The DAC base sinks its current from the Vbp diode's
+drain, which sits a Vsg and the 8k degeneration under VR, so its margin follows VR one for one. The bend of the tuning
+curve near +FS comes from the ring's inverter pmos, a pfet_01v8 2/0.15 in series with the starve device: at ss and 0 C
+its threshold is highest, and with VR at 1.30 V it kept too little Vsg to carry the largest ring current. Exploratory
+runs at that crossing (`signoff sim` of the tuning and headroom benches, run folders not kept):
+
+| Change, from 68baebc | VR | DAC headroom | Nonlinearity |
+|---|---|---|---|
+| none, schematic | 1.30 V | 45.3 mV | 3.07 % |
+| divider 7:10, schematic | about 1.38 V | 121.9 mV | 1.79 % |
+| divider 8:10, schematic | about 1.47 V | 198.5 mV | 1.29 % |
+| none, extracted VCO | 1.30 V | | 5.52 % (runs/crossings.txt) |
+| divider 5:8, inverter pmos pfet_01v8_lvt 2/0.35, extracted | 1.32 V | 64.0 mV | 2.28 % |
+| divider 5:8, inverter pmos pfet_01v8 4/0.15, extracted | 1.32 V | | 2.99 % |
+| divider 5:8, inverter pmos pfet_01v8 6/0.15, extracted | 1.32 V | 64.3 mV | 2.50 % |
+
+A larger divider ratio alone would have put the regulator into dropout at tt and 1.71 V (8:10 sets 1.74 V), where the
+supply row is judged. The 5:8 divider sets 1.58 V at the typical resistors, 1.6 % above the 6:10 of before, which
+leaves the pass device 130 mV at tt and 1.71 V and gives the DAC base 64 mV at the crossing.
+
+The lvt inverter pmos straightened the curve most and narrowed the trim's use of the codes (25 at ss_cold, 4 at
+ff_hot, no mismatch), but the ring then followed its rail about five times more: at tt the rail's share of the input
+noise rose from 3.1 uVrms in the CI run of 68baebc to 15.9 uVrms, and at ss_cold, where VR sits in dropout at 1.71 V,
+the supply shift rose from 0.24 % in the CI run of 68baebc to 0.97 % against the 1 % of the row (`signoff sim` of the
+noise and supply benches at the three corners, extracted VCO, run folders not kept). Near its threshold a pfet_01v8
+gains drive as VR rises, which offsets the larger swing that a higher VR gives the ring; the lvt device, further above
+its threshold, offsets less. The drawn inverter pmos is therefore pfet_01v8 6/0.15: 2.50 % of span at the crossing,
+and at tt, ss_cold and ff_hot a supply shift of 0.20, 0.26 and 0.18 %, the rail's noise 7.1, 2.4 and 16.3 uVrms and
+input noise 26.3, 26.0 and 31.2 uVrms, with trim codes 15, 27 and 3 without mismatch (the same runs). The wider device
+adds a few fF of junction to each stage's 230 fF load, and the codes did not move from the 4 um run. The crossing now
+stands in the rows dac_headroom_crossing and nonlinearity_crossing of signoff/crossings.toml.
