@@ -17,6 +17,7 @@ SHELL := bash
 .DELETE_ON_ERROR:
 
 .PHONY: all setup netlists main test sim signoff decimator flow trim table tuning dac spectrum ideal-attempts datasheet trim-range \
+	headroom \
 	trim30 timestep record-length record-tuning record-system record-power record-curves supply-split supply crossings clean layout \
 	layout-png
 
@@ -102,7 +103,10 @@ supply-split: RUN = signoff sim $(CONFIG) supply --corner tt --samples 0 --at sp
 # the trimmed centre across the supply at 27 C at the three corners' process and passives, 10 mismatch samples each
 supply: RUN = signoff sim $(CONFIG) supply --corner tt,ss_cold,ff_hot --samples 10 -j 3
 
-trim table tuning dac spectrum record-tuning record-system record-power record-curves supply-split supply: netlists layout
+# the headroom bench at the three corners, which prints the IBIAS pin's voltage beside the judged devices' headroom
+headroom: RUN = signoff sim $(CONFIG) headroom --corner tt,ss_cold,ff_hot --samples 0 -j 3
+
+trim table tuning dac spectrum record-tuning record-system record-power record-curves supply-split supply headroom: netlists layout
 	$(record)
 
 # the row misses in every attempt, which fails signoff sim, so a record is kept once each of its runs gave its figure
