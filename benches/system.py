@@ -3,8 +3,8 @@ from concurrent.futures import ThreadPoolExecutor
 from tools import bench, bitstream, curve
 
 # 200 clocks read by the count slope after 0.3 us, against 400 clocks in runs/record-system.txt; at ss_cold the
-# ring runs 120 kHz below fs/4 at zero input, and 50 or 100 clocks, less than two beats of the pattern of ones,
-# read that point 0.215 or 0.056 MHz low
+# ring runs 120 to 140 kHz below fs/4 at zero input, and with the ring on VDDA 50 or 100 clocks, less than two beats
+# of the pattern of ones, read that point 0.215 or 0.056 MHz low
 CLOCKS = 200
 SETTLE = 0.3e-6
 INPUTS = (("minus", -bench.FULL_SCALE), ("zero", 0.0), ("plus", bench.FULL_SCALE))

@@ -138,8 +138,8 @@ named, on the schematic transconductor, buffer and quantizer with the extracted 
        on a biased figure.
      - high
      - Every ring transient has a 1.5 ns largest step and every clocked one 1 ns (tools/bench.py).
-     - ``make timestep`` keeps runs/timestep.txt: the trimmed centre at tt moved from 5.0305 to 5.0325 MHz, 0.04 %,
-       when the ring's step was halved to 0.75 ns (extracted VCO, commit d7f494b). Unit tests refuse a step above
+     - ``make timestep`` keeps runs/timestep.txt: the trimmed centre at tt moved from 5.0118 to 5.0137 MHz, 0.04 %,
+       when the ring's step was halved to 0.75 ns (extracted VCO, commit 201fc71). Unit tests refuse a step above
        5 ns or a garbled one.
    * - 10
      - Command benches ran ngspice on two threads.
@@ -202,13 +202,14 @@ Read from the netlists, the layout script, the recorded runs and a CI run of mai
        took most of the ideal bench in Icarus").
      - ``make record-length`` (runs/record-tuning.txt, record-system.txt, record-power.txt and record-curves.txt) and
        ``make timestep`` (runs/timestep.txt) compare each cut with the longer record or the smaller step. The CI run
-       of 42d0688 on a clean clone of this 8-core machine, empty HOME and nothing else running, exited 0 in 19 min
-       17 s of wall time with 112.1 min of CPU, within the 30 minutes and 160 CPU minutes; runs/ci-profile.txt holds
-       its per-job profile (tools/profile.py). ``make main`` on a fresh clone of 42d0688 took 5 min 12 s. The run of
+       of 201fc71 on a clean clone of this 8-core machine, empty HOME and nothing else running, exited 0 in 20 min
+       57 s of wall time with 126.2 min of CPU, within the 30 minutes and 160 CPU minutes; runs/ci-profile.txt holds
+       its per-job profile (tools/profile.py). ``make main`` on a fresh clone of eeb346d passed in 8 min 24 s while
+       ``make table`` held six of the eight cores. The run of
        6d95b82 took 168.8 min of CPU on an earlier, slower machine until the system bench went to 50 clocks a point
        (design notes, "Sign-off over its CPU budget after the noise and trim repairs"). On the extracted fdsm_gm,
-       50 clocks read the zero-input point at ss_cold 0.215 MHz low, and ``make record-system`` on d71467e showed
-       that 200 clocks hold the deviation within 0.009 MHz of 400 (design notes, "Whole-circuit deviation read low
+       50 clocks read the zero-input point at ss_cold 0.215 MHz low, and ``make record-system`` on 201fc71 showed
+       that 200 clocks hold the deviation within 0.005 MHz of 400 (design notes, "Whole-circuit deviation read low
        at ss_cold over 50 clocks").
    * - 16
      - Input noise keeps 1.5 % of margin at ff, 1.71 V, 85 C with high resistors (39.4 uVrms against 40). Run at the
@@ -278,13 +279,16 @@ concern the power-down and the second-order mode, and are answered where those p
      - high
      - The turnaround MPG and MPG2 became 8/12 on the same resistor pieces, which takes 62 mV off the diode's Vsg (design
        notes, "DAC copy short of headroom at the sf crossing").
-     - The crossing sf_cold_lv_rhigh and its row dac_headroom_crossing in signoff/crossings.toml, run in every CI.
+     - The crossing sf_cold_lv_rhigh and its row dac_headroom_crossing in signoff/crossings.toml, run in every CI,
+       with ss, 1.89 V, 0 C and low resistors, where the regulated rail is lowest: 109.5 and 64.3 mV in the CI run of
+       201fc71.
    * - 21
      - ``make main`` failed from an empty environment: Magic's start-up file looked for the kit under HOME.
      - medium
      - The Makefile sets PDK_ROOT, PDK and FLOW_HOME where the environment has none and exports them.
      - ``env -i PATH=$PATH HOME=$(mktemp -d) TERM=dumb make main`` on a fresh clone with the exports passed in 5 min
-       8 s, with the ring still on VDDA. It has not been run again on the regulated rail.
+       8 s with the ring still on VDDA, and on a fresh clone of eeb346d, on the regulated rail, in 8 min 24 s while
+       ``make table`` held six of the eight cores.
    * - 22
      - A source follower cannot make the ring's rail: with its bulk at VSS its gate would need about 2.3 V.
      - high
@@ -292,15 +296,17 @@ concern the power-down and the second-order mode, and are answered where those p
        capacitor, a copy of IBIAS in a resistor as reference and a 7.2 pF MIM capacitor (design notes, "Regulated ring
        rail").
      - Row regulator_phase_margin (at least 60 degrees with the ring as load, at code 0 and -FS, code 16 and code 31
-       and +FS) at the three corners; the start-up row runs with the regulator; the noise rows hold the rail's noise
-       referred through the ring's slope against VR.
+       and +FS) at the three corners, 80.4, 108.0 and 81.8 degrees in the CI run of 201fc71; the start-up row runs
+       with the regulator; the noise rows hold the rail's noise referred through the ring's slope against VR.
    * - 23
      - On a lower rail the ring runs faster and the fast corners would trim below code 0.
      - high
-     - The ring's load capacitors became 10.47 um, and the trim codes lie within 3 to 28 at the corners and the slow
-       and fast crossings with 10 samples, one code inside each end (design notes, "Trim re-centred on the regulated
-       rail").
-     - Rows trim_code and trim_code_crossing with 10 samples in every CI run. ``make trim30`` and ``make crossings`` on
-       68baebc read codes 3 to 29 (runs/trim30.txt, runs/crossings.txt). ``make trim-range`` on 68baebc no longer
-       covers IBIAS 10 % off at ss_cold and ff_hot, and the crossing at ss, 1.89 V, 0 C with low resistors misses the
-       DAC headroom and nonlinearity limits on the low rail; both stand in signoff/pending.
+     - The ring's load capacitors became 10.47 um, and with the rail's 5:8 divider and the 6/0.15 inverter pmos of the
+       low-rail repair the trim codes lie within 3 to 28 at the corners and the slow and fast crossings with 10
+       samples (design notes, "Trim re-centred on the regulated rail" and "Low rail repaired: a higher set point and a
+       wider inverter pmos").
+     - Rows trim_code and trim_code_crossing with 10 samples in every CI run: 14 to 16, 27 to 28 and 3 to 4 at the
+       corners in the CI run of 201fc71. ``make trim30`` and ``make crossings`` on 201fc71 read codes 2 to 29 and 3 to
+       28 (runs/trim30.txt, runs/crossings.txt). ``make trim-range`` on 201fc71 covers IBIAS from 5 % low to 10 % high
+       at every corner, and the datasheet asks for 4.75 to 5.5 uA (design notes, "Trim range against IBIAS on the
+       regulated rail").

@@ -17,13 +17,13 @@ FULL_SCALE = 0.3
 COMMON_MODE = 1.0
 IBIAS = 5e-6
 TRIM_TEMP = 27.0
-# largest time step of every ring transient: halving it from 1.5 ns moved the trimmed centre at tt from 5.0305 to
-# 5.0325 MHz, 0.04 % (runs/timestep.txt); clocked transients keep 1 ns, the step with which the correction table
+# largest time step of every ring transient: halving it from 1.5 ns moved the trimmed centre at tt from 5.0118 to
+# 5.0137 MHz, 0.04 % (runs/timestep.txt); clocked transients keep 1 ns, the step with which the correction table
 # lost no count
 TMAX = 1.5e-9
 CLOCKED_TMAX = 1e-9
 # a ring frequency is timed over exactly two whole periods from the first rising edge after the settle time, which
-# at the three corners gave the tuning bench's figures of ten periods within 0.003 MHz and 0.014 % of span
+# at the three corners gave the tuning bench's figures of ten periods within 0.002 MHz and 0.028 % of span
 # (runs/record-tuning.txt); its record holds 1.1 periods of its guess more, since that edge can come up to a period
 # late, and ends END_GUARD after them, where the last steps are cut short to meet the end
 RING_PERIODS = 2

@@ -12,7 +12,7 @@ STAGE_NETLIST = bench.ROOT / "build" / "netlist" / "fdsm_vco.spice"
 # a VCO point's record is sized from this share of its guess, which scales the centre with the feed current
 GUESS_SHARE = 0.8
 # nine VCO points: with the ring on VDDA five moved the agreement at ss_cold from 0.089 to 0.33 % of span, more than a
-# quarter of its margin (d99ca61); on the regulated rail five read at most 0.077 against 0.037 % at ff_hot
+# quarter of its margin (d99ca61); on the regulated rail five read at most 0.164 against 0.055 % at ff_hot
 # (runs/record-curves.txt); the recorded comparison sets SIGNOFF_VCO_POINTS
 VCO_POINTS = 9
 # the VCO's feed currents reach this share beyond the transconductor's, so that the pin currents cover them

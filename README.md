@@ -97,7 +97,7 @@ check_antennas finds. A missing report or an unread number fails the bench.
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/fdsm.toml` in the CI run of commit 68baebc on a clean clone. The
+Every figure below was printed by `signoff run signoff/fdsm.toml` in the CI run of commit 201fc71 on a clean clone. The
 transistor rows were simulated in ngspice with the kit's models, on the extracted layouts of fdsm_gm and fdsm_vco with
 the schematic regulator, buffer and quantizer. signoff labels these rows "on the schematic" because three of the five
 blocks are schematics. The model rows come from the real-number model on block curves taken from the same circuit at
@@ -107,83 +107,86 @@ VDDA" gives the same row in the CI run of 42d0688, before the ring moved to its 
 
 | Row | Limit | tt | ss_cold | ff_hot | Ring on VDDA (tt, ss_cold, ff_hot) | Margin on the limit | Bench |
 |---|---|---|---|---|---|---|---|
-| Centre frequency after trim, 27 C, 10 samples | 4.9 to 5.1 MHz | 4.976 to 5.044 | 4.965 to 5.022 | 4.945 to 5.051 | 4.956 to 5.040, 4.975 to 5.033, 4.949 to 5.044 | 0.90 % of fc | trim |
-| Trim code found, 10 samples | 2 to 29 | 14 to 16 | 26 to 28 | 3 to 4 | 13 to 15, 22 to 24, 9 to 10 | 1 code | trim |
-| Peak deviation at full scale | ≥ 1.6 MHz | 2.154 | 1.949 | 2.392 | 2.153, 1.772, 2.381 | 21.8 % | tuning |
-| Peak deviation, 10 samples | ≥ 1.6 MHz | | 1.929 to 1.954 | | 1.750 to 1.782 at ss_cold | 20.5 % | tuning |
-| Nonlinearity, 17 points | ≤ 3 % of span | 0.75 | 0.54 | 1.03 | 0.96, 1.96, 1.83 | 66 % | tuning |
-| Nonlinearity, 10 samples | ≤ 3 % of span | | 0.53 to 0.58 | | 1.83 to 2.15 at ss_cold | 81 % | tuning |
-| Input-referred noise, 20 Hz to 19 kHz, at the trimmed code | ≤ 40 uVrms | 25.5 | 25.9 | 29.1 | 25.3, 25.6, 26.2 | 27 % | noise |
-| The same, held 5 % inside the specification | ≤ 38 uVrms | 25.5 | 25.9 | 29.1 | 25.3, 25.6, 26.2 | 23 % | noise |
-| The rail's share of it, referred through the ring's slope against VR | printed | 3.1 | 0.3 | 11.8 | | | noise |
-| SNDR after the correction table (model) | ≥ 52 dB | 71.37 | 71.60 | 70.14 | 71.12, 68.47, 67.72 | 18.1 dB | model |
-| SNDR before the correction table (model, stretch) | printed | 44.06 | 46.09 | 40.66 | 42.44, 36.35, 37.06 | | model |
-| Power, analog path and quantizer | ≤ 250 uW | 208.5 | | | 179.7 | 17 % | power |
-| Regulator current from VDDA, of which handed on to VR | printed | 50.7, 33.6 uA | | | | | power |
-| Model against the transistor curve, worst of 17 | ≤ 1 % of span | 0.013 | 0.011 | 0.037 | 0.027, 0.089, 0.053 | 96 % | agreement |
+| Centre frequency after trim, 27 C, 10 samples | 4.9 to 5.1 MHz | 4.956 to 5.038 | 4.962 to 5.035 | 4.947 to 5.038 | 4.956 to 5.040, 4.975 to 5.033, 4.949 to 5.044 | 0.94 % of fc | trim |
+| Trim code found, 10 samples | 2 to 29 | 14 to 16 | 27 to 28 | 3 to 4 | 13 to 15, 22 to 24, 9 to 10 | 1 code | trim |
+| Peak deviation at full scale | ≥ 1.6 MHz | 2.222 | 2.004 | 2.381 | 2.153, 1.772, 2.381 | 25.3 % | tuning |
+| Peak deviation, 10 samples | ≥ 1.6 MHz | | 1.987 to 2.021 | | 1.750 to 1.782 at ss_cold | 24.2 % | tuning |
+| Nonlinearity, 17 points | ≤ 3 % of span | 0.98 | 0.96 | 1.69 | 0.96, 1.96, 1.83 | 44 % | tuning |
+| Nonlinearity, 10 samples | ≤ 3 % of span | | 0.86 to 1.00 | | 1.83 to 2.15 at ss_cold | 67 % | tuning |
+| Input-referred noise, 20 Hz to 19 kHz, at the trimmed code | ≤ 40 uVrms | 26.3 | 26.0 | 31.2 | 25.3, 25.6, 26.2 | 22 % | noise |
+| The same, held 5 % inside the specification | ≤ 38 uVrms | 26.3 | 26.0 | 31.2 | 25.3, 25.6, 26.2 | 18 % | noise |
+| The rail's share of it, referred through the ring's slope against VR | printed | 7.1 | 2.4 | 16.3 | | | noise |
+| SNDR after the correction table (model) | ≥ 52 dB | 71.05 | 69.80 | 67.81 | 71.12, 68.47, 67.72 | 15.8 dB | model |
+| SNDR before the correction table (model, stretch) | printed | 42.57 | 42.54 | 37.96 | 42.44, 36.35, 37.06 | | model |
+| Power, analog path and quantizer | ≤ 250 uW | 211.0 | | | 179.7 | 16 % | power |
+| Regulator current from VDDA, of which handed on to VR | printed | 52.0, 34.4 uA | | | | | power |
+| Model against the transistor curve, worst of 17 | ≤ 1 % of span | 0.029 | 0.016 | 0.055 | 0.027, 0.089, 0.053 | 95 % | agreement |
 | Ideal SQNR, farthest of twelve from 67 dB (model) | 64 to 70 dB | 75.24 (unmet) | | | 75.24 | | ideal |
-| Supply shift of the trimmed centre (stretch) | ≤ 1 % | 0.24 | | | 3.87 (unmet) | 76 % | supply |
-| Regulator phase margin, ring as load, worst of three loads | ≥ 60 degrees | 77.9 | 99.7 | 81.5 | | 30 % | stability |
-| Whole circuit, deviation from the bitstream, 200 clocks | ≥ 1.6 MHz | 2.154 | 1.947 | 2.394 | 2.158, 1.773, 2.379 | 21.7 % | system |
-| Start-up at code 0 and -FS | ≤ 10 us | 3.01 | 3.30 | 2.97 | 3.12, 3.45, 2.84 | 67 % | startup |
+| Supply shift of the trimmed centre (stretch) | ≤ 1 % | 0.20 | | | 3.87 (unmet) | 80 % | supply |
+| Regulator phase margin, ring as load, worst of three loads | ≥ 60 degrees | 80.4 | 108.0 | 81.8 | | 34 % | stability |
+| Whole circuit, deviation from the bitstream, 200 clocks | ≥ 1.6 MHz | 2.232 | 2.005 | 2.377 | 2.158, 1.773, 2.379 | 25.3 % | system |
+| Start-up at code 0 and -FS | ≤ 10 us | 3.01 | 3.31 | 2.98 | 3.12, 3.45, 2.84 | 67 % | startup |
 | Decimator: mismatched words and unknown outputs | 0 | 0 | | | 0 | | decimator |
 | Decimator: words compared | ≥ 1000 | 1096 | | | 1096 | 9.6 % | decimator |
 | Flow: worst setup slack, slow and fast, 5 % derate | ≥ 0 ns | 15.04 | | | 15.04 | | flow |
 | Flow: worst hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.152 | | | 0.152 | | flow |
 | Flow: routing and antenna violations | 0 | 0 | | | 0 | | flow |
-| Largest step between adjacent trim codes | ≤ 3 % | 2.45 | 2.43 | 2.57 | 2.49, 2.30, 2.71 | 14 % | dac |
-| Smallest step between adjacent trim codes | ≥ 0 % | 1.40 | 1.39 | 1.42 | 1.40, 1.29, 1.56 | monotonic | dac |
-| Highest ring frequency, inputs at the rails | ≤ 9.5 MHz | 8.38 | 7.97 | 8.72 | 8.33, 7.58, 8.74 | 8.3 % | overrange |
-| Lowest ring frequency, inputs at the rails | ≥ 0.5 MHz | 1.65 | 1.69 | 1.51 | 1.61, 1.79, 1.44 | 202 % | overrange |
+| Largest step between adjacent trim codes | ≤ 3 % | 2.54 | 2.49 | 2.70 | 2.49, 2.30, 2.71 | 9.9 % | dac |
+| Smallest step between adjacent trim codes | ≥ 0 % | 1.46 | 1.44 | 1.53 | 1.40, 1.29, 1.56 | monotonic | dac |
+| Highest ring frequency, inputs at the rails | ≤ 9.5 MHz | 8.57 | 8.22 | 8.69 | 8.33, 7.58, 8.74 | 8.6 % | overrange |
+| Lowest ring frequency, inputs at the rails | ≥ 0.5 MHz | 1.59 | 1.65 | 1.41 | 1.61, 1.79, 1.44 | 182 % | overrange |
 | Smallest Vds - Vdsat, code 31, ±FS | ≥ 50 mV | | 138 | | 134 at ss_cold | 176 % | headroom |
 | Smallest Vds - Vdsat of the DAC, code 31, ±FS | ≥ 50 mV | | 161 | | 98 at ss_cold | 221 % | headroom |
 | Effective degeneration Reff | 60 to 85 kOhm | 69.4 | 74.3 | 66.1 | 69.4, 74.3, 66.1 | 10 % | gmsweep |
 | Starve-device noise of the ring, estimate | printed | 8.1 | 7.4 | 9.2 uVrms | 13.9, 12.9, 13.8 | | noise |
-| Transconductor and ring noise in power | printed | 26.7 | 26.9 | 30.6 uVrms | 28.8, 28.7, 29.6 | | noise |
+| Transconductor and ring noise in power | printed | 27.5 | 27.0 | 32.6 uVrms | 28.8, 28.7, 29.6 | | noise |
 | Flicker of a lone nfet_01v8 over BSIM4 with the kit's NOIA | 0.9 to 1.1 | 1.012 | 1.020 | 1.005 | 1.012, 1.020, 1.005 | | devnoise |
 
 The deviation on the bitstream is read from 200 clocks a point by the slope of the running count of Y, a least-squares
-line that also reads the fraction of a change that the pattern of ones shows (tools/bitstream.py). A density of the
-same clocks would be quantized to 50 kHz. Against 400 clocks the deviation moved by 0.009, 0.003 and 0.0004 MHz at
-tt, ss_cold and ff_hot, well under a quarter of each row's margin (`make record-system`, runs/record-system.txt, commit
-d71467e). The 50 clocks that the bench read before are too few at ss_cold, where the zero-input ring runs 120 kHz
-below fs/4 and the pattern of ones repeats only every 83 clocks (design notes, "Whole-circuit deviation read low at
-ss_cold over 50 clocks"). The margin of the centre frequency is the distance of the worst sample from the nearer
-limit. The supply stretch row is met on the regulated rail: the trimmed centre moves 0.24 % across 1.71 to 1.89 V at tt,
-where it moved 3.87 % with the ring on VDDA (design notes, "Supply shift"). The ideal SQNR row is unmet and on the pending list
+line that also reads the fraction of a change that the pattern of ones shows (tools/bitstream.py). A density of the same
+clocks would be quantized to 50 kHz. Against 400 clocks the deviation moved by 0.005, 0.0002 and 0.0003 MHz at tt,
+ss_cold and ff_hot, well under a quarter of each row's margin (`make record-system`, runs/record-system.txt, commit
+201fc71). The 50 clocks that the bench read before are too few at ss_cold, where the zero-input ring runs 138 kHz below
+fs/4 and the pattern of ones repeats only every 72 clocks (design notes, "Whole-circuit deviation read low at ss_cold
+over 50 clocks"). The margin of the centre frequency is the distance of the worst sample from the nearer limit. The
+supply stretch row is met on the regulated rail: the trimmed centre moves 0.20 % across 1.71 to 1.89 V at tt, where it
+moved 3.87 % with the ring on VDDA (design notes, "Supply shift"). The ideal SQNR row is unmet and on the pending list
 with its analysis and three recorded attempts, described under "Real-number model".
 
 The worst setup path of the flow is Y into its falling-edge flip-flop. The worst hold figure is the removal check of a
 sinc4 register against the release of the synchronised reset, at the fast corner.
 
-The same CI run caught every planted fault: the Id2 copy's gate on D1 (row reff, 6831 kOhm at tt), the sinc2 section
-one bit short (row decimator_failures), the first piece of Rs ending on S2 (row sndr) and two layout faults, each
-refused by LVS: in signoff/vco.toml a DAC group strap swapped, and in signoff/gm.toml the sources of the M1 units strapped
-to RS_1, between the first and second piece of Rs. The two circuit faults carry their slip in the schematic and the
-layout of fdsm_gm alike, since the benches simulate the extracted block. The Rs fault reads 49.29, 48.49 and 51.19 dB
-after the table at tt, ss_cold and ff_hot.
+The same CI run caught every planted fault: the Id2 copy's gate on D1 (row reff, 6831 kOhm at tt), the sinc2 section one
+bit short (row decimator_failures), the first piece of Rs ending on S2 (row sndr) and two layout faults, each refused by
+LVS: in signoff/vco.toml a DAC group strap swapped, and in signoff/gm.toml the sources of the M1 units strapped to RS_1,
+between the first and second piece of Rs. The two circuit faults carry their slip in the schematic and the layout of
+fdsm_gm alike, since the benches simulate the extracted block. The Rs fault reads 49.29, 48.44 and 51.14 dB after the
+table at tt, ss_cold and ff_hot.
 
-That CI run, on 8 cores with nothing else running and an empty HOME, exited 0 in 21 min 55 s with 120.9 min of CPU
-(119 min 5 s user, 1 min 51 s system, as /usr/bin/time gave them for the whole .ci/run), within the budget of
+That CI run, on 8 cores with nothing else running and an empty HOME, exited 0 in 20 min 57 s with 126.2 min of CPU
+(123 min 54 s user, 2 min 18 s system, as /usr/bin/time gave them for the whole .ci/run), within the budget of
 30 minutes and 160 CPU minutes. runs/ci-profile.txt holds its profile, written by tools/profile.py from signoff's run
-folders: each job's wall time and simulator runs. Its longest jobs were the system bench (15 min 9 s at ss_cold, three
-clocked transients of 10.3 us) and the flow (4 min 17 s); every bench's time-out, 30 minutes by default, 30 for the
-flow and 60 for the system bench, is more than twice its longest job. Of 8494 s of job time, the system bench took
-2659 s, the tuning bench 1195 s, the trim searches 1096 s, the model bench 429 s and the start-up bench 273 s. The CI
-run of 42d0688, with the ring on VDDA, took 19 min 17 s and 112.1 min of CPU on the same machine. `make main` on a fresh
-clone of 42d0688 took 5 min 12 s on the same quiet machine; it has not been timed again on the regulated rail.
+folders: each job's wall time and simulator runs. Its longest jobs were the system bench (13 min 18 s at ss_cold, three
+clocked transients of 10.3 us) and the flow (3 min 34 s); every bench's time-out, 30 minutes by default, 30 for the
+flow and 60 for the system bench, is more than twice its longest job. Of 9491 s of job time, the system bench took
+2358 s, the tuning bench 1435 s, the trim searches 1396 s in signoff/fdsm.toml and 1101 s in signoff/crossings.toml,
+the model and agreement benches 438 s each and the DAC bench 408 s. The CI run of 42d0688, with the ring on VDDA, took
+19 min 17 s and 112.1 min of CPU on the same machine. `make main` on a fresh clone of eeb346d, run as
+`env -i PATH=$PATH HOME=$(mktemp -d) TERM=dumb make main`, passed in 8 min 24 s while six ngspice runs of `make
+table` held six of the eight cores; it has not been timed on a quiet machine on the regulated rail (5 min 12 s on
+42d0688 with the ring on VDDA).
 
 The drawn fdsm_vco alone is signed off by `signoff run signoff/vco.toml`: zero DRC errors in KLayout and Magic, an LVS
 match, extraction, and its row, the ring trimmed to 4.9 to 5.1 MHz at 27 C with 20 uA fed to its input. The same CI
-run trimmed it to 4.990 MHz at code 15 (tt), 4.985 MHz at code 27 (ss_cold) and 4.995 MHz at code 6 (ff_hot), with VR
-held at 1.55 V. The layout is shown in doc/fdsm_vco_layout.png.
+run trimmed it to 4.964 MHz at code 15 (tt), 4.984 MHz at code 26 (ss_cold) and 5.051 MHz at code 8 (ff_hot), with VR
+held at 1.58 V. The layout is shown in doc/fdsm_vco_layout.png.
 
 The drawn fdsm_gm is signed off by `signoff run signoff/gm.toml` in the same way, with its row gm_input_noise: the
 input-referred noise of fdsm_gm alone, 20 Hz to 19 kHz, at most 40 uVrms. The gm bench trims fdsm_core at 27 C, runs
 .noise of the core from INP at the corner's temperature, and sums in power the input-referred noise of the
 transconductor's devices alone. The configuration lists the drawn fdsm_vco beside fdsm_gm, so that the transconductor
 is loaded by the extracted VCO at the code that the noise bench also finds, and the VCO's DRC and LVS run there a
-second time. The same CI run read 16.91, 16.92 and 17.51 uVrms at codes 14, 23 and 10, of 25.27, 25.63 and 26.19
+second time. The same CI run read 17.00, 16.97 and 17.61 uVrms at codes 15, 27 and 3, of 26.27, 26.00 and 31.22
 uVrms for the whole path. fdsm_gm is 215.8 by 208.8 um (0.045 mm²), with 2.12 pF of extracted wiring, and its
 layout is shown in doc/fdsm_gm_layout.png: the input pair as 16 units of 10/4 a side, cross-coupled over two rows
 with dummies on every side and a p+ guard ring, every mirror and the tails as identical units in common-centroid
@@ -192,25 +195,27 @@ face fdsm_vco, and the block is 12.9 um lower than the VCO. layout/fdsm_gm.tcl a
 drawing primitives and row routing in layout/primitives.tcl.
 
 Runs too long for CI are kept in runs/. `make trim30` ran the trim bench with 30 mismatch samples a corner on the
-extracted VCO (runs/trim30.txt, commit 68baebc): codes 14 to 16 at tt, 26 to 29 at ss_cold and 3 to 5 at ff_hot, with
-every sample inside 4.945 to 5.051 MHz. `make supply` ran the supply bench with 10 mismatch samples at tt, ss and ff,
-each at 27 C (runs/supply.txt, commit 68baebc): the trimmed centre moves by 0.234 to 0.253 % at tt, 0.217 to 0.234 %
-at ss and 0.223 to 0.240 % at ff across 1.71 to 1.89 V. `make trim-range` trims the three corners with IBIAS 10 % low and high, 10
-samples each (runs/trim-range.txt), and the datasheet lists its codes. `make timestep` shows that halving the largest
-time step of a ring run from 1.5 to 0.75 ns moves the trimmed centre at tt from 5.0316 to 5.0328 MHz, 0.02 %
-(runs/timestep.txt, extracted VCO, commit 68baebc).
+extracted VCO (runs/trim30.txt, commit 201fc71): codes 14 to 16 at tt, 26 to 29 at ss_cold and 2 to 4 at ff_hot, with
+every sample inside 4.945 to 5.057 MHz. `make supply` ran the supply bench with 10 mismatch samples at tt, ss and ff,
+each at 27 C (runs/supply.txt, commit 201fc71): the trimmed centre moves by 0.192 to 0.212 % at tt, 0.159 to 0.419 % at
+ss and 0.175 to 0.199 % at ff across 1.71 to 1.89 V. `make trim-range` trims the three corners with IBIAS 5 and 10 % low
+and high, 10 samples each (runs/trim-range.txt, commit 201fc71), and the datasheet lists its codes. The trim covers
+IBIAS from 5 % low to 10 % high at every corner. With IBIAS 10 % low ss_cold runs out of codes, and code 31 reaches only
+4.798 to 4.889 MHz, so the datasheet asks for IBIAS within 4.75 to 5.5 uA. `make timestep` shows that halving the
+largest time step of a ring run from 1.5 to 0.75 ns moves the trimmed centre at tt from 5.0118 to 5.0137 MHz, 0.04 %
+(runs/timestep.txt, extracted VCO, commit 201fc71).
 
 `make crossings` runs each block's shortest bench at ss, 1.89 V, 0 C and at ff, 1.71 V, 85 C, each with the passives
 high and low, at sf, 1.71 V, 0 C with the passives high, and the trim with 10 mismatch samples at each
-(runs/crossings.txt, commit 68baebc, on the extracted fdsm_gm and fdsm_vco). Four cases found there are rows of
+(runs/crossings.txt, commit 201fc71, on the extracted fdsm_gm and fdsm_vco). Five cases found there are rows of
 signoff/crossings.toml: the ring's Vbn copy at ff, 1.71 V, 85 C with high resistors (row headroom_crossing, 111.7 mV
-now), the trim range at the slow and fast crossings (row trim_code_crossing, codes 26 to 28 and 3 to 4 now), the input
-noise at the crossings (row input_noise_crossing, at most 29.6 uVrms now) and the DAC copy at sf (row
-dac_headroom_crossing, 109.5 mV now). On the regulated rail the record shows two misses at ss, 1.89 V, 0 C with low
-resistors, where VR is lowest (1.30 V): the DAC base keeps 45.3 mV above saturation at code 31 and +FS, and the tuning
-curve bends to a nonlinearity of 5.52 % of span against 3 %. Neither crossing is a row, and both stand in
-signoff/pending. Every other block met its rows at every crossing: Reff 60.2 to 81.7 kOhm, the ring at 1.53 to
-8.87 MHz with the inputs at the rails, start-up within 3.49 us, and a deviation of at least 1.86 MHz.
+now), the trim range at the slow and fast crossings (row trim_code_crossing, codes 27 to 28 and 3 to 4 now), the input
+noise at the crossings (row input_noise_crossing, at most 31.2 uVrms now), the DAC copy at sf and the DAC base at ss,
+1.89 V, 0 C with low resistors, where VR is lowest at 1.29 V (row dac_headroom_crossing, 109.5 and 64.3 mV now), and the
+tuning curve at that low-rail crossing (row nonlinearity_crossing, 2.50 % of span now). Every block met its rows at
+every crossing: the ring's bias devices kept at least 93.4 mV of headroom and the DAC 64.3 mV, Reff read 60.2 to 81.7
+kOhm, the ring ran at 1.44 to 8.92 MHz with the inputs at the rails, start-up took at most 3.46 us, the deviation was at
+least 1.98 MHz, the nonlinearity at most 2.50 % of span, and the trim found codes 3 to 28.
 
 ## Real-number model
 
@@ -249,20 +254,20 @@ its power in 20 Hz to 19 kHz is vn². The level vn is the transconductor's input
 summed in power with the ring's starve-device estimate (as the noise bench makes it), both at the corner's trim
 code. Note that the noise is white in the model, and the flicker shape of the transistor noise is not reproduced.
 
-tools/blocks.py takes the block curves at the corner and trim code. The transconductor's curve is a DC sweep of
-fdsm_gm loaded by fdsm_vco from -0.3375 to +0.3375 V in 12.5 mV steps, read through a 0 V source in series with the
-VCO input. The VCO's curve has 9 points from 2 % below to 2 % above the transconductor's current range. At each point a
-current source feeds fdsm_core without its transconductor (the VCO with fdsm_buf, fdsm_quant and the wire loads), and
-the ring frequency is timed at the ring node as in the tuning bench. Each point is keyed to the current read by a
-0 V source in series with the VCO pin, because a shunt at the pin takes part of the source's current, and that current
-is averaged over the timed periods. `make record-curves` ran the model and agreement benches with 5 and with 9 VCO
-points at the three corners. With the ring on VDDA (commit d99ca61) 5 points read the agreement at ss_cold at
-0.33 % of span against 0.089 %, a move of more than a quarter of its margin, so the curve keeps 9 points. On the
-regulated rail (runs/record-curves.txt, commit 68baebc) 5 points read at most 0.077 % against 0.037 % at ff_hot. Each timing
-transient holds 3.1 periods of a frequency guess after the 150 ns settle time and is timed over two whole periods, as
-every ring bench in tools/bench.py does. A VCO point guesses 0.8 of the trimmed centre scaled by its feed current, and
-a whole-path point 0.9 of the model's frequency there, run again twice as long if it holds fewer than two whole
-periods.
+tools/blocks.py takes the block curves at the corner and trim code. The transconductor's curve is a DC sweep of fdsm_gm
+loaded by fdsm_vco from -0.3375 to +0.3375 V in 12.5 mV steps, read through a 0 V source in series with the VCO input.
+The VCO's curve has 9 points from 2 % below to 2 % above the transconductor's current range. At each point a current
+source feeds fdsm_core without its transconductor (the VCO with fdsm_buf, fdsm_quant and the wire loads), and the ring
+frequency is timed at the ring node as in the tuning bench. Each point is keyed to the current read by a 0 V source in
+series with the VCO pin, because a shunt at the pin takes part of the source's current, and that current is averaged
+over the timed periods. `make record-curves` ran the model and agreement benches with 5 and with 9 VCO points at the
+three corners. With the ring on VDDA (commit d99ca61) 5 points read the agreement at ss_cold at 0.33 % of span against
+0.089 %, a move of more than a quarter of its margin, so the curve keeps 9 points. On the regulated rail
+(runs/record-curves.txt, commit 201fc71) 5 points read at most 0.164 % against 0.055 % at ff_hot, and moved the model's
+SNDR there from 67.8 to 69.8 dB. Each timing transient holds 3.1 periods of a frequency guess after the 150 ns settle
+time and is timed over two whole periods, as every ring bench in tools/bench.py does. A VCO point guesses 0.8 of the
+trimmed centre scaled by its feed current, and a whole-path point 0.9 of the model's frequency there, run again twice as
+long if it holds fewer than two whole periods.
 
 tools/spectrum.py gives the SNDR in 19 kHz of 2^12 decimated words after the first 8, with a rectangular window and
 the tone on a coherent bin (bin 53, 1010.9 Hz). Each bin is divided by the decimator's |H(f)|² before the sums, and the
@@ -296,7 +301,7 @@ every case. No dither or detuning is applied, so the row stays unmet with 72.34 
 ## Production trim
 
 `make trim` runs the centre trim at tt and 27 C on the transistor circuit and keeps its output in runs/trim.txt. Its
-run on commit d7f494b chose code 16 at 5.0305 MHz in two ring runs, with the 1.5 ns largest step and two timed
+run on commit 201fc71 chose code 15 at 5.0118 MHz in three ring runs, with the 1.5 ns largest step and two timed
 periods at the ring node. `make table` builds the 17-point correction table at tt: the trim
 search, then 17 DC inputs from -0.3 to +0.3 V, each a transient of fdsm_core clocked through the quantizer, whose
 bitstream runs through fdsm_decim in Icarus, with the first 8 words dropped and words 9 and 10 averaged. A point costs

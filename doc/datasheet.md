@@ -9,16 +9,18 @@ decimator fdsm_decim.
 In fdsm_core, a source-degenerated transconductor (fdsm_gm) turns the differential input into a current. A 5-bit trim
 DAC in fdsm_vco scales that current, bias and signal together, and starves a five-stage ring oscillator. After trim at
 27 C the ring runs at 5 MHz with zero input. A buffer (fdsm_buf) squares the ring's output, and two flip-flops in
-fdsm_quant sample it at 20 MHz. Their XOR gives the bitstream Y, which is high when the ring changed level since the last
-clock. The density of ones in Y is therefore 2·f_ring/fs, and the quantization noise is shaped to first order because
-the ring accumulates phase.
+fdsm_quant sample it at 20 MHz. Their XOR gives the bitstream Y, which is high when the ring changed level since the
+last clock. The density of ones in Y is therefore 2·f_ring/fs, and the quantization noise is shaped to first order
+because the ring accumulates phase.
 
 The ring and its starve bias run on a rail VR of their own, which a regulator (fdsm_reg) makes from VDDA: an error
-amplifier compares VR, through a 6:10 divider, with a copy of IBIAS in a res_high_po resistor and drives a
-pfet_01v8_lvt pass device, with a Miller capacitor and a 7.2 pF MIM decoupling capacitor. VR is 1.55 V with typical
+amplifier compares VR, through a 5:8 divider, with a copy of IBIAS in a res_high_po resistor and drives a
+pfet_01v8_lvt pass device, with a Miller capacitor and a 7.2 pF MIM decoupling capacitor. VR is 1.58 V with typical
 resistors and follows the resistor corner, as the bench's IBIAS does not. With high resistors at 1.71 V its set point
-lies above the supply, and VR then sits about 40 mV under VDDA, where the ring runs as it would from VDDA. The buffer
-takes the ring's tap on VR and restores it to VDDA levels with a cross-coupled level shifter.
+lies above the supply, and VR then sits just under VDDA, where the ring runs as it would from VDDA. The noise bench of
+the CI run of commit 201fc71 read VR at the trimmed code and zero input as 1.577 V at tt, 1.695 V at ss_cold (VDDA
+1.71 V), 1.452 V at ff_hot, and 1.289 to 1.711 V at the crossings of the sign-off, lowest at ss, 1.89 V, 0 C with low
+resistors. The buffer takes the ring's tap on VR and restores it to VDDA levels with a cross-coupled level shifter.
 
 fdsm_decim filters Y with a sinc2 of N = 8 followed by a sinc4 of N = 32 and gives one 27-bit word every 256 clocks
 (78.125 kS/s). A word reads the mean ring frequency as f_ring = DATA/2^26 · fs/2, so a Y that is always high gives
@@ -64,16 +66,16 @@ because the filters are still filling. In simulation the cascade settles from th
 | Temperature | 0 to 85 C |
 | Input common mode | 1.0 V |
 | Differential input full scale | ±0.3 V |
-| Bias current IBIAS | 5 uA, drawn out of the pin by the bias source |
+| Bias current IBIAS | 5 uA, drawn out of the pin by the bias source, held within 4.75 to 5.5 uA (see Trim range) |
 | Clock CLK | 20 MHz |
 | Trim code | found at 27 C by the centre trim |
 
 The IBIAS pin is the drain of a degenerated pfet diode to VDDA, so its voltage follows the supply and the threshold.
 The headroom bench reads it at code 31 and ±FS at every corner and crossing of the sign-off, and it lies between
-0.318 and 0.913 V (`signoff sim` of the headroom bench at each corner and crossing on the schematic transconductor,
-with the ring still on VDDA, run folders not kept; the regulated rail's reference copies add only gates to the pin).
-The lowest voltage is found at sf, because the kit's sf corner gives pfet_01v8_lvt its highest threshold. The bias source must keep its
-5 uA with 0.318 V across it.
+0.318 and 0.913 V, on the extracted fdsm_gm and fdsm_vco with the other blocks as schematics (`make headroom` at the
+three corners, runs/headroom.txt, commit eeb346d, and `make crossings` at the five crossings, runs/crossings.txt,
+commit 201fc71). The lowest voltage is found at sf, because the kit's sf corner gives pfet_01v8_lvt its highest
+threshold. The bias source must keep its 5 uA with 0.318 V across it.
 
 | Corner | Process | VDDA | Temperature | Resistors and capacitors | IBIAS pin |
 |---|---|---|---|---|---|
@@ -107,33 +109,39 @@ instead. The result is the one that a binary search from bit 4 down gives on a r
 measurements in place of six. The ring frequency can be read from the words as DATA/2^26 · fs/2.
 
 `make trim` runs this search at tt with the trim bench of the sign-off configuration, on the extracted fdsm_vco with
-the other blocks as schematics, and keeps its output in runs/trim.txt. On commit 68baebc it chose code 15, which
-gives 5.0316 MHz, after three measurements.
+the other blocks as schematics, and keeps its output in runs/trim.txt. On commit 201fc71 it chose code 15, which
+gives 5.0118 MHz, after three measurements.
 
 ### Trim range
 
 The trim DAC gives the ring (42 + code)/105 of the input current. The codes found with mismatch samples are listed
 below, from the trim bench on the extracted fdsm_gm and fdsm_vco with the other blocks as schematics. The rows at
-nominal IBIAS come from `make trim30` (30 samples a corner, runs/trim30.txt), and the rows with IBIAS 10 % off from
-`make trim-range` (10 samples each, runs/trim-range.txt), both on commit 68baebc.
+nominal IBIAS come from `make trim30` (30 samples a corner, runs/trim30.txt), and the rows with IBIAS 5 and 10 % off
+from `make trim-range` (10 samples each, runs/trim-range.txt), both on commit 201fc71.
 
 | Corner | IBIAS | Codes | Centre frequency |
 |---|---|---|---|
-| tt | 5 uA | 14 to 16 | 4.966 to 5.044 MHz |
-| ss_cold | 5 uA | 26 to 29 | 4.965 to 5.034 MHz |
-| ff_hot | 5 uA | 3 to 5 | 4.945 to 5.051 MHz |
-| tt | 4.5 uA | 20 to 22 | 4.973 to 5.030 MHz |
-| tt | 5.5 uA | 11 to 12 | 4.953 to 5.040 MHz |
-| ss_cold | 4.5 uA | 31 | 4.712 to 4.856 MHz |
-| ss_cold | 5.5 uA | 20 to 22 | 4.964 to 5.040 MHz |
-| ff_hot | 4.5 uA | 8 to 10 | 4.963 to 5.047 MHz |
-| ff_hot | 5.5 uA | 0 to 1 | 4.955 to 5.058 MHz |
+| tt | 5 uA | 14 to 16 | 4.954 to 5.044 MHz |
+| ss_cold | 5 uA | 26 to 29 | 4.962 to 5.035 MHz |
+| ff_hot | 5 uA | 2 to 4 | 4.945 to 5.057 MHz |
+| tt | 4.5 uA | 19 to 20 | 4.963 to 5.025 MHz |
+| tt | 4.75 uA | 16 to 17 | 4.962 to 5.031 MHz |
+| tt | 5.25 uA | 13 to 14 | 4.952 to 5.041 MHz |
+| tt | 5.5 uA | 12 to 14 | 4.964 to 5.050 MHz |
+| ss_cold | 4.5 uA | 31 | 4.798 to 4.889 MHz |
+| ss_cold | 4.75 uA | 29 to 31 | 4.974 to 5.025 MHz |
+| ss_cold | 5.25 uA | 24 to 25 | 4.974 to 5.038 MHz |
+| ss_cold | 5.5 uA | 21 to 22 | 4.967 to 5.033 MHz |
+| ff_hot | 4.5 uA | 7 to 8 | 4.951 to 5.050 MHz |
+| ff_hot | 4.75 uA | 4 to 5 | 4.948 to 5.039 MHz |
+| ff_hot | 5.25 uA | 2 to 3 | 4.953 to 5.059 MHz |
+| ff_hot | 5.5 uA | 1 to 2 | 4.939 to 5.037 MHz |
 
-At nominal IBIAS every sample lies inside the centre frequency's ±2 %, with codes 3 to 29. The sign-off holds the
-codes within 2 to 29 at the three corners (row trim_code) and at the slow and fast crossings (row trim_code_crossing).
-With the ring on its regulated rail the corners use nearly the whole range, so IBIAS 10 % off is no longer covered at
-the ends: at ss_cold with IBIAS 10 % low code 31 reaches only 4.712 to 4.856 MHz, and at ff_hot with IBIAS 10 % high
-the codes fall to 0 and 1. IBIAS must therefore be held within a few per cent of 5 uA at those corners.
+At nominal IBIAS every sample lies inside the centre frequency's ±2 %, with codes 2 to 29. The sign-off holds the
+codes within 2 to 29 at the three corners (row trim_code) and at the slow and fast crossings (row trim_code_crossing)
+with 10 samples. The trim covers IBIAS from 5 % low to 10 % high at the three corners: every sample then trims inside
+±2 % of 5 MHz. With IBIAS 10 % low, ss_cold runs out of codes, and code 31 reaches only 4.798 to 4.889 MHz. The bias
+source must therefore hold IBIAS within 4.75 to 5.5 uA.
 
 ### Correction table
 
@@ -141,13 +149,13 @@ With the trim code set and the temperature at 27 C, 17 equally spaced DC inputs 
 each input, reset is released, the first 8 words are dropped and the following words are averaged. The table holds
 the input, the mean word and the ring frequency that the word stands for.
 
-`make table` builds the table at tt with the table bench, on the extracted fdsm_vco with the other blocks as
-schematics. It searches the trim code as above, then runs each input as one transient of fdsm_core clocked at 20 MHz
-through the quantizer, with the 2 us start-up left out. The bitstream is sampled on the falling clock edges and fed to
-fdsm_decim in Icarus Verilog, which gives 10 words, and the mean of words 9 and 10 is kept. In the recorded run a point
-took 1,337 to 1,600 s of one core in ngspice (1,515 s on average), so the inputs run as parallel ngspice processes,
-three by default; with nine at once (`make table TABLE_JOBS=9`) the whole run took 1 h on 8 cores. The result is kept in runs/table.txt. The
-bench also prints each edge of Y that does not follow a rising clock edge, because such an edge can lose a count.
+`make table` builds the table at tt with the table bench, on the extracted fdsm_vco with the other blocks as schematics.
+It searches the trim code as above, then runs each input as one transient of fdsm_core clocked at 20 MHz through the
+quantizer, with the 2 us start-up left out. The bitstream is sampled on the falling clock edges and fed to fdsm_decim in
+Icarus Verilog, which gives 10 words, and the mean of words 9 and 10 is kept. In the recorded run a point took 1,337 to
+1,600 s of one core in ngspice (1,515 s on average), so the inputs run as parallel ngspice processes, three by default;
+with nine at once (`make table TABLE_JOBS=9`) the whole run took 1 h on 8 cores. The result is kept in runs/table.txt.
+The bench also prints each edge of Y that does not follow a rising clock edge, because such an edge can lose a count.
 
 ### Applying the table
 
@@ -164,7 +172,7 @@ A word below the first table word or above the last one lies outside full scale.
 
 The table below gives the minimum, the value at tt and the maximum of each row of the sign-off specification with its
 limit. It is generated by `make datasheet` from the values that signoff leaves after a run (spec/values.csv). The
-values in this copy come from the whole sign-off in the CI run of commit 68baebc on a clean clone. The rows of the
+values in this copy come from the whole sign-off in the CI run of commit 201fc71 on a clean clone. The rows of the
 model (sndr, sndr_uncorrected, model_agreement, ideal_sqnr) come from the real-number model on block curves of the
 transistor circuit. The decimator's rows come from Icarus Verilog, the flow's rows from the routed decimator, and the
 others from ngspice. A row judged only on mismatch samples (centre_frequency, trim_code and the two mismatch rows) has
@@ -180,33 +188,33 @@ This table was generated by tools/datasheet.py (`make datasheet`) from /work/ci-
 
 | Row | Minimum | Typical (tt) | Maximum | Limit | Unit | Netlist label |
 |---|---|---|---|---|---|---|
-| centre_frequency | 4.945 |  | 5.051 | 4.9 to 5.1 | MHz | schematic |
-| peak_deviation | 1.949 | 2.154 | 2.392 | ≥ 1.6 | MHz | schematic |
-| nonlinearity | 0.5397 | 0.7497 | 1.032 | ≤ 3 | % of span | schematic |
-| input_noise | 25.48 | 25.48 | 29.15 | ≤ 40 | uVrms | schematic |
-| sndr | 70.14 | 71.37 | 71.6 | ≥ 52 | dB | schematic |
-| sndr_uncorrected | 40.66 | 44.06 | 46.09 | reported | dB | schematic |
-| power | 208.5 | 208.5 | 208.5 | ≤ 250 | uW | schematic |
-| model_agreement | 0.01115 | 0.01318 | 0.03737 | ≤ 1 | % of span | schematic |
+| centre_frequency | 4.947 |  | 5.038 | 4.9 to 5.1 | MHz | schematic |
+| peak_deviation | 2.004 | 2.222 | 2.381 | ≥ 1.6 | MHz | schematic |
+| nonlinearity | 0.9566 | 0.9815 | 1.692 | ≤ 3 | % of span | schematic |
+| input_noise | 26 | 26.27 | 31.22 | ≤ 40 | uVrms | schematic |
+| sndr | 67.81 | 71.05 | 71.05 | ≥ 52 | dB | schematic |
+| sndr_uncorrected | 37.96 | 42.57 | 42.57 | reported | dB | schematic |
+| power | 211 | 211 | 211 | ≤ 250 | uW | schematic |
+| model_agreement | 0.01621 | 0.02872 | 0.05459 | ≤ 1 | % of span | schematic |
 | ideal_sqnr | 75.24 | 75.24 | 75.24 | 64 to 70 | dB | configured |
-| supply_shift | 0.2423 | 0.2423 | 0.2423 | ≤ 1 (stretch) | % | schematic |
-| function_typical | 2.154 | 2.154 | 2.154 | ≥ 1.6 | MHz | schematic |
-| function | 1.947 | 2.154 | 2.394 | ≥ 1.6 | MHz | schematic |
-| startup | 2.972 | 3.007 | 3.299 | ≤ 10 | us | schematic |
+| supply_shift | 0.1953 | 0.1953 | 0.1953 | ≤ 1 (stretch) | % | schematic |
+| function_typical | 2.232 | 2.232 | 2.232 | ≥ 1.6 | MHz | schematic |
+| function | 2.005 | 2.232 | 2.377 | ≥ 1.6 | MHz | schematic |
+| startup | 2.985 | 3.01 | 3.31 | ≤ 10 | us | schematic |
 | decimator_failures | 0 | 0 | 0 | ≤ 0 | count | configured |
 | decimator_compared | 1096 | 1096 | 1096 | ≥ 1000 | words | configured |
 | flow_setup_slack | 15.04 | 15.04 | 15.04 | ≥ 0 | ns | configured |
 | flow_hold_slack | 0.1521 | 0.1521 | 0.1521 | ≥ 0 | ns | configured |
 | flow_violations | 0 | 0 | 0 | ≤ 0 | count | configured |
-| dac_step | 2.428 | 2.447 | 2.569 | ≤ 3 | % | schematic |
-| dac_monotonic | 1.392 | 1.396 | 1.419 | ≥ 0 | % | schematic |
-| peak_deviation_mismatch | 1.929 |  | 1.954 | ≥ 1.6 | MHz | schematic |
-| nonlinearity_mismatch | 0.5273 |  | 0.5845 | ≤ 3 | % of span | schematic |
+| dac_step | 2.494 | 2.54 | 2.704 | ≤ 3 | % | schematic |
+| dac_monotonic | 1.444 | 1.461 | 1.525 | ≥ 0 | % | schematic |
+| peak_deviation_mismatch | 1.987 |  | 2.021 | ≥ 1.6 | MHz | schematic |
+| nonlinearity_mismatch | 0.8611 |  | 0.9978 | ≤ 3 | % of span | schematic |
 | trim_code | 3 |  | 28 | 2 to 29 | code | schematic |
-| overrange_high | 7.974 | 8.379 | 8.716 | ≤ 9.5 | MHz | schematic |
-| overrange_low | 1.512 | 1.653 | 1.689 | ≥ 0.5 | MHz | schematic |
-| input_noise_margin | 25.48 | 25.48 | 29.15 | ≤ 38 | uVrms | schematic |
-| regulator_phase_margin | 77.89 | 77.89 | 99.7 | ≥ 60 | degrees | schematic |
+| overrange_high | 8.221 | 8.566 | 8.687 | ≤ 9.5 | MHz | schematic |
+| overrange_low | 1.411 | 1.586 | 1.649 | ≥ 0.5 | MHz | schematic |
+| input_noise_margin | 26 | 26.27 | 31.22 | ≤ 38 | uVrms | schematic |
+| regulator_phase_margin | 80.42 | 80.42 | 108 | ≥ 60 | degrees | schematic |
 | headroom | 138.2 |  | 138.2 | ≥ 50 | mV | schematic |
 | dac_headroom | 160.6 |  | 160.6 | ≥ 50 | mV | schematic |
 | reff | 66.1 | 69.44 | 74.28 | 60 to 85 | kOhm | schematic |
@@ -215,8 +223,8 @@ This table was generated by tools/datasheet.py (`make datasheet`) from /work/ci-
 | flicker_exponent | 0.84 | 0.84 | 0.84 | 0.8 to 0.88 |  | configured |
 | flicker_magnitude | 1.005 | 1.012 | 1.02 | 0.9 to 1.1 | ratio | configured |
 | flicker_area | 3.689 | 3.731 | 3.77 | 3.4 to 4.6 | ratio | configured |
-| ring_noise | 7.375 | 8.114 | 9.213 | reported | uVrms | schematic |
-| path_noise | 26.74 | 26.74 | 30.57 | reported | uVrms | schematic |
+| ring_noise | 7.382 | 8.121 | 9.222 | reported | uVrms | schematic |
+| path_noise | 27.03 | 27.49 | 32.55 | reported | uVrms | schematic |
 <!-- end generated rows -->
 
 ### Tuning curve
@@ -225,21 +233,21 @@ This table was generated by tools/datasheet.py (`make datasheet`) from /work/ci-
 
 Figure 1 shows the ring frequency against the differential input at 17 points at each corner, after a trim at 27 C,
 and the distance of each point from the line through the end points. It comes from the run recorded in
-runs/tuning.txt (`make tuning`, commit 68baebc), on the extracted fdsm_gm and fdsm_vco with the other blocks as
+runs/tuning.txt (`make tuning`, commit 201fc71), on the extracted fdsm_gm and fdsm_vco with the other blocks as
 schematics, in ngspice with the kit's models. The frequency is timed at the ring node over two whole periods. The
-largest distance from the line is 0.75, 0.54 and 1.03 % of the span at tt, ss_cold and ff_hot, and the smaller side of
-the deviation at full scale is 2.154, 1.949 and 2.392 MHz.
+largest distance from the line is 0.98, 0.96 and 1.69 % of the span at tt, ss_cold and ff_hot, and the smaller side of
+the deviation at full scale is 2.222, 2.004 and 2.382 MHz.
 
 ### Trim DAC
 
 ![Trim DAC steps at tt, ss_cold and ff_hot](fdsm_dac.png)
 
 Figure 2 shows the ring frequency at zero input for every trim code at each corner's temperature and the step from
-each code to the next. It comes from the run recorded in runs/dac.txt (`make dac`, commit 68baebc), on the extracted
-fdsm_gm and fdsm_vco with the other blocks as schematics. Every code raises the frequency. The largest step is 2.45,
-2.43 and 2.57 % at tt, ss_cold and ff_hot, always from code 0 to 1, and the smallest is 1.40, 1.39 and 1.42 %, from
-code 30 to 31. The range runs from 3.686 to 6.458 MHz at tt, 2.929 to 5.119 MHz at ss_cold and 4.741 to 8.478 MHz at
-ff_hot.
+each code to the next. It comes from the run recorded in runs/dac.txt (`make dac`, commit 201fc71), on the extracted
+fdsm_gm and fdsm_vco with the other blocks as schematics. Every code raises the frequency. The largest step is 2.54,
+2.49 and 2.70 % at tt, ss_cold and ff_hot, always from code 0 to 1, and the smallest is 1.46, 1.44 and 1.53 %, from
+code 30 to 31 at tt and ss_cold and from code 24 to 25 at ff_hot. The range runs from 3.626 to 6.507 MHz at tt, 2.900
+to 5.157 MHz at ss_cold and 4.547 to 8.438 MHz at ff_hot.
 
 ### Correction table
 
@@ -281,7 +289,8 @@ piece at each end.
 
 Figure 6 shows the spectrum of 2^12 decimated words of a -1 dBFS sine at 1010.9 Hz, before and after the correction
 table, each bin divided by the decimator's |H(f)|² and given relative to the tone. It comes from the real-number model
-bench at tt in the CI run of commit 68baebc, on block curves taken from the extracted fdsm_vco and fdsm_gm at trim
-code 15, with the model's noise level of 26.6 uVrms. The SNDR in 19 kHz is 44.1 dB before the table, limited by the
-second and third harmonics of the tuning curve, and 71.4 dB after it. `make spectrum` records the same bench in
-runs/spectrum.txt (commit 6914d65, schematic transconductor: 42.5 and 71.2 dB). The dashed line marks 19 kHz. `make datasheet` draws this figure from the model bench's run folder, which a whole sign-off also leaves.
+bench at tt in the CI run of commit 201fc71, on block curves taken from the extracted fdsm_vco and fdsm_gm at trim code
+15, with the model's noise level of 26.6 uVrms. The SNDR in 19 kHz is 42.6 dB before the table, limited by the second
+and third harmonics of the tuning curve, and 71.1 dB after it. `make spectrum` records the same bench in
+runs/spectrum.txt (commit 6914d65, schematic transconductor: 42.5 and 71.2 dB). The dashed line marks 19 kHz. `make
+datasheet` draws this figure from the model bench's run folder, which a whole sign-off also leaves.

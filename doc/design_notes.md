@@ -211,12 +211,12 @@ result depends on the start phase: 0 and 1/4 of a period give 69.26 dB, and 1/8 
 detuning would move the figure into the window of 64 to 70 dB, and the review excludes both, so the row stays on the
 pending list with its measured figure.
 
-Three attempts are recorded in runs/ideal-attempt-1.txt to -3.txt (`make ideal-attempts`, model only). The row's own record of
-2^12 words with the tone at 1010 Hz gave 75.24 dB. A record four times longer at the same tone gave 72.80 dB, and the
-tones on the coherent bins either side of 1 kHz (896 and 1124 Hz) gave 72.34 and 72.52 dB with 2^12 words and 73.50
-and 73.89 dB with 2^14. The medians of the twelve runs lay between 72.2 and 72.4 dB in all six cases, and no result
-fell below 67.6 dB. The excess over equation 2 is therefore a property of the noiseless first-order FDSM near fs/4 and
-not of the record or the tone, and the row stays unmet with 72.34 dB as its best figure.
+Three attempts are recorded in runs/ideal-attempt-1.txt to -3.txt (`make ideal-attempts`, model only). The row's own
+record of 2^12 words with the tone at 1010 Hz gave 75.24 dB. A record four times longer at the same tone gave 72.80 dB,
+and the tones on the coherent bins either side of 1 kHz (896 and 1124 Hz) gave 72.34 and 72.52 dB with 2^12 words and
+73.50 and 73.89 dB with 2^14. The medians of the twelve runs lay between 72.2 and 72.4 dB in all six cases, and no
+result fell below 67.6 dB. The excess over equation 2 is therefore a property of the noiseless first-order FDSM near
+fs/4 and not of the record or the tone, and the row stays unmet with 72.34 dB as its best figure.
 
 ## Command benches read the models without the kit's compatibility mode
 
@@ -225,8 +225,8 @@ start-up modes: signoff's decks reported "Compatibility modes selected: hs a", t
 models, while every command bench reported "No compatibility mode selected". The .spiceinit that each command bench
 writes into its run folder, for one thread, took the place of the kit's start-up file. At tt a tuning point moved by
 0.005 % between the modes, and reading the netlist took 0.6 s of CPU with the mode and the kit's setting that skips the
-model check, against 2.7 s without them. The .spiceinit now holds the kit's settings with the thread count, and a run whose log does not
-report the mode fails.
+model check, against 2.7 s without them. The .spiceinit now holds the kit's settings with the thread count, and a run
+whose log does not report the mode fails.
 
 # Production trim targets
 
@@ -234,11 +234,11 @@ report the mode fails.
 
 The first `make table` run at tt (runs/table.txt) gave four points below the words that the same points gave before a
 dip: 16 kHz at -0.075 and +0.0375 V, 7 kHz at 0 V and 2 kHz at +0.15 V. The words before the dip agree with the tuning
-bench within 0.01 %. In each of those points Y rose 25 to 31 ns after a rising clock edge, after the falling edge that samples it, and one
-count was lost (two at +0.0375 V). In the 0 V point the buffer output fell 13 ns after a rising clock edge, and the
-first flip-flop's Q followed it at the next falling edge, which a positive-edge flip-flop cannot do. ngspice took
-steps of 0.26 and 0.18 ns through that 1 ns clock fall. Seven of the 17 points showed such late edges of Y in their
-2,568 clocks, and four of them lost counts inside the averaged words.
+bench within 0.01 %. In each of those points Y rose 25 to 31 ns after a rising clock edge, after the falling edge that
+samples it, and one count was lost (two at +0.0375 V). In the 0 V point the buffer output fell 13 ns after a rising
+clock edge, and the first flip-flop's Q followed it at the next falling edge, which a positive-edge flip-flop cannot do.
+ngspice took steps of 0.26 and 0.18 ns through that 1 ns clock fall. Seven of the 17 points showed such late edges of Y
+in their 2,568 clocks, and four of them lost counts inside the averaged words.
 
 A rerun of the 0 V point to 84 us reproduced the event at 81.186 us. With `chgtol=1e-19` the event moved to 42.639 us,
 where Q followed the buffer output with the clock low. With the clock drawn as a PWL source with a corner every 0.1 ns
@@ -276,10 +276,10 @@ Thirty runs in six threads then all reported the mode. A whole CI run after this
 ## Sign-off over its budget on a clean clone
 
 `.ci/run` on a clean clone of 943df8f, with an empty HOME and nothing else running, was stopped after 57 minutes, when
-nine of the thirteen tuning jobs had started. Under signoff's eight jobs each tuning job took 17 to 19 minutes, power
-18 minutes and the start-up deck 11 to 12 minutes a corner, and the system bench had not finished a corner after 15
-to 17 minutes, because the system, model, agreement and ideal benches started up to four simulators inside one job, every
-ring record held ten periods after 0.5 us at a 1 ns largest step, every trim search cost six ring runs, and the clocked
+nine of the thirteen tuning jobs had started. Under signoff's eight jobs each tuning job took 17 to 19 minutes, power 18
+minutes and the start-up deck 11 to 12 minutes a corner, and the system bench had not finished a corner after 15 to 17
+minutes, because the system, model, agreement and ideal benches started up to four simulators inside one job, every ring
+record held ten periods after 0.5 us at a 1 ns largest step, every trim search cost six ring runs, and the clocked
 records were long (32 us for the system bench, 12 us for power and 15 us for start-up).
 
 A bench now runs one simulator at a time, and signoff's jobs are the parallelism. The trim search predicts its trials
@@ -396,9 +396,10 @@ under Verilator and the count read so far under Icarus. The twelve jobs of the i
 
 ## Concurrent simulations slow each other
 
-Eight copies of one ring deck run at once took 9.5 to 13.5 s of CPU each, against 6.4 s for one alone; six at once
-took 8.3 to 11.6 s and four 7.1 to 10.1 s (a trim deck at tt run alone in ngspice -b, not kept in runs/). A pure Python loop slowed by about 1.3 times with eight at once. So the
-CPU time of a sign-off depends on how many jobs it runs at once, and not only on its work.
+Eight copies of one ring deck run at once took 9.5 to 13.5 s of CPU each, against 6.4 s for one alone; six at once took
+8.3 to 11.6 s and four 7.1 to 10.1 s (a trim deck at tt run alone in ngspice -b, not kept in runs/). A pure Python loop
+slowed by about 1.3 times with eight at once. So the CPU time of a sign-off depends on how many jobs it runs at once,
+and not only on its work.
 
 # Noise and trim range
 
@@ -629,14 +630,14 @@ feed the ring, while the transconductor and the DAC can stay on VDDA.
 
 At sf, 1.71 V, 0 C with high resistors and capacitors, code 31 and +FS, the headroom bench showed the DAC copy MCOPY
 47.5 mV above saturation against 50 mV, where ss_cold leaves it 97.5 mV. In the kit's parameter files the sf corner
-raises the threshold of pfet_01v8_lvt by 0.149 V and lowers its mobility by 10 %, against 0.09 V and 7 % at ss. The
-6/12 turnaround diode MPG then needed 1.198 V of Vsg at 4.25 uA, and the copy's drain sat at 0.396 V over a source at
-0.256 V. MPG and MPG2 became 8/12 on the same 24.4 kOhm pieces, which takes 62 mV off that Vsg. The copy now keeps
-109.5 mV at the crossing and 160.6 mV at ss_cold, and the crossing is the row dac_headroom_crossing of
-signoff/crossings.toml. At tt the noise bench moved from 25.27 to 25.29 uVrms (the turnaround and its pieces from 4.71
-to 4.82 uVrms) and the dac bench's largest step from 2.489 to 2.491 % (`signoff sim` of each bench at tt on the
-extracted VCO with the ring on VDDA, before and after the change, run folders not kept). A turnaround piece shortened to 0.35 by 18 um also
-met the margin (77.9 mV in a probe deck) and was not taken, because less degeneration raises the turnaround's noise.
+raises the threshold of pfet_01v8_lvt by 0.149 V and lowers its mobility by 10 %, against 0.09 V and 7 % at ss. The 6/12
+turnaround diode MPG then needed 1.198 V of Vsg at 4.25 uA, and the copy's drain sat at 0.396 V over a source at 0.256
+V. MPG and MPG2 became 8/12 on the same 24.4 kOhm pieces, which takes 62 mV off that Vsg. The copy now keeps 109.5 mV at
+the crossing and 160.6 mV at ss_cold, and the crossing is the row dac_headroom_crossing of signoff/crossings.toml. At tt
+the noise bench moved from 25.27 to 25.29 uVrms (the turnaround and its pieces from 4.71 to 4.82 uVrms) and the dac
+bench's largest step from 2.489 to 2.491 % (`signoff sim` of each bench at tt on the extracted VCO with the ring on
+VDDA, before and after the change, run folders not kept). A turnaround piece shortened to 0.35 by 18 um also met the
+margin (77.9 mV in a probe deck) and was not taken, because less degeneration raises the turnaround's noise.
 
 # Regulated ring rail
 
@@ -713,15 +714,15 @@ folder not kept). The regulator sits in dropout there, as at ff_hot_lv_rhigh.
 
 ## Low rail at the low-resistor crossing
 
-`make crossings` on 68baebc (runs/crossings.txt) met every row of signoff/crossings.toml, but at ss, 1.89 V, 0 C
-with low resistors, a crossing that those rows judge only for trim and noise, it read two misses. VR is lowest there,
-1.30 V, because the regulator's reference is a copy of IBIAS in a resistor. The DAC base keeps 45.3 mV above
-saturation at code 31 and +FS against the 50 mV of the DAC headroom row, and the tuning curve bends near +FS, where the
-starve devices run short of rail, to 5.52 % of span against the 3 % of the nonlinearity row (1.45 % or less at every
-crossing with the ring on VDDA). The same spread of VR widens the trim's use of the code range, so `make trim-range`
-on 68baebc (runs/trim-range.txt) no longer covers IBIAS 10 % off at ss_cold and ff_hot. Both stand in signoff/pending.
-A reference that follows the resistor corner less, a higher set point at the low resistors, or a DAC with a smaller
-base and less degeneration in the ring bias are the candidates for the repair.
+`make crossings` on 68baebc (the record that runs/crossings.txt held then) met every row of signoff/crossings.toml, but
+at ss, 1.89 V, 0 C with low resistors, a crossing that those rows judge only for trim and noise, it read two misses. VR
+is lowest there, 1.30 V, because the regulator's reference is a copy of IBIAS in a resistor. The DAC base keeps 45.3 mV
+above saturation at code 31 and +FS against the 50 mV of the DAC headroom row, and the tuning curve bends near +FS,
+where the starve devices run short of rail, to 5.52 % of span against the 3 % of the nonlinearity row (1.45 % or less at
+every crossing with the ring on VDDA). The same spread of VR widens the trim's use of the code range, so `make
+trim-range` on 68baebc no longer covered IBIAS 10 % off at ss_cold and ff_hot. Both stood in signoff/pending until the
+repair below. A reference that follows the resistor corner less, a higher set point at the low resistors, or a DAC with
+a smaller base and less degeneration in the ring bias are the candidates for the repair.
 
 ## Low rail repaired: a higher set point and a wider inverter pmos
 
@@ -756,3 +757,13 @@ and at tt, ss_cold and ff_hot a supply shift of 0.20, 0.26 and 0.18 %, the rail'
 input noise 26.3, 26.0 and 31.2 uVrms, with trim codes 15, 27 and 3 without mismatch (the same runs). The wider device
 adds a few fF of junction to each stage's 230 fF load, and the codes did not move from the 4 um run. The crossing now
 stands in the rows dac_headroom_crossing and nonlinearity_crossing of signoff/crossings.toml.
+`make crossings` on 201fc71 (runs/crossings.txt) met every row there: 64.3 mV for the DAC base and 2.50 % of span.
+
+## Trim range against IBIAS on the regulated rail
+
+The corners use 26 of the 28 codes from 2 to 29 at nominal IBIAS, so a bias source that is off by 10 % can push a
+corner past the end of the DAC. `make trim-range` on 201fc71 (runs/trim-range.txt) trimmed the three corners with
+IBIAS 5 and 10 % low and high, 10 mismatch samples each. Every sample trimmed inside ±2 % of 5 MHz from 4.75 to
+5.5 uA, with codes 1 to 31. At ss_cold with 4.5 uA the DAC runs out, and code 31 reaches only 4.798 to 4.889 MHz.
+A wider range would need a smaller DAC base, which raises the step from code 0 to 1, already 2.70 % at ff_hot
+(runs/dac.txt) against the 3 % of the DAC step row. The datasheet therefore asks the bias source for 4.75 to 5.5 uA.
