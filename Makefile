@@ -74,7 +74,7 @@ endef
 # production trim: the code for 5 MHz at zero input and 27 C, at tt
 trim: RUN = signoff sim $(CONFIG) trim --corner tt --samples 0
 
-# production correction table at tt, 17 points of about 16 CPU minutes each; TABLE_JOBS sets the parallel ngspice runs
+# production correction table at tt, 17 points of about an hour of CPU each; TABLE_JOBS sets the parallel ngspice runs
 TABLE_JOBS ?= 3
 table: RUN = signoff sim $(CONFIG) table --corner tt --at jobs=$(TABLE_JOBS)
 

@@ -14,7 +14,7 @@ WORDS = DROPPED + 2
 SETTLE = 2e-6
 # the decimator gives its first word 3 bits after a whole word of bits
 SLACK_CLOCKS = 8
-# one point is about 16 CPU minutes, too near the default limit of one ngspice run once cores are shared
+# one point is about an hour of CPU, beyond the default limit of one ngspice run
 TIMEOUT = 3 * 3600
 # Y follows the rising clock edge by under 1 ns, so a later edge is a flip-flop that resolved late
 LATE_WINDOW = 5e-9

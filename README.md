@@ -300,17 +300,20 @@ every case. No dither or detuning is applied, so the row stays unmet with 72.34 
 
 ## Production trim
 
-`make trim` runs the centre trim at tt and 27 C on the transistor circuit and keeps its output in runs/trim.txt. Its
-run on commit 201fc71 chose code 15 at 5.0118 MHz in three ring runs, with the 1.5 ns largest step and two timed
-periods at the ring node. `make table` builds the 17-point correction table at tt: the trim
-search, then 17 DC inputs from -0.3 to +0.3 V, each a transient of fdsm_core clocked through the quantizer, whose
-bitstream runs through fdsm_decim in Icarus, with the first 8 words dropped and words 9 and 10 averaged. A point costs
-about 25 minutes of one core, so the points run as parallel ngspice processes (TABLE_JOBS, 3 by default). Its run on
-commit dbc8e36 with nine at once (runs/table.txt) took 1 h on 8 cores and spans 2.858 MHz at -0.3 V to 7.166 MHz at
-+0.3 V at trim code 16, with 5.0305 MHz at zero input and no late edge of Y. Clocked transients integrate by Gear,
-because with trapezoidal integration ngspice took a flip-flop latch to its other state within one long time step and
-counts were lost, in the first table run (a7e6abc) and again in a run with finely drawn clock edges
-(runs/table-fine-edges.txt, 970de4d) (design notes, "Flip-flop state flipped in the long clocked transients").
+`make trim` runs the centre trim at tt and 27 C on the transistor circuit and keeps its output in runs/trim.txt. Its run
+on commit 201fc71 chose code 15 at 5.0118 MHz in three ring runs, with the 1.5 ns largest step and two timed periods at
+the ring node. `make table` builds the 17-point correction table at tt: the trim search, then 17 DC inputs from -0.3 to
++0.3 V, each a transient of fdsm_core clocked through the quantizer, whose bitstream runs through fdsm_decim in Icarus,
+with the first 8 words dropped and words 9 and 10 averaged. A point costs about an hour of one core with both drawn
+blocks extracted, so the points run as parallel ngspice processes (TABLE_JOBS, 3 by default). Its run on commit 201fc71
+with six at once (runs/table.txt) took 3 h 41 min on 8 cores, shared with other runs, and spans 2.771 MHz at -0.3 V to
+7.273 MHz at +0.3 V at trim code 15, with 5.0063 MHz at zero input. It showed 10 late edges of Y at 8 of the 17 inputs,
+where Y changed within one time step with CLK static, and the table stays on the pending list until their cause is found
+(design notes, "Late edges of Y in the table on the regulated rail"). The run on dbc8e36, with the ring on VDDA and the
+schematic transconductor, showed none. Clocked transients integrate by Gear, because with trapezoidal integration
+ngspice took a flip-flop latch to its other state within one long time step and counts were lost, in the first table run
+(a7e6abc) and again in a run with finely drawn clock edges (runs/table-fine-edges.txt, 970de4d) (design notes,
+"Flip-flop state flipped in the long clocked transients").
 
 The datasheet (doc/datasheet.md) describes the production procedure for the macro's user, with its plots and a table
 of every row generated from a sign-off's values by `make datasheet`.

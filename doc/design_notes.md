@@ -767,3 +767,15 @@ IBIAS 5 and 10 % low and high, 10 mismatch samples each. Every sample trimmed in
 5.5 uA, with codes 1 to 31. At ss_cold with 4.5 uA the DAC runs out, and code 31 reaches only 4.798 to 4.889 MHz.
 A wider range would need a smaller DAC base, which raises the step from code 0 to 1, already 2.70 % at ff_hot
 (runs/dac.txt) against the 3 % of the DAC step row. The datasheet therefore asks the bias source for 4.75 to 5.5 uA.
+
+## Late edges of Y in the table on the regulated rail
+
+`make table` on 201fc71 (runs/table.txt), with fdsm_gm and fdsm_vco extracted and the ring on its regulated rail,
+reported 10 edges of Y away from a rising clock edge, at 8 of its 17 inputs. At -0.3 V, Y rose at 58.475 us, 14 ns after
+a rising edge with CLK static high, and at 95.403 us while CLK was low; in both cases Y went from 0 to 1.45 V within one
+1 ns time step, and in the second it fell at the next rising edge. That is the symptom of "Flip-flop state flipped in
+the long clocked transients": a flip-flop's latch taken to its other state within one step, with no event that drives
+it. Gear integration removed it on dbc8e36, whose table, with the ring on VDDA and the schematic transconductor, showed
+no late edge. Each such edge can add or lose one count in the words around it. The cause on this circuit is not yet
+found; the record stays in place with its edges listed, and the table stands in signoff/pending until it is made again
+without them.
