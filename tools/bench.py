@@ -19,7 +19,7 @@ IBIAS = 5e-6
 TRIM_TEMP = 27.0
 # largest time step of every ring transient: halving it from 1.5 ns moved the trimmed centre at tt from 5.0118 to
 # 5.0137 MHz, 0.04 % (runs/timestep.txt); clocked transients keep 1 ns, the step with which the correction table
-# lost no count
+# of dbc8e36 lost no count (the table of 201fc71 shows late edges of Y, an open item in signoff/pending)
 TMAX = 1.5e-9
 CLOCKED_TMAX = 1e-9
 # a ring frequency is timed over exactly two whole periods from the first rising edge after the settle time, which
