@@ -116,9 +116,9 @@ VDDA" gives the same row in the CI run of 42d0688, before the ring moved to its 
 | Input-referred noise, 20 Hz to 19 kHz, at the trimmed code | ≤ 40 uVrms | 26.3 | 26.0 | 31.2 | 25.3, 25.6, 26.2 | 22 % | noise |
 | The same, held 5 % inside the specification | ≤ 38 uVrms | 26.3 | 26.0 | 31.2 | 25.3, 25.6, 26.2 | 18 % | noise |
 | The rail's share of it, referred through the ring's slope against VR | printed | 7.1 | 2.4 | 16.3 | | | noise |
-| SNDR after the correction table (model) | ≥ 52 dB | 71.05 | 69.80 | 67.81 | 71.12, 68.47, 67.72 | 15.8 dB | model |
+| SNDR after a correction table built at the corner (model) | ≥ 52 dB | 71.05 | 69.80 | 67.81 | 71.12, 68.47, 67.72 | 15.8 dB | model |
 | SNDR before the correction table (model, stretch) | printed | 42.57 | 42.54 | 37.96 | 42.44, 36.35, 37.06 | | model |
-| Power, analog path and quantizer | ≤ 250 uW | 211.0 | | | 179.7 | 16 % | power |
+| Power, analog path and quantizer, zero input, IBIAS 5 uA | ≤ 250 uW | 211.0 | | | 179.7 | 16 % | power |
 | Regulator current from VDDA, of which handed on to VR | printed | 52.0, 34.4 uA | | | | | power |
 | Model against the transistor curve, worst of 17 | ≤ 1 % of span | 0.029 | 0.016 | 0.055 | 0.027, 0.089, 0.053 | 95 % | agreement |
 | Ideal SQNR, farthest of twelve from 67 dB (model) | 64 to 70 dB | 75.24 (unmet) | | | 75.24 | | ideal |
@@ -141,6 +141,11 @@ VDDA" gives the same row in the CI run of 42d0688, before the ring moved to its 
 | Starve-device noise of the ring, estimate | printed | 8.1 | 7.4 | 9.2 uVrms | 13.9, 12.9, 13.8 | | noise |
 | Transconductor and ring noise in power | printed | 27.5 | 27.0 | 32.6 uVrms | 28.8, 28.7, 29.6 | | noise |
 | Flicker of a lone nfet_01v8 over BSIM4 with the kit's NOIA | 0.9 to 1.1 | 1.012 | 1.020 | 1.005 | 1.012, 1.020, 1.005 | | devnoise |
+
+The SNDR rows hold with a correction table built at the corner's own supply and temperature, as the model bench builds
+it. A table built at 27 C and used at 0 C or 85 C does not reach 52 dB (datasheet, section "Correction table"). The
+power row is taken at zero input with IBIAS at 5 uA. The power rises with the input toward +FS and with IBIAS, and with
+IBIAS at 5.5 uA and a full-scale input it exceeds 250 uW.
 
 The deviation on the bitstream is read from 200 clocks a point by the slope of the running count of Y, a least-squares
 line that also reads the fraction of a change that the pattern of ones shows (tools/bitstream.py). A density of the same
