@@ -172,14 +172,22 @@ That CI run, on 8 cores with nothing else running and an empty HOME, exited 0 in
 (123 min 54 s user, 2 min 18 s system, as /usr/bin/time gave them for the whole .ci/run), within the budget of
 30 minutes and 160 CPU minutes. runs/ci-profile.txt holds its profile, written by tools/profile.py from signoff's run
 folders: each job's wall time and simulator runs. Its longest jobs were the system bench (13 min 18 s at ss_cold, three
-clocked transients of 10.3 us) and the flow (3 min 34 s); every bench's time-out, 30 minutes by default, 30 for the
-flow and 60 for the system bench, is more than twice its longest job. Of 9491 s of job time, the system bench took
+clocked transients of 10.3 us) and the flow (3 min 34 s). Of 9491 s of job time, the system bench took
 2358 s, the tuning bench 1435 s, the trim searches 1396 s in signoff/fdsm.toml and 1101 s in signoff/crossings.toml,
 the model and agreement benches 438 s each and the DAC bench 408 s. The CI run of 42d0688, with the ring on VDDA, took
 19 min 17 s and 112.1 min of CPU on the same machine. `make main` on a fresh clone of eeb346d, run as
 `env -i PATH=$PATH HOME=$(mktemp -d) TERM=dumb make main`, passed in 8 min 24 s while six ngspice runs of `make
 table` held six of the eight cores; it has not been timed on a quiet machine on the regulated rail (5 min 12 s on
 42d0688 with the ring on VDDA).
+
+The CI run of 71006a2, whose circuits, benches and configurations are those of 201fc71, ran the same 123 jobs and 1066
+simulator runs and ended with the same verdicts, and the datasheet's table of rows that it generated is the same. It
+took 46 min 13 s and 252.9 min of CPU (15010 s user, 165 s system), over the budget of 30 minutes and 160 CPU
+minutes, on the same kind of 8-core machine with an empty HOME and nothing else running. Every job of a minute or more
+took 1.42 to 2.59 times as long as in the run of 201fc71 (1.76 in the median), the flow among them, so the machine ran
+the same work more slowly. runs/ci-profile-71006a2.txt holds its profile. Its longest job was the system bench at
+ss_cold, 32 min 46 s. Every bench's time-out is more than twice its longest job in that run: 30 minutes by default
+and for the flow (5 min 53 s), and 70 minutes for the system bench.
 
 The drawn fdsm_vco alone is signed off by `signoff run signoff/vco.toml`: zero DRC errors in KLayout and Magic, an LVS
 match, extraction, and its row, the ring trimmed to 4.9 to 5.1 MHz at 27 C with 20 uA fed to its input. The same CI
